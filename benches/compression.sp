@@ -1,0 +1,41 @@
+cumbodytrim compression at 2.5 GHz after the power-up trim
+.include $ROOT/benches/harness.inc
+
+* RF SOURCE
+* Open-circuit peak amplitude for -26 to 0 dBm available, in 2 dB steps of 8 ns from 900 ns.
+vamp amp 0 pwl(0 0 899.7n 0 900n 0.03170 907.7n 0.03170 908n 0.03991 915.7n 0.03991 916n 0.05024
++ 923.7n 0.05024 924n 0.06325 931.7n 0.06325 932n 0.07962 939.7n 0.07962 940n 0.10024 947.7n 0.10024
++ 948n 0.12619 955.7n 0.12619 956n 0.15887 963.7n 0.15887 964n 0.20000 971.7n 0.20000 972n 0.25179
++ 979.7n 0.25179 980n 0.31698 987.7n 0.31698 988n 0.39905 995.7n 0.39905 996n 0.50238 1003.7n 0.50238
++ 1004n 0.63246)
+ramp amp 0 1meg
+brf rf_s 0 v = v(amp)*sin(1.5707963268e10*time)
+vsense rf_s rf_m dc 0
+rsrc rf_m rf_p 50
+rload out_p 0 50
+
+.meas tran t_done when v(done)={0.5*vdd} rise=1
+.meas tran bit4 find v(code4) at=895n
+.meas tran bit3 find v(code3) at=895n
+.meas tran bit2 find v(code2) at=895n
+.meas tran bit1 find v(code1) at=895n
+.meas tran bit0 find v(code0) at=895n
+.meas tran vdd_level find v(vdd) at=895n
+
+.control
+tran 0.1n 1012n 0 10p
+let half = vdd_level/2
+let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+let done_ns = 1e9*t_done
+print code done_ns
+set wr_singlescale
+set wr_vecnames
+let vs = v(rf_s)
+let vi = v(rf_p)
+let ii = i(vsense)
+let vo = v(out_p)
+let isup = -i(vsup)
+let pw = v(x1.pw)
+wrdata compression.txt vs vi ii vo isup pw
+.endc
+.end

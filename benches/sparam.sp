@@ -1,0 +1,39 @@
+cumbodytrim S-parameters at the trimmed code
+.include $ROOT/benches/harness.inc
+
+vp1 rf_p 0 dc 0 ac 1 portnum 1 z0 50
+vp2 out_p 0 dc 0 portnum 2 z0 50
+
+.meas tran vdd_level find v(vdd) at=990n
+.meas tran t_done when v(done)={0.5*vdd} rise=1
+.meas tran bit4 find v(code4) at=990n
+.meas tran bit3 find v(code3) at=990n
+.meas tran bit2 find v(code2) at=990n
+.meas tran bit1 find v(code1) at=990n
+.meas tran bit0 find v(code0) at=990n
+
+.control
+tran 0.1n 1000n 0 2n
+let half = vdd_level/2
+let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+let done_ns = 1e9*t_done
+print code done_ns
+
+* The operating point of .sp sees no logic, so the trimmed code is applied through the override pins.
+alterparam ovr_en = 1
+alterparam ovr_code = $&code
+reset
+op
+let iq_sp_ma = 1e3*i(vfeed)
+let pw_sp_v = v(x1.pw)
+print iq_sp_ma pw_sp_v
+sp lin 199 0.1G 10G
+wrs2p board_q10.s2p
+
+* Board parts with Q = 10 up to 10 GHz, since the nominal loss flatters mu above the band.
+alterparam qscale = 4
+reset
+sp lin 199 0.1G 10G
+wrs2p board_q40.s2p
+.endc
+.end

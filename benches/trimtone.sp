@@ -1,0 +1,32 @@
+cumbodytrim trim then a small 2.5 GHz tone
+.include $ROOT/benches/harness.inc
+
+* RF SOURCE
+* -30 dBm available from 900 ns, after DONE.
+vamp amp 0 pwl(0 0 899.7n 0 900n 0.02)
+ramp amp 0 1meg
+brf rf_s 0 v = v(amp)*sin(1.5707963268e10*time)
+rsrc rf_s rf_p 50
+rload out_p 0 50
+
+.meas tran t_done when v(done)={0.5*vdd} rise=1
+.meas tran bit4 find v(code4) at=895n
+.meas tran bit3 find v(code3) at=895n
+.meas tran bit2 find v(code2) at=895n
+.meas tran bit1 find v(code1) at=895n
+.meas tran bit0 find v(code0) at=895n
+.meas tran vdd_level find v(vdd) at=895n
+
+.control
+tran 0.1n 911n 0 10p
+let half = vdd_level/2
+let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+let done_ns = 1e9*t_done
+print code done_ns
+set wr_singlescale
+set wr_vecnames
+let vs = v(rf_s)
+let vo = v(out_p)
+wrdata tone.txt vs vo
+.endc
+.end

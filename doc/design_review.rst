@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. They worked concrete cases by hand from the kit's
+model files; nothing was simulated at that stage. A second review of the plan
+added R1 to R4. Each row gives the failing case, its severity, the fix, and the
+test or bench that now shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A two-flop synchroniser on the comparator output delays every
+       decision by two clocks, so with four clocks a bit the search decides
+       on the previous trial code (target 16 ends at 24).
+     - serious
+     - CMP is captured by one flop on the falling edge 3.5 clocks after the
+       code changes and used at the fourth rising edge. Only TRIM, RST_N and
+       OVR_EN are synchronised.
+     - ``tests/test_trim_sar.py`` (a stale comparator model gives a wrong
+       code); trim bench, rows iq_trimmed and trim_cycles
+   * - DR2
+     - A ``.sp`` operating point sees d_cosim outputs at zero, so S-parameters
+       would be judged at code 0 with Iq about a third low.
+     - serious
+     - The override multiplexer is five kit mux2 cells after the bridges.
+       The sparam bench trims in a transient, reads CODE, applies it through
+       OVR_EN and OVR_CODE and then runs ``.sp``.
+     - sparam bench prints the code used and Iq at its operating point
+   * - DR3
+     - The replica drain sits about 0.34 V below the main drain; through a
+       thin-oxide cascode this is a 1 to 2% systematic ratio error.
+     - serious
+     - Cascodes are nfet_g5v0d10v5 at L = 0.5 um.
+     - replica bench, with the main drain at VDD and the replica drain at
+       VDD - 0.5 V
+   * - DR4
+     - A thin-oxide cascode at ff and 1.98 V under drive sees about 2.4 V
+       drain to source.
+     - serious
+     - nfet_g5v0d10v5 cascodes, VCAS 1.35 to 1.5 V.
+     - compression bench prints the peak drain voltage of the output stage
+   * - DR5
+     - With a 1:8 replica the ratio error is 3.4% at 3 sigma, over the 3% row.
+     - serious
+     - 1:4 replica as separate instances; 1:2 held in reserve.
+     - replica_ratio row, 30 samples
+   * - DR6
+     - The quantisation share assumed an ideal comparator and a fixed LSB;
+       the LSB is 1.8 to 3.7% of current over the codes and a misread near
+       the trip point leaves up to one LSB.
+     - serious
+     - The comparator resolves a quarter LSB (about 3 mV) within 25 ns, and
+       the trip point sits half an LSB above 4 mA through the sense resistor
+       ratio.
+     - comparator bench prints its delay at a quarter-LSB overdrive; rows
+       iq_trimmed and iq_trimmed_mismatch
+   * - DR7
+     - The p-well had no RF ground; about 0.1 V of carrier rides on it at
+       OP1dB and costs gain.
+     - moderate
+     - Cascodes in their own p-well at VSS, MIM bypass from PW to VSS inside
+       pa_core.
+     - buffer_loop row with the bypass; compression prints the PW ripple
+   * - DR8
+     - At code 0 the buffer's input is at VSS and its loop has no crossing.
+     - moderate
+     - Phase margin is judged at codes 1, 16 and 31.
+     - buffer_loop row
+   * - DR9
+     - A series-loss drain feed drops 80 mV of DC and costs about 0.8 dB of
+       OP1dB at 1.62 V.
+     - moderate
+     - Board inductors are L with a parallel R (Q = 10 at 2.5 GHz).
+     - op1db row at ss
+   * - DR10
+     - A 100 ns bias time constant makes a tone sweep too long for CI.
+     - moderate
+     - Every bias network that rectification disturbs settles within 20 ns.
+     - compression bench run time, recorded in the README
+   * - DR11
+     - The hot-fast p-well diode current was put at tens to hundreds of
+       microamps; the kit's junction model gives a few microamps.
+     - minor
+     - Estimate corrected; the buffer is sized for settling.
+     - pwell bench, row pwell_diode_hot_fast (printed)
+   * - R1
+     - A signed current error passes a max-only 6% row however low the
+       current is (a search that ends at code 0 with 11 mA prints -31%).
+     - serious
+     - iq_error_pct is the magnitude of the error; the signed value is
+       printed as iq_error_signed_pct. A search that ends at code 0 or 31
+       adds 100 to the figure, so it fails.
+     - trim bench
+   * - R2
+     - A trim that runs while the override is on never sees the replica move
+       and ends at code 0 or 31 with DONE high.
+     - serious
+     - OVR_EN is synchronised into trim_sar; DONE stays low while it is high
+       and its fall restarts the search.
+     - ``tests/test_trim_sar.py`` (override sequence); the logic bench is
+       not built yet
+   * - R3
+     - Board parts with a fixed loss resistor have a Q of only 2.5 at 10 GHz,
+       which can hide a negative resistance above the band.
+     - moderate
+     - The sparam bench runs ``.sp`` a second time with the board loss set
+       for Q = 10 at 10 GHz and reports the lower mu.
+     - sparam bench (mu_min_q10, mu_min_q40, mu_min)
+   * - R4
+     - RST_N release is not synchronised; a release inside the recovery
+       window lets some flops leave reset a clock later than others.
+     - serious
+     - Reset is asserted asynchronously and released through a two-flop
+       synchroniser, counted in the two start clocks.
+     - ``tests/test_trim_sar.py``; recovery and removal checks in the flow
+       are not built yet

@@ -1,0 +1,212 @@
+import math
+
+import numpy as np
+import pytest
+
+import compression
+import rf
+import sparam
+import tone
+
+FREQUENCY = 2.5e9
+
+
+def uneven_grid(stop, step=10e-12, seed=7):
+    generator = np.random.default_rng(seed)
+    steps = step * (0.5 + generator.random(int(stop / step * 1.2)))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < stop], stop)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# TONES
+
+def test_phasor_amplitude_and_sign():
+    time = uneven_grid(4e-9)
+    wave = 0.3 * np.cos(2 * math.pi * FREQUENCY * time) + 0.05
+    found = rf.phasor(time, wave, FREQUENCY, 0.8e-9, 3.2e-9)
+    assert abs(abs(found) - 0.3) < 1e-4
+    assert abs(found.imag) < 1e-4 and found.real > 0
+    flipped = rf.phasor(time, -wave, FREQUENCY, 0.8e-9, 3.2e-9)
+    assert flipped.real < 0
+
+
+def test_phasor_needs_whole_cycles_inside_the_run():
+    time = uneven_grid(4e-9)
+    wave = np.sin(2 * math.pi * FREQUENCY * time)
+    with pytest.raises(rf.MeasureError, match="whole number"):
+        rf.phasor(time, wave, FREQUENCY, 0.8e-9, 3.0e-9)
+    with pytest.raises(rf.MeasureError, match="outside"):
+        rf.phasor(time, wave, FREQUENCY, 2.0e-9, 4.4e-9)
+
+
+def test_powers_of_known_amplitudes():
+    assert rf.available_power(2.0) == pytest.approx(0.01)
+    assert rf.load_power(1.0) == pytest.approx(0.01)
+    assert rf.dbm(0.01) == pytest.approx(10.0)
+
+
+def test_tone_gain(tmp_path, monkeypatch, capsys):
+    time = uneven_grid(6e-9)
+    source = 0.02 * np.sin(2 * math.pi * FREQUENCY * time)
+    load = 0.1 * np.sin(2 * math.pi * FREQUENCY * time + 1.0)
+    write_wrdata(tmp_path / "tone.txt", {"time": time, "vs": source, "vo": load})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    tone.main(["--start", "2e-9", "--stop", "6e-9"])
+    gain = float(capsys.readouterr().out.split("=")[1])
+    # 0.1 V peak in 50 ohm against 0.02 V open circuit behind 50 ohm: 100 times the power.
+    assert gain == pytest.approx(20.0, abs=0.01)
+
+
+# COMPRESSION
+
+def rapp(pin_dbm, gain_db=20.0, psat_dbm=10.0, smoothness=2.0):
+    amplitude = np.sqrt(10 ** ((np.asarray(pin_dbm) + gain_db) / 10))
+    limit = np.sqrt(10 ** (psat_dbm / 10))
+    return 10 * np.log10((amplitude / (1 + (amplitude / limit) ** (2 * smoothness)) ** (1 / (2 * smoothness))) ** 2)
+
+
+def test_compression_point_of_a_known_curve():
+    fine = np.linspace(-40, 0, 40001)
+    gain = rapp(fine) - fine
+    expected_in = fine[np.argmax(gain <= gain[0] - 1)]
+    pin = np.arange(-40, 1, 0.5)
+    found_in, found_out = rf.compression_point(pin, rapp(pin))
+    assert found_in == pytest.approx(expected_in, abs=0.05)
+    assert found_out == pytest.approx(float(rapp(expected_in)), abs=0.05)
+
+
+def test_compression_point_missing_is_an_error():
+    pin = np.arange(-40, -20, 1.0)
+    with pytest.raises(rf.MeasureError, match="fell only"):
+        rf.compression_point(pin, pin + 20)
+    with pytest.raises(rf.MeasureError, match="rising"):
+        rf.compression_point(pin[::-1], rapp(pin[::-1]))
+
+
+def compression_record(path, pin_dbm, vdd, supply):
+    first, step, points = 1e-9, 4e-9, len(pin_dbm)
+    time = uneven_grid(first + step * points, step=8e-12)
+    index = np.clip(((time - first) // step).astype(int), 0, points - 1)
+    source = np.sqrt(8 * 50 * 10 ** ((np.asarray(pin_dbm) - 30) / 10))[index]
+    load = np.sqrt(2 * 50 * 10 ** ((rapp(pin_dbm) - 30) / 10))[index]
+    phase = 2 * math.pi * FREQUENCY * time
+    columns = {"time": time, "vs": source * np.sin(phase), "vi": 0.5 * source * np.sin(phase),
+               "ii": 0.5 * source / 50 * np.sin(phase), "vo": load * np.sin(phase + 0.3),
+               "isup": np.full_like(time, supply), "pw": 0.2 + 1e-3 * np.sin(phase)}
+    write_wrdata(path, columns)
+    return first, step
+
+
+def test_compression_bench_figures(tmp_path, monkeypatch, capsys):
+    pin = np.arange(-30, 1, 2.0)
+    first, step = compression_record(tmp_path / "compression.txt", pin, 1.8, 0.03)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    compression.main(["--first", str(first), "--step", str(step), "--settle", "1.6e-9", "--steps", str(len(pin))])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    p1_in, p1_out = rf.compression_point(pin, rapp(pin))
+    assert float(printed["op1db_dbm"]) == pytest.approx(p1_out, abs=0.02)
+    delivered = 10 ** ((p1_in - 30) / 10)  # a matched input takes all of the available power
+    output = 10 ** ((p1_out - 30) / 10)
+    assert float(printed["pae_pct"]) == pytest.approx(100 * (output - delivered) / (1.8 * 0.03), rel=0.03)
+    assert float(printed["pw_ripple_mv"]) == pytest.approx(2.0, rel=0.02)
+
+
+def test_compression_without_vdd_fails(tmp_path, monkeypatch):
+    pin = np.arange(-30, 1, 2.0)
+    first, step = compression_record(tmp_path / "compression.txt", pin, 1.8, 0.03)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(rf.MeasureError, match="SIGNOFF_VDD"):
+        compression.main(["--first", str(first), "--step", str(step), "--settle", "1.6e-9", "--steps", str(len(pin))])
+
+
+# INPUT FILES
+
+def test_wrdata_faults(tmp_path):
+    with pytest.raises(rf.MeasureError, match="can't read"):
+        rf.read_wrdata(tmp_path / "absent.txt", ["vo"])
+    (tmp_path / "columns.txt").write_text("time vs\n0 1\n1 2\n2 3\n3 4\n")
+    with pytest.raises(rf.MeasureError, match="no column vo"):
+        rf.read_wrdata(tmp_path / "columns.txt", ["vo"])
+    (tmp_path / "garbled.txt").write_text("time vo\n0 1\n1 x\n2 3\n3 4\n")
+    with pytest.raises(rf.MeasureError, match="not all numbers"):
+        rf.read_wrdata(tmp_path / "garbled.txt", ["vo"])
+    (tmp_path / "short.txt").write_text("time vo\n0 1\n1 2 5\n")
+    with pytest.raises(rf.MeasureError):
+        rf.read_wrdata(tmp_path / "short.txt", ["vo"])
+
+
+# TWO-PORTS
+
+def test_mu_of_known_two_ports():
+    attenuator = np.array([[[0, 0.5], [0.5, 0]]], dtype=complex)
+    assert rf.mu_factor(attenuator)[0] == pytest.approx(4.0)
+    amplifier = np.array([[[0.5, 0.1], [2.0, 0.2]]], dtype=complex)
+    assert rf.mu_factor(amplifier)[0] == pytest.approx(0.75 / 0.45)
+    unstable = np.array([[[0, 1.2], [1.2, 0]]], dtype=complex)
+    assert rf.mu_factor(unstable)[0] < 1
+
+
+def touchstone(path, frequency, s):
+    lines = ["# Hz S RI R 50"]
+    for f, m in zip(frequency, s):
+        lines.append(" ".join([f"{f:.6e}"] + [f"{part:.9e}" for element in (m[0, 0], m[1, 0], m[0, 1], m[1, 1])
+                                              for part in (element.real, element.imag)]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def sweep_of(s21_db, s11_db, mu_scale=1.0):
+    frequency = np.linspace(0.1e9, 10e9, 100)
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (np.asarray(s21_db) / 20)
+    s[:, 0, 0] = 10 ** (np.asarray(s11_db) / 20)
+    s[:, 0, 1] = 0.01 * mu_scale
+    s[:, 1, 1] = 1e-6
+    return frequency, s
+
+
+def test_band_worsts_in_both_orders():
+    frequency, _ = sweep_of(np.zeros(100), np.zeros(100))
+    band = (frequency >= 2.3e9) & (frequency <= 2.7e9)
+    positions = np.nonzero(band)[0]
+    for low, high in ((positions[0], positions[-1]), (positions[-1], positions[0])):
+        s21 = np.full(100, 18.0)
+        s21[low], s21[high] = 12.0, 15.0
+        s11 = np.full(100, -15.0)
+        s11[low], s11[high] = -6.0, -9.0
+        s21[0], s11[0] = -30.0, 0.0  # outside the band, never judged
+        found = sparam.figures(*sweep_of(s21, s11))
+        assert found["s21_min_db"] == pytest.approx(12.0)
+        assert found["s11_max_db"] == pytest.approx(-6.0)
+
+
+def test_lower_mu_of_the_two_boards_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for first, second in ((1.0, 3.0), (3.0, 1.0)):
+        touchstone(tmp_path / "board_q10.s2p", *sweep_of(np.full(100, 15.0), np.full(100, -12.0), first))
+        touchstone(tmp_path / "board_q40.s2p", *sweep_of(np.full(100, 15.0), np.full(100, -12.0), second))
+        sparam.main([])
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+        worst = min(float(printed["mu_min_q10"]), float(printed["mu_min_q40"]))
+        assert float(printed["mu_min"]) == pytest.approx(worst)
+        assert float(printed["mu_min_q10"]) != pytest.approx(float(printed["mu_min_q40"]))
+        expected = (1 - 10 ** (-12 / 10)) / (10 ** (-12 / 20) * 0.01 * max(first, second) * 10 ** (15 / 20)
+                                             + 0.01 * max(first, second) * 10 ** (15 / 20))
+        assert float(printed["mu_min"]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_garbled_touchstone_fails(tmp_path):
+    (tmp_path / "bad.s2p").write_text("# Hz S RI R 50\n1e9 0 0 x 0 0 0 0 0\n")
+    with pytest.raises(rf.MeasureError):
+        rf.read_touchstone(tmp_path / "bad.s2p")
+    with pytest.raises(rf.MeasureError):
+        rf.read_touchstone(tmp_path / "absent.s2p")
