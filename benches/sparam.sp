@@ -28,12 +28,14 @@ let iq_sp_ma = 1e3*i(vfeed)
 let pw_sp_v = v(x1.pw)
 print iq_sp_ma pw_sp_v
 sp lin 199 0.1G 10G
+let Rbase = 50
 wrs2p board_q10.s2p
 
 * Board parts with Q = 10 up to 10 GHz, since the nominal loss flatters mu above the band.
 alterparam qscale = 4
 reset
 sp lin 199 0.1G 10G
+let Rbase = 50
 wrs2p board_q40.s2p
 .endc
 .end
