@@ -14,17 +14,16 @@ vsense rf_s rf_m dc 0
 rsrc rf_m rf_p 50
 rload out_p 0 50
 
-.meas tran t_done when v(done)={0.5*vdd} rise=1
-.meas tran bit4 find v(code4) at=895n
-.meas tran bit3 find v(code3) at=895n
-.meas tran bit2 find v(code2) at=895n
-.meas tran bit1 find v(code1) at=895n
-.meas tran bit0 find v(code0) at=895n
-.meas tran vdd_level find v(vdd) at=895n
-
 .control
 tran 0.1n 1012n 0 10p
+meas tran vdd_level find v(vdd) at=895n
 let half = vdd_level/2
+meas tran t_done when v(done)=$&half rise=1
+meas tran bit4 find v(code4) at=895n
+meas tran bit3 find v(code3) at=895n
+meas tran bit2 find v(code2) at=895n
+meas tran bit1 find v(code1) at=895n
+meas tran bit0 find v(code0) at=895n
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let done_ns = 1e9*t_done
 print code done_ns
@@ -36,6 +35,14 @@ let ii = i(vsense)
 let vo = v(out_p)
 let isup = -i(vsup)
 let pw = v(x1.pw)
-wrdata compression.txt vs vi ii vo isup pw
+
+* OUTPUT DEVICE STRESS
+let cs_vds = v(x1.xpa.source)
+let cs_vgs = v(x1.xpa.gate)
+let cs_vgd = v(x1.xpa.gate) - v(x1.xpa.source)
+let cas_vds = v(rfout) - v(x1.xpa.source)
+let cas_vgd = v(x1.xpa.cas_gate) - v(rfout)
+let cas_vgs = v(x1.xpa.cas_gate) - v(x1.xpa.source)
+wrdata compression.txt vs vi ii vo isup pw cs_vds cs_vgs cs_vgd cas_vds cas_vgd cas_vgs
 .endc
 .end

@@ -4,17 +4,16 @@ cumbodytrim S-parameters at the trimmed code
 vp1 rf_p 0 dc 0 ac 1 portnum 1 z0 50
 vp2 out_p 0 dc 0 portnum 2 z0 50
 
-.meas tran vdd_level find v(vdd) at=990n
-.meas tran t_done when v(done)={0.5*vdd} rise=1
-.meas tran bit4 find v(code4) at=990n
-.meas tran bit3 find v(code3) at=990n
-.meas tran bit2 find v(code2) at=990n
-.meas tran bit1 find v(code1) at=990n
-.meas tran bit0 find v(code0) at=990n
-
 .control
 tran 0.1n 1000n 0 2n
+meas tran vdd_level find v(vdd) at=990n
 let half = vdd_level/2
+meas tran t_done when v(done)=$&half rise=1
+meas tran bit4 find v(code4) at=990n
+meas tran bit3 find v(code3) at=990n
+meas tran bit2 find v(code2) at=990n
+meas tran bit1 find v(code1) at=990n
+meas tran bit0 find v(code0) at=990n
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let done_ns = 1e9*t_done
 print code done_ns

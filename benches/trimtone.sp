@@ -9,17 +9,16 @@ brf rf_s 0 v = v(amp)*sin(1.5707963268e10*time)
 rsrc rf_s rf_p 50
 rload out_p 0 50
 
-.meas tran t_done when v(done)={0.5*vdd} rise=1
-.meas tran bit4 find v(code4) at=895n
-.meas tran bit3 find v(code3) at=895n
-.meas tran bit2 find v(code2) at=895n
-.meas tran bit1 find v(code1) at=895n
-.meas tran bit0 find v(code0) at=895n
-.meas tran vdd_level find v(vdd) at=895n
-
 .control
 tran 0.1n 911n 0 10p
+meas tran vdd_level find v(vdd) at=895n
 let half = vdd_level/2
+meas tran t_done when v(done)=$&half rise=1
+meas tran bit4 find v(code4) at=895n
+meas tran bit3 find v(code3) at=895n
+meas tran bit2 find v(code2) at=895n
+meas tran bit1 find v(code1) at=895n
+meas tran bit0 find v(code0) at=895n
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let done_ns = 1e9*t_done
 print code done_ns
