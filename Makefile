@@ -4,6 +4,7 @@ BUILD    := build
 CELLS    := bias_mirror preamp pa_core bb_ladder bb_buffer trim_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 RTL      := rtl/trim_sar.sv rtl/code_override.sv
+VLNGGEN  ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
 .PHONY: all netlists rtl test signoff trimtone clean
 
@@ -17,11 +18,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
-rtl: $(BUILD)/rtl/trim_sar.vvp
+rtl: $(BUILD)/rtl/trim_sar_cosim.so
 
-$(BUILD)/rtl/trim_sar.vvp: rtl/trim_sar.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+# ngspice's vlnggen names the library after the first source and only takes files ending in .v.
+$(BUILD)/rtl/trim_sar_cosim.so: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
+	@rm -rf $(BUILD)/rtl/verilator && mkdir -p $(BUILD)/rtl/verilator
+	cp rtl/trim_sar_cosim.sv $(BUILD)/rtl/verilator/trim_sar_cosim.v
+	cp rtl/trim_sar.sv $(BUILD)/rtl/verilator/trim_sar.v
+	cd $(BUILD)/rtl/verilator && ngspice -b $(VLNGGEN) trim_sar_cosim.v trim_sar.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $(BUILD)/rtl/verilator/trim_sar_cosim.so || { cat $(BUILD)/rtl/verilator/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
+	cp $(BUILD)/rtl/verilator/trim_sar_cosim.so $@
 
 test: all
 	python3 -m pytest -q tests

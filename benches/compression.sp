@@ -9,13 +9,18 @@ vamp amp 0 pwl(0 0 899.7n 0 900n 0.03170 907.7n 0.03170 908n 0.03991 915.7n 0.03
 + 979.7n 0.25179 980n 0.31698 987.7n 0.31698 988n 0.39905 995.7n 0.39905 996n 0.50238 1003.7n 0.50238
 + 1004n 0.63246)
 ramp amp 0 1meg
+
+* TIME GRID
+* Breakpoints every 8 ps from 900 ns keep the tone windows finely sampled, while the trim before them runs on the clock edges.
+vgrid grid 0 pwl(0 0 8p 1u 16p 0) r=0 td=900n
+rgrid grid 0 1k
 brf rf_s 0 v = v(amp)*sin(1.5707963268e10*time)
 vsense rf_s rf_m dc 0
 rsrc rf_m rf_p 50
 rload out_p 0 50
 
 .control
-tran 0.1n 1012n 0 10p
+tran 0.1n 1012n 0 2n
 meas tran vdd_level find v(vdd) at=895n
 let half = vdd_level/2
 meas tran t_done when v(done)=$&half rise=1

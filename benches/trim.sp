@@ -17,17 +17,6 @@ meas tran bit3 find v(code3) at=990n
 meas tran bit2 find v(code2) at=990n
 meas tran bit1 find v(code1) at=990n
 meas tran bit0 find v(code0) at=990n
-let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
-let iq_ma = 1e3*iq
-let iq_error_signed_pct = 100*(iq - 16m)/16m
-let iq_error_pct = abs(iq_error_signed_pct)
-* A search that ends on a rail has run out of range, so its current is no result.
-if (code eq 0) or (code eq 31)
-  echo "trim ended at rail code, reported as a failure"
-  let iq_error_pct = 100 + iq_error_pct
-end
-let iq_untrimmed_error_pct = 100*(iq_untrimmed - 16m)/16m
-let done_cycles = (t_done - t_start)/20n
-print code iq_ma iq_error_signed_pct iq_error_pct iq_untrimmed_error_pct done_cycles
+print vdd_level iq iq_untrimmed t_start t_done bit4 bit3 bit2 bit1 bit0 > trim_values.txt
 .endc
 .end

@@ -17,3 +17,38 @@ Early compression of the output stage
 -------------------------------------
 
 The first output stage (CS of 500 um, cascode gate at 0.83 VDD) gave OP1dB of 4.9 dBm at tt in a scratch compression run with the p-well held at 0.2 V. The drain swing at the 1 dB point was only 0.57 V. Two causes were found from the per-step amplitudes. The CS device ran at about 0.4 V of overdrive, where its gm falls with gate swing, and its drain (the cascode source) sat at 0.41 V, so it entered triode on the positive peaks. The fix doubles the CS width to 1000 um (replica 250 um, and the VG reference diode with it), raises the cascode gate to 0.91 VDD (cascode source 0.53 V at tt) and retunes the output match to 3.0 pF and 5.5 nH. The same scratch run then gave 8.2 dBm at tt and 4.1 dBm at ss without trim, so the slow corner is still open.
+
+Logic simulator fell behind after a rejected step
+-------------------------------------------------
+
+The first trim run on the whole driver at tt printed "time reversal in Icarus Shim VPI" three times, at the code changes near 510, 590 and 850 ns. With an output delay of 10 ps, d_cosim cuts the analog step to a third of that delay after each logic output, and a step rejected at a code change left ngspice a few picoseconds behind the time that Icarus had already reached. The d_cosim model now has an output delay of 1 ns, so each logic output is scheduled inside the step that produced it. The same run then finished with no such message, and the search ended at code 19 with 16.07 mA.
+
+Measure results missing in the control block
+--------------------------------------------
+
+In the same run every ``.meas`` result was printed, but the control block could not read any of them ("vector vdd_level is not available"), so no figure was computed. Results of ``.meas`` cards are not kept as vectors when the transient is started from a ``.control`` block in this set-up. The benches now run ``meas`` as control commands after ``tran``, which keeps each result as a vector, and thresholds use the measured supply through ``$&half``.
+
+Time step too small under a fine maximum step
+---------------------------------------------
+
+The first trimtone and compression runs on transistors stopped at 50 ns with "Timestep too small" on the override source branch, while the supply was still ramping. Both ran the whole transient with a 10 ps maximum step, where the trim bench with a 2 ns maximum step had passed. The cause inside the solver was not isolated. Both benches now run with a 2 ns maximum step, and a PWL source with a corner every 8 ps from 900 ns puts breakpoints through the tone windows only.
+
+Reset started the logic simulator again
+---------------------------------------
+
+The sparam bench applied the trimmed code with ``alterparam`` and ``reset``. The reset loaded Icarus a second time, which reported no ports ("mismatched XSPICE/co-simulator input counts: 5/0"), and the run was voided although the code (19) and both Touchstone files came out. The bench now changes the override sources and the board loss resistors with ``alter``, which needs no reset.
+
+Ladder full scale at the slow corner
+------------------------------------
+
+A first ladder unit of 550 ohm gave 0.370 V at code 31 at ss in a DC transfer of all 32 codes, not the expected 0.395 V. The bias mirror's PMOS copies deliver 18.8 uA into ILAD at ss (20.0 uA at tt), so the resistor spread is partly cancelled. The unit is now 2.38 um long (about 590 ohm at tt): code 31 gives 0.360 V at tt, 0.395 V at ss and 0.308 V at ff.
+
+Body-bias buffer first cuts
+---------------------------
+
+Four faults were found in scratch runs of the buffer_loop bench at tt and ss and fixed in turn. A regular-Vt PMOS bias diode sat 1.37 V below VDD and left the mirror's sink at IBUF with 0.43 V, so the diode is low-Vt. With a low-Vt input pair the first-stage output could only reach about 0.63 V and the output sink could not pull PW down to code 1 (11 mV error), so the pair is regular-Vt and the sink wider. The first Miller capacitor was a fifth of the intended value because its area was miscalculated, which cost phase margin. With about 160 uA in the output source a rising 8 to 24 code step took 50 ns to settle, so the source carries about 300 uA (240 uA gave 35.6 ns at ss).
+
+Comparator tail headroom
+------------------------
+
+The first comparator tails (8/2 um) left only 0.15 V between the input common mode and the tail's saturation at ss. The tails are now 20/1 um, which leaves 0.24 V.

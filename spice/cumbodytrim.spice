@@ -44,7 +44,7 @@ aadc [CLK_B RST_N_B TRIM_B OVR_EN_B CMP_B] [clk_d rst_n_d trim_d ovr_en_d cmp_d]
 asar [clk_d rst_n_d trim_d ovr_en_d cmp_d] [sar4_d sar3_d sar2_d sar1_d sar0_d done_d] trim_sar_model
 adac [sar4_d sar3_d sar2_d sar1_d sar0_d done_d] [SAR4 SAR3 SAR2 SAR1 SAR0 DONE_L] trim_d2a
 .model trim_a2d adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model trim_sar_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=1n
+.model trim_sar_model d_cosim simulation="$ROOT/build/rtl/trim_sar_cosim.so" delay=1n
 .model trim_d2a dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 
 * CODE OVERRIDE

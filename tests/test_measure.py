@@ -7,6 +7,7 @@ import compression
 import rf
 import sparam
 import tone
+import trim
 
 FREQUENCY = 2.5e9
 
@@ -210,3 +211,55 @@ def test_garbled_touchstone_fails(tmp_path):
         rf.read_touchstone(tmp_path / "bad.s2p")
     with pytest.raises(rf.MeasureError):
         rf.read_touchstone(tmp_path / "absent.s2p")
+
+
+# TRIM
+
+def trim_values(path, iq, code=19, lines=None):
+    bits = {f"bit{k}": 1.8 if code >> k & 1 else 0.0 for k in range(5)}
+    values = {"vdd_level": 1.8, "iq": iq, "iq_untrimmed": 14.6e-3, "t_start": 400.5e-9, "t_done": 858.9e-9, **bits}
+    with open(path, "w") as stream:
+        for name, value in values.items():
+            stream.write(f"{name} = {value:.10e}\n")
+        for line in lines or []:
+            stream.write(line + "\n")
+
+
+@pytest.mark.parametrize("iq, signed", [(15.2e-3, -5.0), (16.8e-3, 5.0), (11.0e-3, -31.25), (17.6e-3, 10.0)])
+def test_trim_error_is_a_magnitude_low_and_high(tmp_path, iq, signed):
+    trim_values(tmp_path / "values.txt", iq)
+    found = trim.figures(trim.read_values(tmp_path / "values.txt"))
+    assert found["iq_error_signed_pct"] == pytest.approx(signed, abs=1e-6)
+    assert found["iq_error_pct"] == pytest.approx(abs(signed), abs=1e-6)
+    assert found["code"] == 19
+    assert found["done_cycles"] == pytest.approx(22.92, abs=1e-3)
+
+
+def test_trim_code_reads_each_bit(tmp_path):
+    for code in (1, 2, 4, 8, 16, 21, 30):
+        trim_values(tmp_path / "values.txt", 16e-3, code=code)
+        assert trim.figures(trim.read_values(tmp_path / "values.txt"))["code"] == code
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_trim_at_a_rail_fails(tmp_path, code):
+    trim_values(tmp_path / "values.txt", 16e-3, code=code)
+    with pytest.raises(rf.MeasureError, match="rail"):
+        trim.figures(trim.read_values(tmp_path / "values.txt"))
+
+
+def test_trim_values_missing_or_garbled_fail(tmp_path, monkeypatch):
+    with pytest.raises(rf.MeasureError, match="can't read"):
+        trim.read_values(tmp_path / "absent.txt")
+    trim_values(tmp_path / "values.txt", 16e-3, lines=["iq_extra = nan"])
+    with pytest.raises(rf.MeasureError, match="can't read the line"):
+        trim.read_values(tmp_path / "values.txt")
+    trim_values(tmp_path / "values.txt", 16e-3, lines=["garbage"])
+    with pytest.raises(rf.MeasureError, match="can't read the line"):
+        trim.read_values(tmp_path / "values.txt")
+    (tmp_path / "short.txt").write_text("vdd_level = 1.8\niq = 1.6e-2\n")
+    with pytest.raises(rf.MeasureError, match="no value for"):
+        trim.read_values(tmp_path / "short.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(rf.MeasureError):
+        trim.main(["--file", "absent.txt"])
