@@ -11,6 +11,10 @@ vsup vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vfeed vdd vdd_feed dc 0
 iref 0 iref dc 100u pwl(0 0 100n 100u)
 
+* With no supply the p-well has no path to any rail, and the first operating point left it
+* anywhere from 0 to 0.34 V, from where some mismatch samples failed to start. It starts discharged.
+.ic v(x1.pw)=0
+
 * CLOCK AND TESTER PINS
 vclk clk_s 0 pulse(0 {vdd} 10n 0.5n 0.5n 9.5n 20n)
 rclk clk_s clk 50

@@ -97,8 +97,9 @@ test or bench that now shows it.
      - serious
      - iq_error_pct is the magnitude of the error; the signed value is
        printed as iq_error_signed_pct. A search that ends at code 0 or 31
-       adds 100 to the figure, so it fails.
-     - trim bench
+       gives no figure, so its run fails.
+     - ``measure/trim.py`` with ``tests/test_measure.py`` (currents 5% and
+       31% low, 5% and 10% high; both rail codes); trim bench
    * - R2
      - A trim that runs while the override is on never sees the replica move
        and ends at code 0 or 31 with DONE high.
@@ -113,7 +114,8 @@ test or bench that now shows it.
      - moderate
      - The sparam bench runs ``.sp`` a second time with the board loss set
        for Q = 10 at 10 GHz and reports the lower mu.
-     - sparam bench (mu_min_q10, mu_min_q40, mu_min)
+     - sparam bench (mu_min_q10, mu_min_q40, mu_min);
+       ``tests/test_measure.py`` picks the lower mu in both orders
    * - R4
      - RST_N release is not synchronised; a release inside the recovery
        window lets some flops leave reset a clock later than others.

@@ -33,10 +33,10 @@ Time step too small under a fine maximum step
 
 The first trimtone and compression runs on transistors stopped at 50 ns with "Timestep too small" on the override source branch, while the supply was still ramping. Both ran the whole transient with a 10 ps maximum step, where the trim bench with a 2 ns maximum step had passed. The cause inside the solver was not isolated. Both benches now run with a 2 ns maximum step, and a PWL source with a corner every 8 ps from 900 ns puts breakpoints through the tone windows only.
 
-Reset started the logic simulator again
----------------------------------------
+Logic simulator could not start a second time
+---------------------------------------------
 
-The sparam bench applied the trimmed code with ``alterparam`` and ``reset``. The reset loaded Icarus a second time, which reported no ports ("mismatched XSPICE/co-simulator input counts: 5/0"), and the run was voided although the code (19) and both Touchstone files came out. The bench now changes the override sources and the board loss resistors with ``alter``, which needs no reset.
+The sparam bench trims in a transient and then runs an operating point and ``.sp`` with the trimmed code on the override pins. Every analysis after the transient set up d_cosim again, and the Icarus library, which can only run once in a process, came back with no ports ("mismatched XSPICE/co-simulator input counts: 5/0"). The run was voided although the code (19) and both Touchstone files came out. Changing the sources with ``alter`` in place of ``alterparam`` and ``reset`` did not help, since ``op`` and ``sp`` still set d_cosim up again. The search now runs as a Verilator model built by ngspice's vlnggen from a wrapper with one input and one output vector (rtl/trim_sar_cosim.sv), and each analysis gets a fresh model. The same sparam run at tt then gave code 19, 16.05 mA at the operating point and mu of 1.0001.
 
 Ladder full scale at the slow corner
 ------------------------------------
@@ -52,3 +52,13 @@ Comparator tail headroom
 ------------------------
 
 The first comparator tails (8/2 um) left only 0.15 V between the input common mode and the tail's saturation at ss. The tails are now 20/1 um, which leaves 0.24 V.
+
+Trim range off centre at the fast corner
+----------------------------------------
+
+The first whole signoff run put the untrimmed current at -8.5% at tt, -22.6% at ss and +37.2% at ff, so the nominal ff search ended at code 1 and 10 of its 30 mismatch samples at code 0. A device deck with the CS held at 0.53 V and the p-well at 0.186 V traced this to the VG reference diode. It was a single 7.1 um finger, which the kit models with another width bin than the 5 um fingers of the CS devices, and the two drifted apart with process and temperature (15.3, 14.7 and 20.5 mA at tt, ss and ff). With two 5 um fingers the same deck gave 13.3, 14.0 and 12.8 mA. The diode is now 10 um in two fingers, fed 125 uA in place of 100 uA for 16 mA at mid-code. The nominal trim runs then ended at codes 17, 18 and 14 at tt, ss and ff, from untrimmed errors of -4.2%, -11.1% and +4.9%.
+
+Start-up stalls in some mismatch samples
+----------------------------------------
+
+Six runs of the first whole signoff run (four trim samples, sparam and compression at ff) stopped within the first 2 ns of the supply ramp with "Timestep too small" at the buffer bias node IBUF. A 30 ns start-up deck at tt and ff with 30 samples each failed in 4 of 60 runs. In every case the first operating point, taken with no supply, had left the p-well at 0 to 0.34 V, because it has no path to a rail while nothing is powered. Delaying the reference current or adding 1 Tohm from every node to ground did not help. The benches now start the transient with the p-well discharged (``.ic v(x1.pw)=0``), and the same deck then passed 150 runs at tt, ss and ff.

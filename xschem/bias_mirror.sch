@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 1420 370 0 0 {name=l61 lab=PSRC2}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l62 lab=VDD}
 T {ILAD cascode} 1440 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=M15
-W=200
+W=250
 L=1
 nf=1
 mult=1
@@ -318,9 +318,9 @@ C {devices/lab_pin.sym} 1820 430 0 0 {name=l63 lab=PSRC3}
 C {devices/lab_pin.sym} 1780 400 0 1 {name=l64 lab=PGATE}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l66 lab=VDD}
-T {VG feed, 100 uA} 1840 440 0 0 0.2 0.2 {}
+T {VG feed, 125 uA} 1840 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=M16
-W=100
+W=125
 L=0.5
 nf=1
 mult=1
@@ -377,9 +377,9 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l77 lab=PSRC4}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l78 lab=VDD}
 T {VBN feed cascode} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M19
-W=7.1
+W=10
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -394,7 +394,7 @@ C {devices/lab_pin.sym} 1020 570 0 0 {name=l79 lab=VG}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l80 lab=VG}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l82 lab=VSS}
-T {VG reference: 1/141 of M1, 16 mA at mid-code} 1040 640 0 0 0.2 0.2 {}
+T {VG reference: two 5 um fingers like M1, so it tracks over corners} 1040 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 570 0 0 {name=l83 lab=VG}
 C {devices/lab_pin.sym} 1400 630 0 0 {name=l84 lab=VSS}

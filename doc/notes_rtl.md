@@ -1,6 +1,6 @@
 # Trim logic notes
 
-trim_sar searches the body-bias code MSB first, four clocks a bit. It runs inside ngspice through d_cosim (Icarus, `build/rtl/trim_sar.vvp`), and the OpenROAD flow synthesises it together with code_override, the RTL twin of the five kit mux2 cells in the top cell.
+trim_sar searches the body-bias code MSB first, four clocks a bit. It runs inside ngspice through d_cosim as a Verilator model (`build/rtl/trim_sar_cosim.so`, built by ngspice's vlnggen from rtl/trim_sar_cosim.sv), and the OpenROAD flow synthesises it together with code_override, the RTL twin of the five kit mux2 cells in the top cell.
 
 ## Ports
 
@@ -14,7 +14,7 @@ trim_sar searches the body-bias code MSB first, four clocks a bit. It runs insid
 | code[4:0] | out | 16 in reset and under override, the trim result after DONE |
 | done | out | High from the clock after the fifth decision until the next start |
 
-The d_cosim port order is the order above, and vector outputs map MSB first (`[c4 c3 c2 c1 c0 done]`).
+The wrapper trim_sar_cosim packs the ports into one input vector `[clk rst_n trim ovr_en cmp]` and one output vector `[c4 c3 c2 c1 c0 done]`, both MSB first, because vlnggen may reorder separate ports.
 
 ## Timing
 
@@ -47,7 +47,7 @@ The whole file runs in about one second.
 
 ## d_cosim check
 
-We ran a plain deck with the compiled vvp, adc_bridge inputs, dac_bridge outputs, the code turned into a voltage and a comparator behind a 60 ns delay line. Override was held to 300 ns, reset released at 100 ns, and a trim edge came at 1000 ns with a new target.
+Before the move to Verilator we ran a plain deck with the Icarus image of trim_sar, adc_bridge inputs, dac_bridge outputs, the code turned into a voltage and a comparator behind a 60 ns delay line. Override was held to 300 ns, reset released at 100 ns, and a trim edge came at 1000 ns with a new target.
 
 | Lag | Code after override fall (target 13) | Code after trim (target 21) | Clocks to DONE |
 |---|---|---|---|
@@ -58,7 +58,8 @@ DONE stayed low and the code stayed at 16 under override. The 75 ns run fails as
 
 ## Problems met
 
-- An adc_bridge with in_low below in_high passes an unknown state while the clock crosses the band, and Icarus treats both 0 to X and X to 1 as rising edges. The search then ran at twice the clock rate (DONE after 11.5 clocks), and with the real 67 ns analog delay every decision would be stale. The clock bridge must use in_low equal to in_high (0.5 vdd). The top cell's trim_a2d still has 0.4 vdd and 0.6 vdd and must be changed.
+- An adc_bridge with in_low below in_high passes an unknown state while the clock crosses the band, and Icarus treats both 0 to X and X to 1 as rising edges. The search then ran at twice the clock rate (DONE after 11.5 clocks), and with the real 67 ns analog delay every decision would be stale. The clock bridge must use in_low equal to in_high (0.5 vdd). The top cell's trim_a2d uses 0.5 vdd for both.
+- The Icarus library can be set up only once in an ngspice process, so an operating point or `.sp` after the trim transient saw a logic block with no ports. The Verilator model is built again for each analysis, which is why the top cell uses it.
 - d_cosim drives its outputs to 0 until the Verilog first changes them. With rst_n low from time zero, code reads 0 until the first clock edge (10 ns in the benches) and 16 after it. The supply ramp hides this, but a bench that starts the clock late sees code 0 meanwhile.
 - In Icarus 13 a `case` on a string variable in the testbench failed at run time with VVP operand errors and took the first branch for every name, so the bench selects its case with `if` on string equality.
 - Override is synchronised, so the search can still decide up to two clocks after OVR_EN rises while the analog already sees the override code. DONE can only rise on such a decision if OVR_EN rose within the last half clock before the final capture, and the analog path needs about 60 ns (35 ns settling, 25 ns comparator), far more than 10 ns. Every such search is restarted when OVR_EN falls.
