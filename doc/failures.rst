@@ -62,3 +62,14 @@ Start-up stalls in some mismatch samples
 ----------------------------------------
 
 Six runs of the first whole signoff run (four trim samples, sparam and compression at ff) stopped within the first 2 ns of the supply ramp with "Timestep too small" at the buffer bias node IBUF. A 30 ns start-up deck at tt and ff with 30 samples each failed in 4 of 60 runs. In every case the first operating point, taken with no supply, had left the p-well at 0 to 0.34 V, because it has no path to a rail while nothing is powered. Delaying the reference current or adding 1 Tohm from every node to ground did not help. The benches now start the transient with the p-well discharged (``.ic v(x1.pw)=0``), and the same deck then passed 150 runs at tt, ss and ff.
+
+OP1dB short at the slow corner
+------------------------------
+
+The second whole signoff run gave OP1dB of 8.40 dBm at tt, 4.11 dBm at ss and 8.90 dBm at ff. A copy of the compression bench that also wrote the preamp output, the CS gate and both ends of the cascode showed the cause at ss. The cascode gate sat at 0.91 VDD (1.47 V), the thick-oxide cascode needs 1.1 V of VGS at any corner, so the CS drain sat at 0.36 V, and it also swung by 45% of the drain swing. The CS left saturation on the negative peaks from about -18 dBm of input. Three attempts were run at ss and tt with the same bench copy, each on top of the one before:
+
+1. Cascode gate at 0.97 VDD: 5.75 dBm at ss, 9.55 dBm at tt.
+2. Cascode gate at 0.99 VDD and the cascode 3000 um wide in place of 2000 um (replica cascode 750 um): 6.94 dBm at ss, 10.52 dBm at tt.
+3. As 2, with the cascode gate bypass raised from 1.8 pF to 12.8 pF (80 x 80 um MIM). The 1.8 pF was smaller than the cascode's own gate capacitance, so the gate followed the source at 2.5 GHz. This gave 9.24 dBm at ss and 11.84 dBm at tt, with S21 of 23.1 dB, S11 of -11.3 dB and mu of 1.0001 at ss in the sparam bench.
+
+The design keeps attempt 3. Since the higher cascode gate also raised the untrimmed current (nominal codes 13, 15 and 7 at tt, ss and ff), the VG feed was cut from 125 uA to 115 uA, and the nominal trims then ended at codes 16, 18 and 10. The compression bench then gave 11.86, 9.26 and 10.91 dBm at tt, ss and ff, with peak cascode VDS of 2.88 V and VGD of 1.86 V at ff, inside the 5 V device's rating.

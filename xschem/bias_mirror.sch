@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 1420 370 0 0 {name=l61 lab=PSRC2}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l62 lab=VDD}
 T {ILAD cascode} 1440 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=M15
-W=250
+W=230
 L=1
 nf=1
 mult=1
@@ -318,9 +318,9 @@ C {devices/lab_pin.sym} 1820 430 0 0 {name=l63 lab=PSRC3}
 C {devices/lab_pin.sym} 1780 400 0 1 {name=l64 lab=PGATE}
 C {devices/lab_pin.sym} 1820 370 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l66 lab=VDD}
-T {VG feed, 125 uA} 1840 440 0 0 0.2 0.2 {}
+T {VG feed, 115 uA} 1840 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=M16
-W=125
+W=115
 L=0.5
 nf=1
 mult=1
@@ -424,14 +424,14 @@ C {devices/lab_pin.sym} 2200 630 0 0 {name=l90 lab=VSS}
 T {VBN decoupling} 2240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=R3
 W=1
-L=12
+L=1
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 770 0 0 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 200 830 0 0 {name=l92 lab=VCAS}
 C {devices/lab_pin.sym} 180 800 0 1 {name=l93 lab=VSS}
-T {VCAS divider, 0.91 VDD keeps the CS out of triode at the current peak} 240 840 0 0 0.2 0.2 {}
+T {VCAS at 0.99 VDD, since the cascode VGS of 1.1 V leaves the CS only 0.5 V at ss} 240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=R4
 W=1
 L=120

@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 1800 -30 0 0 {name=l14 lab=VCAS}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l15 lab=CAS_GATE}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l16 lab=VSS}
 T {damps the cascode gate} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=C2 model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l17 lab=CAS_GATE}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l18 lab=VSS}
-T {local RF ground for the cascode gates} 2240 40 0 0 0.2 0.2 {}
+T {RF ground for the cascode gates, well above their 6 pF of Cgs} 2240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 200 0 0 {name=M3
 W=1000
 L=0.5
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 220 170 0 0 {name=l19 lab=OUT}
 C {devices/lab_pin.sym} 180 200 0 1 {name=l20 lab=CAS_GATE}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l21 lab=SOURCE}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l22 lab=VSS}
-T {cascode half: two halves keep 2 mA/um gm at the current peak} 240 240 0 0 0.2 0.2 {}
+T {cascode section: three keep its VGS low and its source quiet at the current peak} 240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 200 0 0 {name=M5
 W=1000
 L=0.5
@@ -115,11 +115,11 @@ C {devices/lab_pin.sym} 620 170 0 0 {name=l23 lab=OUT}
 C {devices/lab_pin.sym} 580 200 0 1 {name=l24 lab=CAS_GATE}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l25 lab=SOURCE}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l26 lab=VSS}
-T {cascode half, same as M3} 640 240 0 0 0.2 0.2 {}
+T {cascode section, same as M3} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 200 0 0 {name=M4
-W=500
+W=750
 L=0.5
-nf=50
+nf=75
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 1020 170 0 0 {name=l27 lab=REP}
 C {devices/lab_pin.sym} 980 200 0 1 {name=l28 lab=CAS_GATE}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l29 lab=REP_SOURCE}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l30 lab=VSS}
-T {replica cascode: 1/4 of M3 and M5} 1040 240 0 0 0.2 0.2 {}
+T {replica cascode: 1/4 of M3, M5 and M6} 1040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C3 model=cap_mim_m3_1 W=63 L=63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 170 0 0 {name=l31 lab=PW}
 C {devices/lab_pin.sym} 1400 230 0 0 {name=l32 lab=VSS}
@@ -148,3 +148,22 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1800 230 0 0 {name=l33 lab=PW}
 C {devices/lab_pin.sym} 1800 170 0 0 {name=l34 lab=VDD}
 T {p-well to deep n-well junction} 1840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 400 0 0 {name=M6
+W=1000
+L=0.5
+nf=100
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l123 lab=OUT}
+C {devices/lab_pin.sym} 180 400 0 1 {name=l124 lab=CAS_GATE}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l125 lab=SOURCE}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l126 lab=VSS}
+T {third cascode section, same as M3} 240 440 0 0 0.2 0.2 {}
