@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Write xschem/bb_buffer.sch, the two-stage Miller buffer that drives PW."""
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from xschem_parts import mos as mos_text, res_high_po  # noqa: E402
 
 pins = [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUT"), ("iopin", "IBUF"),
         ("iopin", "VDD"), ("iopin", "VSS")]
@@ -32,20 +36,7 @@ def lab(x, y, net, flip=False):
     label[0] += 1
     out.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l{label[0]} lab={net}}}")
 for name, sym, x, y, w, l, nf, d, g, s, b, note in mos:
-    out.append(f"""C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 {{name={name}
-W={w}
-L={l}
-nf={nf}
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model={sym}
-spiceprefix=X
-}}""")
+    out.append(mos_text(sym, name, x, y, w, l, nf))
     top, bottom = (s, d) if sym.startswith("pfet") else (d, s)
     lab(x + 20, y - 30, top)
     lab(x - 20, y, g, flip=True)
@@ -56,12 +47,7 @@ out.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C1 model=cap_mi
 lab(1000, 170, "FIRST")
 lab(1000, 230, "ZERO")
 out.append("T {Miller cap, about 1.2 pF, crossover near 40 MHz} 1040 240 0 0 0.2 0.2 {}")
-out.append("""C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=R1
-W=1
-L=2.5
-model=res_high_po
-spiceprefix=X
-mult=1}""")
+out.append(res_high_po("R1", 1400, 200, 1, 2.5))
 lab(1400, 170, "ZERO")
 lab(1400, 230, "OUT")
 lab(1380, 200, "VSS", flip=True)

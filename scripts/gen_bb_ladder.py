@@ -3,28 +3,15 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from xschem_parts import mos, res_high_po  # noqa: E402
+
 BITS = 5
 TAPS = 2 ** BITS
 UNIT_L = 2.38  # um at W = 2 um, about 590 ohm: puts code 31 at 0.395 V at ss, where ILAD reads 18.8 uA
 UNIT_W = 2
 SWITCH_W = 1
 PITCH = 400
-
-MOS_BODY = """W={w}
-L={l}
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model={model}
-spiceprefix=X
-}}"""
-
-
 class Sheet:
     def __init__(self):
         self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
@@ -41,15 +28,13 @@ class Sheet:
         self.lines.append(f"C {{devices/{kind}.sym}} -200 {y} 0 0 {{name=p{index} lab={net}}}")
 
     def resistor(self, name, x, y, top, bottom, body):
-        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name}\n"
-                          f"W={UNIT_W}\nL={UNIT_L}\nmodel=res_high_po\nspiceprefix=X\nmult=1}}")
+        self.lines.append(res_high_po(name, x, y, UNIT_W, UNIT_L))
         self.label(x, y - 30, top)
         self.label(x, y + 30, bottom)
         self.label(x - 20, y, body, flip=True)
 
     def mos(self, name, kind, x, y, drain, gate, source, body, w, l):
-        self.lines.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name={name}\n"
-                          + MOS_BODY.format(w=w, l=l, model=kind))
+        self.lines.append(mos(kind, name, x, y, w, l))
         top, bottom = (drain, source) if kind.startswith("nfet") else (source, drain)
         self.label(x + 20, y - 30, top)
         self.label(x - 20, y, gate, flip=True)

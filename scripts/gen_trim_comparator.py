@@ -1,21 +1,10 @@
 #!/usr/bin/env python3
 """Write xschem/trim_comparator.sch, the trim comparator and its two sense resistors."""
+import sys
 from pathlib import Path
 
-MOS_PROPS = """W={w}
-L={l}
-nf={nf}
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model={model}
-spiceprefix=X
-}}"""
-
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from xschem_parts import mos as mos_text, res_high_po  # noqa: E402
 P = dict(
     unit_w=5, unit_l=7.3,
     load_w=1, load_l=156,
@@ -53,7 +42,7 @@ def note(x, y, text):
 def res(p, m, w, l, text):
     x, y = place()
     state["r"] += 1
-    lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name=R{state['r']}\nW={w}\nL={l}\nmodel=res_high_po\nspiceprefix=X\nmult=1}}")
+    lines.append(res_high_po(f"R{state['r']}", x, y, w, l))
     lab(x, y - 30, p)
     lab(x, y + 30, m)
     lab(x - 20, y, "VSS", True)
@@ -64,8 +53,7 @@ def mos(kind, d, g, s, b, size, text):
     w, l, nf = size
     x, y = place()
     state["m"] += 1
-    model = kind
-    lines.append(f"C {{sky130_fd_pr/{kind}.sym}} {x} {y} 0 0 {{name=M{state['m']}\n" + MOS_PROPS.format(w=w, l=l, nf=nf, model=model))
+    lines.append(mos_text(kind, f"M{state['m']}", x, y, w, l, nf))
     pmos = kind.startswith("pfet")
     lab(x + 20, y + 30 if pmos else y - 30, d)
     lab(x - 20, y, g, True)

@@ -17,7 +17,8 @@ GENERATED = {
 def test_committed_schematic_matches_its_generator(tmp_path, script, schematic):
     (tmp_path / "scripts").mkdir()
     (tmp_path / "xschem").mkdir()
-    shutil.copy(ROOT / "scripts" / script, tmp_path / "scripts" / script)
+    for name in (script, "xschem_parts.py"):
+        shutil.copy(ROOT / "scripts" / name, tmp_path / "scripts" / name)
     subprocess.run([sys.executable, str(tmp_path / "scripts" / script)], check=True)
     written = (tmp_path / "xschem" / schematic).read_text()
     assert written == (ROOT / "xschem" / schematic).read_text()

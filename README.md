@@ -20,27 +20,32 @@ The leaf cells are xschem schematics in xschem/, the top cell is hand-written SP
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/cumbodytrim.toml` at commit 4fa4af5 on the schematics with estimated wire loads (nothing is drawn yet). Corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, high R and C) and ff (1.98 V, -40 C, low R and C).
+Every figure in the table comes from one run of `signoff run signoff/cumbodytrim.toml` at commit 88178b5, on the schematics with estimated wire loads (nothing is drawn yet). Corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, high R and C) and ff (1.98 V, -40 C, low R and C).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| S21, 2.3 to 2.7 GHz, worst | at least 13 dB | 23.40 | 22.40 | 24.82 | met |
-| OP1dB at 2.5 GHz | at least 7 dBm | 8.40 | 4.11 | 8.90 | missed at ss |
-| S11, 2.3 to 2.7 GHz, worst | at most -8 dB | -14.01 | -10.50 | -24.78 | met |
+| S21, 2.3 to 2.7 GHz, worst | at least 13 dB | 24.15 | 23.14 | 26.17 | met |
+| OP1dB at 2.5 GHz | at least 7 dBm | 11.86 | 9.26 | 10.91 | met |
+| S11, 2.3 to 2.7 GHz, worst | at most -8 dB | -15.47 | -11.27 | -23.18 | met |
 | mu, 0.1 to 10 GHz | at least 1 | 1.0001 | 1.0001 | 1.0001 | met |
-| Iq error after trim | at most 6% | 0.00 | 1.18 | 0.44 | met |
-| Iq error after trim, 30 mismatch samples a corner | at most 6% | | | | met, worst 4.34% (ff) |
-| Iq error at mid-code before trim, 90 samples (printed) | | | | | -18.6% to +13.3% |
+| Iq error after trim | at most 6% | 0.71 | 1.29 | 0.78 | met |
+| Iq error after trim, 30 mismatch samples a corner | at most 6% | | | | met, worst 4.46% (ff) |
+| Iq error at mid-code before trim, 90 samples (printed) | | | | | -19.3% to +26.7% |
 | Clock cycles from start to DONE | at most 24 | 22.92 | 23.07 | 22.87 | met |
-| Replica ratio error, 3 sigma of 30 samples | within 3% | -3.68 to +1.94 | | | missed at tt |
+| Replica ratio error, 3 sigma of 30 samples | within 3% | -3.66 to +2.01 | | | missed |
 | Comparator offset, 3 sigma of 30 samples | within 2% | -0.73 to +0.69 | | | met |
-| Buffer phase margin, worst of codes 1, 16, 31 | at least 45 deg | 65.3 | 66.8 | 69.5 | met |
-| DC power without drive | at most 85 mW | 47.5 | | | met |
-| Trim then 2.5 GHz tone, gain | at least 13 dB | 23.97 | 23.09 | 25.13 | met |
-| PAE at OP1dB (stretch) | at least 10% | 12.1 | | | met |
+| Buffer phase margin, worst of codes 1, 16, 31 | at least 45 deg | 65.5 | 67.1 | 69.6 | met |
+| DC power without drive | at most 85 mW | 47.8 | | | met |
+| Trim then 2.5 GHz tone, gain | at least 13 dB | 24.83 | 23.97 | 26.60 | met |
+| PAE at OP1dB (stretch) | at least 10% | 21.2 | | | met |
+| S11 (stretch) | at most -10 dB | -15.47 | -11.27 | -23.18 | met |
 | P-well diode current, ff at 85 C, code 31 (printed) | | | | 37.95 uA | |
 
-The trim ended at code 17 at tt, 18 at ss and 14 at ff. The comparator decides in 9.2 ns at a 3 mV overdrive, and the buffer settles a half-scale step in 21 ns at tt (25 ns at ss). The model, logic bench and flow rows are not built yet. signoff/pending lists every open row and part with its reason, and doc/failures.rst has the design failures met on the way.
+The trim ended at code 16 at tt, 18 at ss and 10 at ff. In the same run the buffer settled a half-scale step in 20.9 ns at tt and 25.2 ns at ss, and the compression bench put the peak cascode VDS at 2.88 V and its VGD at 1.86 V at ff. A nominal comparator run (`signoff sim signoff/cumbodytrim.toml comparator --samples 0`, same commit) gave a decision delay at 3 mV of overdrive of 9.2 ns at tt, 11.0 ns at ss and 7.6 ns at ff. The replica reads 1.0% low at tt in the nominal replica run, which is most of the replica ratio miss. The model, logic bench and flow rows are not built yet. signoff/pending lists every open row and part with its reason, and doc/failures.rst has the design failures met on the way.
+
+![Compression at 2.5 GHz](doc/plots/compression.png)
+
+The plot is drawn by scripts/plot_compression.py from the compression runs of the same signoff run.
 
 ## Running
 
@@ -69,4 +74,4 @@ CPU time of one run at tt on this machine, measured with `/usr/bin/time` around 
 | buffer_loop | 2.9 s | 3 |
 | pwell | 1.3 s | 1 (ff at 85 C) |
 
-The whole `signoff run` took 17.6 minutes on 8 cores (135 CPU minutes).
+The whole `signoff run` at commit 88178b5 took 16.2 minutes on 8 cores (124 CPU minutes). The times above were measured at commit 708ae39 and e3c31de, before the cascode change, which does not change the size of the circuit much.
