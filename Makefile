@@ -3,7 +3,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
 CELLS    := bias_mirror preamp pa_core bb_ladder bb_buffer trim_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
-RTL      := rtl/trim_sar.sv rtl/code_override.sv
 VLNGGEN  ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
 .PHONY: all netlists rtl test signoff trimtone clean

@@ -1,9 +1,8 @@
 * Off-core board model: lumped L-matches and drain feed
 * Every inductor is L in parallel with R and every capacitor is C in series with R,
-* for Q = 10 at 2.5 GHz. A bench sets qscale = 4 for Q of at least 10 up to 10 GHz.
+* for Q = 10 at 2.5 GHz. The sparam bench alters these resistors for Q of at least 10 up to 10 GHz.
 
-.param qscale=1
-.param board_q='qscale*10'
+.param board_q=10
 .param board_w='2*3.14159265*2.5e9'
 
 * INPUT MATCH

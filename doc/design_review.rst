@@ -128,4 +128,4 @@ test or bench that now shows it.
 Where the runs disagree with the plan
 -------------------------------------
 
-The replica bench does not confirm the DR3 estimate. With the replica drain 0.5 V below the main drain, the replica reads 1.0% low at tt (0.7% at ss, 1.4% at ff) in the nominal replica runs at commit 88178b5, against the 0.3% that the plan expected from the g5v0d10v5 cascodes. Together with a mismatch sigma of 0.94%, this leaves the replica_ratio row (DR5) missed at tt, and it is listed in signoff/pending. The quiescent current rows that the replica serves are met, since the trim lands within 4.5% of 16 mA in every one of the 90 mismatch samples of the signoff run at the same commit.
+The replica bench does not confirm the DR3 estimate. With the replica drain 0.5 V below the main drain, the replica reads 1.0% low at tt (0.7% at ss, 1.4% at ff) in the nominal replica runs on the schematic at commit 88178b5, against the 0.3% that the plan expected from the g5v0d10v5 cascodes. Together with a mismatch sigma of 0.94%, this leaves the replica_ratio row (DR5) missed at tt, and it is listed in signoff/pending. The quiescent current rows that the replica serves are met, since the trim lands within 4.5% of 16 mA in every one of the 90 mismatch samples of the signoff run at the same commit.
