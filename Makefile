@@ -9,13 +9,22 @@ VLNGGEN  ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr
 
 all: netlists rtl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/xschem/pa_core_schematic.spice $(BUILD)/spice/cumbodytrim_schematic.spice
 
 # Each cell is netlisted on its own, so several xschem runs never share undo files.
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# The schematic mu row keeps pa_core's schematic under another name, since pa_core itself runs extracted.
+$(BUILD)/xschem/pa_core_schematic.spice: $(BUILD)/xschem/pa_core.spice
+	sed 's/^\*\*\.subckt pa_core /**.subckt pa_core_schematic /' $< > $@
+
+$(BUILD)/spice/cumbodytrim_schematic.spice: spice/cumbodytrim.spice
+	@mkdir -p $(@D)
+	sed 's/ pa_core$$/ pa_core_schematic/' $< > $@
+	@grep -q ' pa_core_schematic$$' $@ || { echo "$@: no pa_core instance"; rm -f $@; exit 1; }
 
 rtl: $(BUILD)/rtl/trim_sar_cosim.so
 
