@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand from the kit's
 model files; nothing was simulated at that stage. A second review of the plan
-added R1 to R4. Each row gives the failing case, its severity, the fix, and the
-test or bench that now shows it.
+added R1 to R4. After the first whole circuit landed, the plan for the layout,
+the model, the trim logic, the planted faults and the crossings was reviewed in
+the same way, from the plan and the first landing's figures, which added DR12 to
+DR20. Each row gives the failing case, its severity, the fix, and the test or
+bench that now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +127,73 @@ test or bench that now shows it.
        synchroniser, counted in the two start clocks.
      - ``tests/test_trim_sar.py``; recovery and removal checks in the flow
        are not built yet
+   * - DR12
+     - The replica row misses with N = 4 and with N = 2 alone: the replica
+       drain sits 0.5 V below the main drain and reads 1.0% low, and the
+       sigma is 0.94%.
+     - serious
+     - Output stage from equal units (one schematic instance a drawn unit)
+       with a 1:2 replica, and a replica cascode of 19 units in place of 15,
+       whose lower VGS lifts the replica CS drain back.
+     - replica_ratio in both configurations, on the extracted layout;
+       doc/failures.rst records the three attempts
+   * - DR13
+     - Extraction writes a device a finger with coupling capacitors, and
+       every bench that holds pa_core could take two to four times longer.
+     - serious
+     - One extracted trim run and one tone run are timed on the first array;
+       the project's own merged extraction goes to the ``extracted`` key if
+       CI would pass 30 minutes.
+     - bench CPU times and the CI time in the README
+   * - DR14
+     - The OFDM test signal's own spectrum fails the ACPR row or masks the
+       driver.
+     - serious
+     - A 512-point IFFT at 160 MS/s with a cyclic prefix and a linear-phase
+       FIR; the clean input's ACPR is printed and held to -45 dBc.
+     - not built yet (model bench)
+   * - DR15
+     - A circuit fault meant to move the model is caught by no model row,
+       because the model is compared only with its own run.
+     - serious
+     - The model bench prints its own OP1dB from the ss tables, held to
+       7 dBm at ss, and the model fault pulls the ss compression below it.
+     - not built yet (model bench and its fault)
+   * - DR16
+     - Magic's latch-up rules (LU.2, LU.2.1) hold every n+ diffusion near a
+       tap in its own well; a unit array with only a ring fails DRC.
+     - serious
+     - Tap rows between unit rows in both arrays, symmetric about the
+       centroid.
+     - drc of pa_core
+   * - DR17
+     - Magic extracts neither the p-well to deep n-well junction nor the
+       vertical NPN, so either inside pa_core's schematic fails LVS.
+     - moderate
+     - Both sit in the top cell beside xpa, sized from the drawn areas.
+     - lvs of pa_core; pwell bench
+   * - DR18
+     - y = G(|x|) exp(j Phi) x/|x| is 0/0 at x = 0, and OFDM peaks run past
+       a sweep that ends near compression.
+     - moderate
+     - y = g(|x|) exp(j Phi(|x|)) x with g(0) the small-signal gain, a sweep
+       at least 6 dB past the input 1 dB point, and a failure beyond the
+       table.
+     - not built yet (model bench and its pytest cases)
+   * - DR19
+     - A logic bench with no corners can't take tables from transistor runs,
+       and committed tables go stale.
+     - moderate
+     - Synthetic monotonic tables over the plan's range and a comparator
+       that settles within 63 ns, with a 71 ns case that must fail.
+     - not built yet (logic bench)
+   * - DR20
+     - Without a reset synchroniser a release inside the recovery window
+       lets some flops leave reset a clock late.
+     - moderate
+     - Already in the first landing (R4): a two-flop release synchroniser.
+     - ``tests/test_trim_sar.py``; recovery and removal in the flow are not
+       built yet
 
 Where the runs disagree with the plan
 -------------------------------------

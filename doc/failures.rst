@@ -73,3 +73,14 @@ The second whole signoff run gave OP1dB of 8.40 dBm at tt, 4.11 dBm at ss and 8.
 3. As 2, with the cascode gate bypass raised from 1.8 pF to 12.8 pF (80 x 80 um MIM). The 1.8 pF was smaller than the cascode's own gate capacitance, so the gate followed the source at 2.5 GHz. This gave 9.24 dBm at ss and 11.84 dBm at tt, with S21 of 23.1 dB, S11 of -11.3 dB and mu of 1.0001 at ss in the sparam bench.
 
 The design keeps attempt 3. Since the higher cascode gate also raised the untrimmed current (nominal codes 13, 15 and 7 at tt, ss and ff), the VG feed was cut from 125 uA to 115 uA, and the nominal trims then ended at codes 16, 18 and 10. The compression bench then gave 11.86, 9.26 and 10.91 dBm at tt, ss and ff, with peak cascode VDS of 2.88 V and VGD of 1.86 V at ff, inside the 5 V device's rating.
+
+Replica ratio off by the drain voltage
+--------------------------------------
+
+The first output stage (1:4 replica, replica cascode at its share) missed the replica_ratio row in the signoff run at 88178b5, with a 3-sigma range of -3.66% to +2.01% at tt on the schematic. The replica read 1.0% low at tt, 0.7% at ss and 1.4% at ff, and the mismatch sigma was 0.94%. A scratch copy of the replica bench with the sense drop set to zero gave no error at any corner, so the whole systematic part comes from the replica drain sitting 0.5 V below the main drain. The thick-oxide cascode passes enough of that drop to its source to move the short-channel CS current. Three attempts were run in nominal scratch copies of the replica bench at tt, ss and ff, each on the schematic:
+
+1. The output stage rebuilt from equal units (CS units of 50 um in ten 5 um fingers, 20 main and 10 replica, cascode units of 100 um) with a 1:2 replica and the replica cascode at its share (15 units): -1.03%, -0.78% and -1.40%. The ratio alone does not touch the drain-voltage error.
+2. The replica cascode at 20 units: +0.34%, +0.38% and +0.25%. Its lower current density lowers its VGS and lifts the replica CS drain by more than the drain drop takes away.
+3. The replica cascode at 19 units: +0.11%, +0.19% and -0.03%, so the systematic part stays under 0.2% over the corners.
+
+The design keeps attempt 3, with the comparator's R_rep halved (18 strings of two units) for the 8 mA replica. The replica row at tt with 30 samples (``signoff sim signoff/cumbodytrim.toml replica --corner tt`` at c3b5906) then gave a sigma of 0.82% and a 3-sigma range of -2.27% to +2.64%, met on the schematic. The same row on pa_core alone (benches/replica_core.sp, gate bias from a kit diode) gave a sigma of 0.95% and -2.88% to +2.81%, because another set of draws falls on the units. That is a thin margin, and the extracted row is the one that counts.
