@@ -84,3 +84,8 @@ The first output stage (1:4 replica, replica cascode at its share) missed the re
 3. The replica cascode at 19 units: +0.11%, +0.19% and -0.03%, so the systematic part stays under 0.2% over the corners.
 
 The design keeps attempt 3, with the comparator's R_rep halved (18 strings of two units) for the 8 mA replica. The replica row at tt with 30 samples (``signoff sim signoff/cumbodytrim.toml replica --corner tt`` at c3b5906) then gave a sigma of 0.82% and a 3-sigma range of -2.27% to +2.64%, met on the schematic. The same row on pa_core alone (benches/replica_core.sp, gate bias from a kit diode) gave a sigma of 0.95% and -2.88% to +2.81%, because another set of draws falls on the units. That is a thin margin, and the extracted row is the one that counts.
+
+Ladder full scale over 0.4 V at a crossing
+------------------------------------------
+
+The first crossings run (``make crossings`` at 7520416, schematic) put PW at 0.405 V at code 31 with fast transistors, 1.98 V, -40 C and high resistors. At ss the PMOS copy into ILAD reads about 6% low and partly cancels the high resistors, but at ff it is exact, so the high string alone sets full scale. The ladder unit is now 2.30 um long in place of 2.38 um. The pwell bench in the crossings configuration then gave 0.396 V at that crossing and 0.385 V at ss.

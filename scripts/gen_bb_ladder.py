@@ -8,7 +8,7 @@ from xschem_parts import mos, res_high_po  # noqa: E402
 
 BITS = 5
 TAPS = 2 ** BITS
-UNIT_L = 2.38  # um at W = 2 um, about 590 ohm: puts code 31 at 0.395 V at ss, where ILAD reads 18.8 uA
+UNIT_L = 2.30  # um at W = 2 um, about 570 ohm: code 31 stays under 0.4 V with fast transistors and high R
 UNIT_W = 2
 SWITCH_W = 1
 PITCH = 400
