@@ -1,4 +1,5 @@
 cumbodytrim compression at 2.5 GHz after the power-up trim
+.include $ROOT/spice/cumbodytrim.spice
 .include $ROOT/benches/harness.inc
 
 * RF SOURCE

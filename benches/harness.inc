@@ -1,6 +1,6 @@
 * Whole driver on its board, with the bench supply, reference and tester pins
+* The deck includes the top cell first, so that the schematic mu row can take a variant.
 
-.include $ROOT/spice/cumbodytrim.spice
 .include $ROOT/benches/board.inc
 
 .param ovr_en=0 ovr_code=0 trim_start=400n

@@ -1,4 +1,5 @@
 cumbodytrim supply power without drive
+.include $ROOT/spice/cumbodytrim.spice
 .include $ROOT/benches/harness.inc
 
 rsrc rf_p 0 50

@@ -13,6 +13,17 @@ xlad vbit vbit vbit vbit vbit ilad bbin vdd 0 bb_ladder
 xbuf bbin pw_drive pw_drive ibuf vdd 0 bb_buffer
 vpw pw_drive pw dc 0
 xpa in vg vcas pw out rep vdd 0 pa_core
+
+* P-WELL JUNCTION AND VERTICAL NPN
+* The junction is the top cell's xdpw. The NPN estimate sits in this bench only, because its
+* junctions repeat those of the MOS units and of xdpw, and in the top cell it would double the
+* p-well load; only its collector current is new. Note that ngspice's gmin across the junctions
+* of all 480 units adds about 1.7 nA to that current.
+xdpw pw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1500 perim=160
+.param npn_emitter_um2=480
+vnpn vdd npn_c dc 0
+xnpn npn_c pw 0 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m={npn_emitter_um2} mult={npn_emitter_um2}
+
 * Loads in place of the comparator's sense resistor and bias diode
 rcmp vdd icmp 5k
 ricomp icomp 0 35k
@@ -21,6 +32,7 @@ ricomp icomp 0 35k
 op
 let diode_ua = 1e6*i(vpw)
 let pw_v = v(pw)
-print diode_ua pw_v
+let npn_collector_ua = 1e6*i(vnpn)
+print diode_ua pw_v npn_collector_ua
 .endc
 .end

@@ -1,4 +1,5 @@
 cumbodytrim trim then a small 2.5 GHz tone
+.include $ROOT/spice/cumbodytrim.spice
 .include $ROOT/benches/harness.inc
 
 * RF SOURCE

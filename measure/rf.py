@@ -108,10 +108,14 @@ def mu_factor(s):
 
 
 def in_band(frequency, values, low, high):
+    """The values inside [low, high], with both edges interpolated, since a log sweep misses them."""
+    frequency = np.asarray(frequency)
+    values = np.asarray(values)
     band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     if not band.any():
         raise MeasureError(f"no frequency point between {low:.4g} and {high:.4g} Hz")
-    return np.asarray(values)[band]
+    edges = [np.interp(edge, frequency, values) for edge in (low, high) if frequency[0] <= edge <= frequency[-1]]
+    return np.concatenate([values[band], edges])
 
 
 def read_touchstone(path):

@@ -1,4 +1,8 @@
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -192,6 +196,7 @@ def test_band_worsts_in_both_orders():
 
 def test_lower_mu_of_the_two_boards_in_both_orders(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    touchstone(tmp_path / "core.s2p", *sweep_of(np.full(100, 15.0), np.full(100, -12.0)))
     for first, second in ((1.0, 3.0), (3.0, 1.0)):
         touchstone(tmp_path / "board_q10.s2p", *sweep_of(np.full(100, 15.0), np.full(100, -12.0), first))
         touchstone(tmp_path / "board_q40.s2p", *sweep_of(np.full(100, 15.0), np.full(100, -12.0), second))
@@ -203,6 +208,82 @@ def test_lower_mu_of_the_two_boards_in_both_orders(tmp_path, monkeypatch, capsys
         expected = (1 - 10 ** (-12 / 10)) / (10 ** (-12 / 20) * 0.01 * max(first, second) * 10 ** (15 / 20)
                                              + 0.01 * max(first, second) * 10 ** (15 / 20))
         assert float(printed["mu_min"]) == pytest.approx(expected, rel=1e-3)
+
+
+LOG_GRID = 0.1e9 * 10 ** (np.arange(401) / 200)
+
+
+def dip_of_mu(frequency, lowest, at_hz, width=0.05):
+    """Near-matched two-port whose mu is 1/|S12 S21| to 1 ppm: 2 away from the dip, lowest at at_hz."""
+    loop_gain = 0.5 + (1 / lowest - 0.5) * np.exp(-(np.log10(frequency / at_hz) / width) ** 2)
+    s = np.full((len(frequency), 2, 2), 1e-9, dtype=complex)
+    s[:, 1, 0] = -10 * loop_gain * np.exp(-1j * frequency / 1e9)
+    s[:, 0, 1] = 0.1
+    return frequency, s
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))}
+
+
+@pytest.mark.parametrize("index", [0, 37, 290, 400])
+def test_mu_minimum_and_its_frequency(index):
+    lowest, at_hz = sparam.mu_minimum(*dip_of_mu(LOG_GRID, 0.8, LOG_GRID[index]))
+    assert lowest == pytest.approx(0.8, rel=1e-6)
+    assert at_hz == pytest.approx(LOG_GRID[index], rel=1e-9)
+
+
+def test_mu_minimum_outside_the_span_is_ignored():
+    wide = 0.05e9 * 10 ** (np.arange(501) / 200)
+    frequency, s = dip_of_mu(wide, 0.9, wide[450])
+    s[:, 1, 0] *= np.where(wide < 0.1e9 * (1 - 1e-9), 3.0, 1.0)
+    lowest, at_hz = sparam.mu_minimum(frequency, s)
+    assert lowest == pytest.approx(0.9, rel=1e-6)
+    assert at_hz == pytest.approx(wide[450], rel=1e-9)
+
+
+def test_mu_minimum_needs_the_whole_span():
+    with pytest.raises(rf.MeasureError, match="sweep runs"):
+        sparam.mu_minimum(*dip_of_mu(LOG_GRID[20:], 0.8, LOG_GRID[100]))
+    with pytest.raises(rf.MeasureError, match="sweep runs"):
+        sparam.mu_minimum(*dip_of_mu(LOG_GRID[:-20], 0.8, LOG_GRID[100]))
+
+
+def test_core_and_board_mu_with_their_frequencies(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    touchstone(tmp_path / "core.s2p", *dip_of_mu(LOG_GRID, 1.3, LOG_GRID[330]))
+    for first, second in ((1.1, 1.6), (1.6, 1.1)):
+        touchstone(tmp_path / "board_q10.s2p", *dip_of_mu(LOG_GRID, first, LOG_GRID[60]))
+        touchstone(tmp_path / "board_q40.s2p", *dip_of_mu(LOG_GRID, second, LOG_GRID[250]))
+        sparam.main([])
+        printed = printed_figures(capsys)
+        assert printed["mu_min_q10"] == pytest.approx(first, abs=1e-4)
+        assert printed["mu_min_q40"] == pytest.approx(second, abs=1e-4)
+        assert printed["mu_min"] == pytest.approx(1.1, abs=1e-4)
+        worst_hz = LOG_GRID[60] if first < second else LOG_GRID[250]
+        assert printed["mu_min_ghz"] == pytest.approx(worst_hz / 1e9, abs=1e-4)
+        assert printed["mu_core_min"] == pytest.approx(1.3, abs=1e-4)
+        assert printed["mu_core_min_ghz"] == pytest.approx(LOG_GRID[330] / 1e9, abs=1e-4)
+
+
+def test_core_touchstone_missing_or_garbled_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name in ("board_q10.s2p", "board_q40.s2p"):
+        touchstone(tmp_path / name, *dip_of_mu(LOG_GRID, 1.2, LOG_GRID[100]))
+    script = Path(sparam.__file__)
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+
+    with pytest.raises(rf.MeasureError, match="core.s2p"):
+        sparam.main([])
+    run = subprocess.run([sys.executable, str(script)], env=environment, capture_output=True, text=True)
+    assert run.returncode != 0 and "core.s2p" in run.stderr
+
+    (tmp_path / "core.s2p").write_text("# Hz S RI R 50\n1e8 0 0 0.1 0 1 0 0 0\n5e9 0 0 0.1 0 x 0 0 0\n")
+    with pytest.raises(rf.MeasureError, match="core.s2p"):
+        sparam.main([])
+    run = subprocess.run([sys.executable, str(script)], env=environment, capture_output=True, text=True)
+    assert run.returncode != 0 and "core.s2p" in run.stderr and "mu_core_min" not in run.stdout
 
 
 def test_garbled_touchstone_fails(tmp_path):
@@ -263,3 +344,19 @@ def test_trim_values_missing_or_garbled_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(rf.MeasureError):
         trim.main(["--file", "absent.txt"])
+
+
+@pytest.mark.parametrize("slope", [1.0, -1.0])
+def test_band_edges_off_a_log_grid_are_judged(slope):
+    frequency = LOG_GRID
+    s21_db = 20 + slope * 10 * (frequency - 2.5e9) / 1e9
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 1, 0] = 10 ** (s21_db / 20)
+    s[:, 0, 0] = 10 ** ((-20 + slope * 10 * (frequency - 2.5e9) / 1e9) / 20)
+    s[:, 0, 1] = 0.01
+    s[:, 1, 1] = 1e-6
+    assert not np.isclose(frequency, 2.3e9, rtol=1e-6).any()
+    assert not np.isclose(frequency, 2.7e9, rtol=1e-6).any()
+    found = sparam.figures(frequency, s)
+    assert found["s21_min_db"] == pytest.approx(18.0, abs=1e-3)
+    assert found["s11_max_db"] == pytest.approx(-18.0, abs=1e-3)

@@ -1,0 +1,5 @@
+cumbodytrim S-parameters at the trimmed code, output stage on its schematic
+.include $ROOT/build/spice/cumbodytrim_schematic.spice
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/sparam.inc
+.end
