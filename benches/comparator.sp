@@ -1,7 +1,7 @@
 cumbodytrim trim comparator offset, trip point and decision delay
 * A slow ramp of the replica current finds the trip, and steps around that trip time the decision.
 
-.param ramp=1 ifar_high=8.6m inear_low=8.0m inear_high=8.2m ifar_low=7.6m
+.param ramp=1 ifar_high=17.2m inear_low=16.0m inear_high=16.4m ifar_low=15.2m
 
 vsup vdd 0 {vdd}
 iref 0 iref 100u
@@ -20,7 +20,7 @@ xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
 * Ramp up through the trip and back at about 19 mV/us of sense voltage. The decision lag on
 * this slope reads as about 0.3 mV of hysteresis, so the offset is the mean of both trips.
 vrep rep repsink 0
-iramp repsink 0 pwl(0 {ramp*7.8m} 200n {ramp*7.8m} 2.2u {ramp*8.4m} 2.4u {ramp*8.4m} 4.4u {ramp*7.8m})
+iramp repsink 0 pwl(0 {ramp*15.6m} 200n {ramp*15.6m} 2.2u {ramp*16.8m} 2.4u {ramp*16.8m} 4.4u {ramp*15.6m})
 
 * Steps from 30 mV on one side of the trip to 3 mV on the other, each way.
 istep repsink 0 pwl(0 {(1-ramp)*ifar_low} 100n {(1-ramp)*ifar_low} 100.1n {(1-ramp)*inear_high}

@@ -21,7 +21,7 @@ xpa in vg vcas pw out rep vdd 0 pa_core
 op
 let i_main_ma = 1e3*i(vmain)
 let i_rep_ma = 1e3*i(vrep_sense)
-let ratio_error_pct = 100*(2*i(vrep_sense)/i(vmain) - 1)
+let ratio_error_pct = 100*(i(vrep_sense)/i(vmain) - 1)
 print i_main_ma i_rep_ma ratio_error_pct
 .endc
 .end

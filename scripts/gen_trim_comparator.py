@@ -62,15 +62,15 @@ def mos(kind, d, g, s, b, size, text):
     note(x, y, text)
 
 
-# sense resistors, one unit, R_ref / R_rep = 81
+# sense resistors, one unit, R_ref / R_rep = 162
 uw, ul = P["unit_w"], P["unit_l"]
 nodes = ["VDD"] + [f"REF{i}" for i in range(1, 9)] + ["ICMP"]
 for i in range(9):
     text = "unit: 5 um wide for 0.45 mA a string" if i == 0 else "R_ref, nine units in series"
     res(nodes[i], nodes[i + 1], uw, ul, text)
-for i in range(1, 19):
-    res("VDD", f"REP{i}", uw, ul, "R_rep, eighteen strings of two units")
-    res(f"REP{i}", "REP", uw, ul, "R_rep, eighteen strings of two units")
+for i in range(1, 37):
+    res("VDD", f"REP{i}", uw, ul, "R_rep, 36 strings of two units")
+    res(f"REP{i}", "REP", uw, ul, "R_rep, 36 strings of two units")
 
 # bias
 mos("nfet_01v8", "ICOMP", "ICOMP", "VSS", "VSS", P["bias"], "takes the 20 uA ICOMP bias, low VGS")
