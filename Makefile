@@ -5,9 +5,9 @@ CELLS    := bias_mirror preamp pa_core bb_ladder bb_buffer trim_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 VLNGGEN  ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all netlists rtl test signoff trimtone clean
+.PHONY: all netlists rtl test signoff trimtone crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS) $(BUILD)/xschem/pa_core_schematic.spice $(BUILD)/spice/cumbodytrim_schematic.spice
 
@@ -37,6 +37,16 @@ $(BUILD)/rtl/trim_sar_cosim.so: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	@test -f $(BUILD)/rtl/verilator/trim_sar_cosim.so || { cat $(BUILD)/rtl/verilator/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
 	cp $(BUILD)/rtl/verilator/trim_sar_cosim.so $@
 
+# The script also writes Magic's extraction with the fingers of each unit merged.
+.PHONY: layout
+layout: $(BUILD)/layout/pa_core.gds
+
+$(BUILD)/layout/pa_core.gds: layout/pa_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > $(@D)/magic.log 2>&1
+	@grep -q "Generating output for cell pa_core" $(@D)/magic.log && test -s $@ || { tail -20 $(@D)/magic.log; echo "$@: not written"; exit 1; }
+
 test: all
 	python3 -m pytest -q tests
 
@@ -45,6 +55,9 @@ signoff: all
 
 trimtone: all
 	signoff sim signoff/cumbodytrim.toml trimtone --corner tt
+
+crossings: netlists
+	python3 scripts/crossings.py -j 3
 
 clean:
 	rm -rf $(BUILD)

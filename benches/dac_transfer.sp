@@ -26,7 +26,7 @@ xpa in vg vcas pw out rep vdd 0 pa_core
 
 * P-WELL JUNCTION
 * The deep n-well diode sits in the top cell, so it is repeated here.
-xdpw pw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1500 perim=160
+xdpw pw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=2536 perim=203
 
 * Loads in place of the comparator's sense resistor and bias diode
 rcmp vdd icmp 5k

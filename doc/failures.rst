@@ -89,3 +89,25 @@ Ladder full scale over 0.4 V at a crossing
 ------------------------------------------
 
 The first crossings run (``make crossings`` at 7520416, schematic) put PW at 0.405 V at code 31 with fast transistors, 1.98 V, -40 C and high resistors. At ss the PMOS copy into ILAD reads about 6% low and partly cancels the high resistors, but at ff it is exact, so the high string alone sets full scale. The ladder unit is now 2.30 um long in place of 2.38 um. The pwell bench in the crossings configuration then gave 0.396 V at that crossing and 0.385 V at ss.
+
+Output stage layout first cut
+-----------------------------
+
+The first runs of ``signoff run signoff/pa_core.toml --only drc,lvs,pex`` on layout/pa_core.tcl met these faults, each fixed in the script:
+
+- Magic's via.5a flagged metal 1 around via 1: a 0.26 um via sat on the generator's 0.23 um source and drain stripes. Every strapped stripe is now 0.26 um wide over its whole length.
+- LVS found five MIM capacitors where the schematic has three. The generator joins the bottom plates of C2 only within a column, and one column was strapped. A metal 3 bar now joins every bottom plate.
+- Metal 1 spacing (met1.2 and met1.3b in Magic, m1.3ab in KLayout) failed once the dummy rows became separate unit cells, since their wide plates sat 0.2 um from the end dummies. Each dummy row now has one continuous plate.
+- A row of units with only the outer p-well ring left the centre of the CS array about 26 um from a tap, against Magic's LU.2.1 reach of about 15 um (21 errors). Two tap rows, symmetric about the centre row, clear it.
+
+Magic's merged extraction, which keeps one device a unit, needed four more changes. The fingers were first joined only in the parent cell, so nothing merged, and each unit cell now holds its own straps. The units' bodies floated because a child's substrate does not reach a p-well inside a deep n-well in a hierarchical extraction, so each CS unit cell carries its own deep n-well and p-well. ext2spice left the top cell's substrate as a stray node, which the script renames to VSS. signoff refused the MIM array cells as subcircuits named like kit devices, so the MIM and resistor cells are flattened into the top cell.
+
+Extraction of the whole driver too slow for CI
+----------------------------------------------
+
+signoff's own extraction of the first array writes a device a finger (959 devices with 38 coupling capacitors). One trim run at tt with it took 431 s of CPU (``signoff sim signoff/cumbodytrim.toml trim --corner tt --samples 0`` at 7520416 with the first layout, timed with ``/usr/bin/time``), against about 70 s on the schematic, and one trimtone run took 479 s against 76 s. The 93 trim runs alone would then take about 11 CPU hours. The whole-driver configuration therefore takes the project's own Magic extraction through the ``extracted`` key, with the fingers of each unit merged into one device. Magic writes such a unit as one 5 um finger with M = 10, which gives the whole unit one finger's mismatch draw and overstated the replica sigma 2.3 times (2.16%). The layout script rewrites each merged unit as one device of ten fingers, as the schematic holds it. The drawn block's own configuration keeps signoff's extraction, a device a finger, for its replica row.
+
+P-well current taken through the DAC
+------------------------------------
+
+With the drawn p-well junction in the pwell bench (2536 um2 in place of 1500 um2), the DAC's output current at ff, 85 C and code 31 came out at -11.5, +64.7 and +70 uA from operating points that differed only in that junction's size, and at +94 uA from a transient, while PW sat at 0.312 V in every run. The kit's pw2dn model warns that its IKR is too small at this area, and the operating point went through gmin stepping. The junction itself carried 39 pA in a run of its own. The bench now reads the forward current through ammeters into pa_core's p-well and into the NPN estimate's base, which gave 3.72 uA extracted with any junction size from 1 to 2536 um2 (``signoff sim signoff/cumbodytrim.toml pwell --corner ff --at temp=85``, uncommitted tree on top of 7605d9f). The earlier figure of 37.95 uA came from the DAC's current in the same way, so it is not comparable.

@@ -13,7 +13,7 @@ xpa PRE VG VCAS PW RFOUT REP VDD VSS pa_core
 
 * P-WELL JUNCTION
 * Magic does not extract the drawn p-well to deep n-well junction, so it sits here with the drawn area.
-xdpw PW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1500 perim=160
+xdpw PW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=2536 perim=203
 
 * BODY-BIAS DAC
 xlad D4 D3 D2 D1 D0 ILAD BBIN VDD VSS bb_ladder
