@@ -132,11 +132,12 @@ bench that now shows it.
        drain sits 0.5 V below the main drain and reads 1.0% low, and the
        sigma is 0.94%.
      - serious
-     - Output stage from equal units (one schematic instance a drawn unit)
-       with a 1:2 replica, and a replica cascode of 19 units in place of 15,
-       whose lower VGS lifts the replica CS drain back.
+     - Output stage from equal units (one schematic instance a drawn unit),
+       a replica cascode wider than its share (its lower VGS lifts the
+       replica CS drain back), and a 1:1 replica, since 1:2 still left the
+       row at its limit on the drawn layout.
      - replica_ratio in both configurations, on the extracted layout;
-       doc/failures.rst records the three attempts
+       doc/failures.rst records the attempts
    * - DR13
      - Extraction writes a device a finger with coupling capacitors, and
        every bench that holds pa_core could take two to four times longer.
@@ -198,4 +199,6 @@ bench that now shows it.
 Where the runs disagree with the plan
 -------------------------------------
 
-The replica bench does not confirm the DR3 estimate. With the replica drain 0.5 V below the main drain, the replica reads 1.0% low at tt (0.7% at ss, 1.4% at ff) in the nominal replica runs on the schematic at commit 88178b5, against the 0.3% that the plan expected from the g5v0d10v5 cascodes. Together with a mismatch sigma of 0.94%, this leaves the replica_ratio row (DR5) missed at tt, and it is listed in signoff/pending. The quiescent current rows that the replica serves are met, since the trim lands within 4.5% of 16 mA in every one of the 90 mismatch samples of the signoff run at the same commit.
+The replica bench did not confirm the DR3 estimate. With the replica drain 0.5 V below the main drain, the first replica read 1.0% low at tt (0.7% at ss, 1.4% at ff) on the schematic at commit 88178b5, against the 0.3% that the plan expected from the g5v0d10v5 cascodes. A replica cascode 27% wider than its share now takes that error under 0.2% at every corner.
+
+The plan expected a sigma of about 0.73% for a 1:2 replica. The schematic gave 0.82 to 0.95% and the drawn 1:2 array 0.92%, with a 3-sigma limit of +3.08% on the drawn block, so the replica is 1:1. That costs 14.4 mW at tt, inside the 85 mW row, and doc/failures.rst gives the figures.

@@ -90,6 +90,17 @@ Ladder full scale over 0.4 V at a crossing
 
 The first crossings run (``make crossings`` at 7520416, schematic) put PW at 0.405 V at code 31 with fast transistors, 1.98 V, -40 C and high resistors. At ss the PMOS copy into ILAD reads about 6% low and partly cancels the high resistors, but at ff it is exact, so the high string alone sets full scale. The ladder unit is now 2.30 um long in place of 2.38 um. The pwell bench in the crossings configuration then gave 0.396 V at that crossing and 0.385 V at ss.
 
+Replica ratio at its limit on the drawn 1:2 array
+-------------------------------------------------
+
+The first drawn array (1:2, 30 CS units, 49 cascode units) missed the replica row on signoff's extraction with a 3-sigma limit of +3.08% (``signoff run signoff/pa_core.toml`` on the uncommitted first layout on top of 7520416), with a mean of +0.34% and a sigma of 0.92%. The layout adds no offset (0.119% nominal against 0.115% on the schematic), so the random part sets the margin, and an earlier revision of the same array passed only because its fingers drew other samples. A fourth attempt makes the replica 1:1, with 20 replica units and 38 replica cascode units (the same 27% over the share as before). The nominal error stays at +0.12%, +0.19% and 0.00% at tt, ss and ff, and 30 samples at tt gave these 3-sigma ranges:
+
+- schematic, pa_core alone (benches/replica_core.sp): sigma 0.72%, -2.26% to +2.06%;
+- signoff's extraction of the redrawn array, a device a finger: sigma 0.58%, -1.66% to +1.81%;
+- the merged extraction, one device of ten fingers a unit: sigma 0.65%, -1.75% to +2.14%.
+
+The replica now carries 16 mA, the comparator's R_rep is 36 strings of two units, and DC power at tt is 69.1 mW on the schematic.
+
 Output stage layout first cut
 -----------------------------
 
