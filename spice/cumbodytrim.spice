@@ -20,7 +20,9 @@ xlad D4 D3 D2 D1 D0 ILAD BBIN VDD VSS bb_ladder
 xbuf BBIN PW PW IBUF VDD VSS bb_buffer
 
 * TRIM COMPARATOR
-xcmp REP ICMP ICOMP CMP VDD VSS trim_comparator
+xcmp REP_CMP ICMP ICOMP CMP VDD VSS trim_comparator
+* The replica's 16 mA shifts its drain by 16 mV an ohm of route, so the route is wide.
+rw_rep REP REP_CMP 1.4
 
 * WIRE LOAD ESTIMATES
 * Routes of 200 to 1000 um at about 0.1 fF/um, held until the top level is drawn and extracted.
