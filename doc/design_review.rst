@@ -7,7 +7,8 @@ model files; nothing was simulated at that stage. A second review of the plan
 added R1 to R4. After the first whole circuit landed, the plan for the layout,
 the model, the trim logic, the planted faults and the crossings was reviewed in
 the same way, from the plan and the first landing's figures, which added DR12 to
-DR20. Each row gives the failing case, its severity, the fix, and the test or
+DR20. The change to a 1:1 replica was reviewed in the same way and added R5
+to R9. Each row gives the failing case, its severity, the fix, and the test or
 bench that now shows it.
 
 .. list-table::
@@ -171,13 +172,15 @@ bench that now shows it.
      - Magic extracts neither the p-well to deep n-well junction nor the
        vertical NPN, so either inside pa_core's schematic fails LVS.
      - moderate
-     - Both sit in the top cell beside xpa, sized from the drawn areas.
+     - The junction sits in the top cell beside xpa with the drawn area. The
+       NPN estimate sits in the pwell bench, which reads its current, since
+       its junctions repeat those already modelled.
      - lvs of pa_core; pwell bench
    * - DR18
-     - y = G(|x|) exp(j Phi) x/|x| is 0/0 at x = 0, and OFDM peaks run past
+     - ``y = G(|x|) exp(j Phi) x/|x|`` is 0/0 at x = 0, and OFDM peaks run past
        a sweep that ends near compression.
      - moderate
-     - y = g(|x|) exp(j Phi(|x|)) x with g(0) the small-signal gain, a sweep
+     - ``y = g(|x|) exp(j Phi(|x|)) x`` with g(0) the small-signal gain, a sweep
        at least 6 dB past the input 1 dB point, and a failure beyond the
        table.
      - not built yet (model bench and its pytest cases)
@@ -195,6 +198,45 @@ bench that now shows it.
      - Already in the first landing (R4): a two-flop release synchroniser.
      - ``tests/test_trim_sar.py``; recovery and removal in the flow are not
        built yet
+   * - R5
+     - With a 1:1 replica, every ohm of metal that the 16 mA of R_rep shares
+       with R_ref but not with the input pair moves the trip point by 3.2%
+       at tt (3.9% at 0.417 V of drop).
+     - moderate
+     - When trim_comparator is drawn, R_ref's top and every R_rep string
+       top sit on one node fed by one strap, and the input pair reads REP at
+       the centre of its strap, away from where the current leaves.
+     - not built yet (the comparator stays schematic)
+   * - R6
+     - The REP route carries 16 mA, and each ohm lowers the replica drain by
+       16 mV (-2.5%/V at tt, up to -5.9%/V at ff, 1.62 V, 85 C).
+     - moderate
+     - The top cell carries a 1.4 ohm estimate of a wide metal 4 route
+       between pa_core's REP and the comparator.
+     - trim rows, which run through it
+   * - R7
+     - The replica bench held the replica drain 0.5 V below VDD at every
+       corner, while the real drop (100 uA times R_ref) runs from 0.42 to
+       0.59 V and reads -0.46% at ff, 1.62 V, 85 C with high R.
+     - moderate
+     - The replica bench loads REP with the comparator itself, so the drain
+       sits at the real drop at every corner.
+     - replica_ratio row; the crossings record
+   * - R8
+     - The junction areas were the schematic's estimate, and the buffer
+       loop left out the deep n-well junction on PW.
+     - minor
+     - The drawn area (2536 um2, 203 um) is used in the top cell and the
+       benches, and buffer_loop holds the junction.
+     - buffer_loop row
+   * - R9
+     - The plan's power table, layout text and planted fault still describe
+       a 1:2 replica; one string fewer of 36 in R_rep moves the trip by only
+       2.8%, which the 6% row would not reliably catch.
+     - minor
+     - The planted fault takes one unit out of R_ref's nine (-11%). The
+       crossings were run again on the 1:1 design.
+     - faults check of the trim row; doc/crossings.rst
 
 Where the runs disagree with the plan
 -------------------------------------

@@ -122,3 +122,8 @@ P-well current taken through the DAC
 ------------------------------------
 
 With the drawn p-well junction in the pwell bench (2536 um2 in place of 1500 um2), the DAC's output current at ff, 85 C and code 31 came out at -11.5, +64.7 and +70 uA from operating points that differed only in that junction's size, and at +94 uA from a transient, while PW sat at 0.312 V in every run. The kit's pw2dn model warns that its IKR is too small at this area, and the operating point went through gmin stepping. The junction itself carried 39 pA in a run of its own. The bench now reads the forward current through ammeters into pa_core's p-well and into the NPN estimate's base, which gave 3.72 uA extracted with any junction size from 1 to 2536 um2 (``signoff sim signoff/cumbodytrim.toml pwell --corner ff --at temp=85``, uncommitted tree on top of 7605d9f). The earlier figure of 37.95 uA came from the DAC's current in the same way, so it is not comparable.
+
+Buffer settling on the drawn p-well
+-----------------------------------
+
+With pa_core extracted, the buffer_loop bench at ss took 45.5 ns to settle a rising half-scale step to 1/8 LSB, against a 35 ns budget, while the schematic took 24.3 ns (``signoff sim signoff/cumbodytrim.toml buffer_loop`` at e7608c7). An AC drive of PW in the same deck gave 17.1 pF on the extracted block against 13.3 pF on the schematic, and the 1:1 replica had already added 20 units to the schematic's share. The falling step took only 15.7 ns, so the class A source was the limit. The source is now 25 diode units (500 uA) in place of 15 (300 uA). A scratch copy then settled in 25.1 ns at ss, 20.1 ns at tt and 14.3 ns at ff, with phase margins of 70.1, 68.7 and 69.8 degrees.

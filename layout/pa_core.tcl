@@ -405,6 +405,14 @@ foreach name {VSS VG OUT REP} {
     tag $name m4 [expr {$x0 + 1}] $y0 [expr {$x0 + 2}] $y1
 }
 
+# INNER NET LABELS
+# Benches probe these nets by their schematic names, which the merged extraction keeps only from labels.
+foreach name {GATE SOURCE REP_SOURCE CAS_GATE} {
+    lassign $buses($name) x0 x1 y0 y1
+    box [um [expr {$x0 + 1}]] [um $y0] [um [expr {$x0 + 2}]] [um $y1]
+    label $name c m4
+}
+
 # MERGED EXTRACTION
 # The hierarchy is extracted before flattening, so parallel fingers merge within each unit only.
 file mkdir $ext_dir
