@@ -23,7 +23,7 @@ Benches
 
    "bias_mirror", "mirror", "Each copy current through an ammeter into a resistor at about the voltage of its load in the top cell, against the drawn ratio (ICMP 1:1 of IREF, IBUF, ICOMP and ILAD 1:5), and VG, VBN and VCAS"
    "preamp", "preamp_ac", "Voltage gain from RFIN to the CS gate inside pa_core at 2.7 GHz, with a 50 ohm source through the board input match, pa_core driving the board output match into 50 ohm and PW held at 0.186 V"
-   "pa_core", "replica", "Replica to main current ratio with PW at 0.186 V"
+   "pa_core", "replica", "Replica to main current ratio with PW at 0.186 V and the replica drain on the comparator's own R_rep"
    "trim_comparator", "comparator", "Offset from a slow ramp, and the decision delay at 3 mV of overdrive"
    "bb_buffer", "buffer_loop", "Phase margin at codes 1, 16 and 31, and half-scale settling to 1/8 LSB"
    "bb_ladder", "pwell", "PW at code 31 through ladder and buffer, and the p-well current"
@@ -44,7 +44,7 @@ How it runs
 Run
 ---
 
-Every figure below comes from one run of ``make crossings`` at commit 752041607a272a528d631bfe1dfcbccb50e2f3a3, on the schematics with the estimated wire loads and without mismatch. The tree had uncommitted changes at the time. Of those, only benches/pwell.sp is read by these benches (it had gained a vertical NPN estimate on PW), and dac_transfer repeats the same estimate from the top cell, which was also uncommitted. The schematics had no uncommitted changes, so pa_core is the 1:2 replica built from equal units and trim_comparator has the rescaled sense resistors, both as committed. All 95 figures came out.
+Every figure below comes from one run of ``make crossings`` at commit 7543b04 with no uncommitted changes, on the schematics with the estimated wire loads and without mismatch. pa_core is the 1:1 replica, trim_comparator has R_rep in 36 strings, the replica bench is loaded by the comparator itself, and the buffer's output source carries 500 uA. All 95 figures came out.
 
 Slow process, cold (ss_cold)
 ----------------------------
@@ -53,29 +53,38 @@ Slow process, cold (ss_cold)
    :header: "Block", "Bench", "Figure", "Result", "ss", "Judged against", "Verdict"
    :widths: 14 12 16 8 8 30 10
 
-   "bias_mirror", "mirror", "icmp_error_pct", "0.01", "0.01", "Reference copy within 1%", "met"
-   "bias_mirror", "mirror", "ilad_error_pct", "-9.63", "-6.04", "No budget", "printed"
-   "bias_mirror", "mirror", "icomp_error_pct", "-9.79", "-6.21", "No budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "7.30", "6.29", "At least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "idd_ma", "4.49", "4.96", "No budget (5 to 6 mA planned)", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.10", "0.18", "Systematic share under 0.4%", "met"
-   "pa_core", "replica", "i_main_ma", "14.54", "14.72", "No budget (PW held at 0.186 V)", "printed"
-   "trim_comparator", "comparator", "offset_pct", "0.024", "0.007", "Within 2% (comparator_offset row)", "met"
-   "trim_comparator", "comparator", "delay_ns", "9.8", "10.9", "At most 25 ns", "met"
-   "trim_comparator", "comparator", "trip_ma", "8.099", "8.100", "No budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "74.8", "66.5", "At least 45 deg (buffer_phase_margin row)", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "22.2", "26.3", "At most 35 ns", "met"
-   "bb_ladder", "pwell", "pw_v", "0.364", "0.394", "Full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "0.000", "5.316", "No budget", "printed"
-   "bb_ladder", "dac_transfer", "codes", "32", "32", "All 32 codes solved", "met"
-   "bb_ladder", "dac_transfer", "monotonic", "1", "1", "Monotonic (1)", "met"
-   "bb_ladder", "dac_transfer", "full_scale_v", "0.364", "0.394", "Full scale at most 0.4 V", "met"
-   "bb_ladder", "dac_transfer", "lsb_mv", "11.60", "12.51", "No budget (12.9 mV planned)", "printed"
-   "bb_ladder", "dac_transfer", "min_step_mv", "9.44", "8.74", "Above 0 (monotonic)", "met"
-   "bb_ladder", "dac_transfer", "max_step_mv", "11.74", "12.73", "No budget", "printed"
-   "bb_ladder", "dac_transfer", "pw_code0_v", "0.0040", "0.0064", "No budget", "printed"
-   "pa_core", "dac_transfer", "iq_code0_ma", "8.39", "9.86", "At most 16 mA (trim reach)", "met"
-   "pa_core", "dac_transfer", "iq_code31_ma", "24.09", "22.88", "At least 16 mA (trim reach)", "met"
+   "bias_mirror", "mirror", "icmp_error_pct", "0.00598", "0.012", "reference copy budget, within 1%", "met"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-1.52", "-1.35", "no budget", "printed"
+   "bias_mirror", "mirror", "icomp_error_pct", "-9.79", "-6.21", "no budget", "printed"
+   "bias_mirror", "mirror", "ilad_error_pct", "-9.63", "-6.04", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.828", "0.782", "no budget", "printed"
+   "bias_mirror", "mirror", "vbn_v", "0.898", "0.861", "no budget", "printed"
+   "bias_mirror", "mirror", "vcas_v", "1.59", "1.59", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "7.33", "6.31", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "8.58", "7.55", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "4.49", "4.96", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "0.1", "0.125", "systematic share of the replica budget, 0.4%", "met"
+   "pa_core", "replica", "i_main_ma", "14.54", "14.72", "no budget", "printed"
+   "trim_comparator", "comparator", "offset_pct", "0.0243", "0.00664", "comparator_offset row, within 2%", "met"
+   "trim_comparator", "comparator", "delay_ns", "9.81", "10.94", "decision budget, 25 ns", "met"
+   "trim_comparator", "comparator", "trip_ma", "16.20", "16.20", "no budget", "printed"
+   "trim_comparator", "comparator", "hysteresis_mv", "0.411", "0.466", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "82.61", "75.96", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "19.56", "23.75", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "0.819", "0.207", "no budget", "printed"
+   "bb_ladder", "pwell", "pw_v", "0.356", "0.386", "ladder budget, full scale at most 0.4 V", "met"
+   "pa_core", "pwell", "diode_ua", "-0.000857", "5.82", "no budget", "printed"
+   "bb_ladder", "dac_transfer", "codes", "32.00", "32.00", "every code has an operating point", "met"
+   "bb_ladder", "dac_transfer", "monotonic", "1", "1", "ladder budget, monotonic", "met"
+   "bb_ladder", "dac_transfer", "full_scale_v", "0.356", "0.386", "ladder budget, full scale at most 0.4 V", "met"
+   "bb_ladder", "dac_transfer", "pw_code0_v", "0.00503", "0.00885", "no budget", "printed"
+   "bb_ladder", "dac_transfer", "pw_code31_v", "0.356", "0.386", "no budget", "printed"
+   "bb_ladder", "dac_transfer", "lsb_mv", "11.32", "12.17", "no budget", "printed"
+   "bb_ladder", "dac_transfer", "min_step_mv", "8.83", "7.5", "ladder budget, monotonic", "met"
+   "bb_ladder", "dac_transfer", "max_step_mv", "11.48", "12.45", "no budget", "printed"
+   "bb_buffer", "dac_transfer", "buffer_error_mv", "5.03", "8.85", "no budget", "printed"
+   "pa_core", "dac_transfer", "iq_code0_ma", "8.41", "9.91", "trim reach, 16 mA at or above code 0", "met"
+   "pa_core", "dac_transfer", "iq_code31_ma", "23.60", "22.52", "trim reach, 16 mA at or below code 31", "met"
 
 Fast process, hot, low supply (ff_hot_low)
 ------------------------------------------
@@ -84,20 +93,27 @@ Fast process, hot, low supply (ff_hot_low)
    :header: "Block", "Bench", "Figure", "Result", "ff", "Judged against", "Verdict"
    :widths: 14 12 16 8 8 30 10
 
-   "bias_mirror", "mirror", "icmp_error_pct", "0.04", "0.04", "Reference copy within 1%", "met"
-   "bias_mirror", "mirror", "ilad_error_pct", "-2.74", "0.01", "No budget", "printed"
-   "bias_mirror", "mirror", "icomp_error_pct", "-3.01", "-0.19", "No budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "5.34", "8.44", "At least 6 dB at 2.7 GHz", "missed"
-   "preamp", "preamp_ac", "idd_ma", "5.57", "8.53", "No budget (5 to 6 mA planned)", "printed"
-   "pa_core", "replica", "ratio_error_pct", "-0.03", "0.01", "Systematic share under 0.4%", "met"
-   "pa_core", "replica", "i_main_ma", "13.84", "20.02", "No budget (PW held at 0.186 V)", "printed"
-   "trim_comparator", "comparator", "offset_pct", "-0.008", "-0.012", "Within 2% (comparator_offset row)", "met"
-   "trim_comparator", "comparator", "delay_ns", "9.0", "7.6", "At most 25 ns", "met"
-   "trim_comparator", "comparator", "trip_ma", "8.105", "8.105", "No budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "63.4", "68.4", "At least 45 deg (buffer_phase_margin row)", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "19.7", "15.1", "At most 35 ns", "met"
-   "bb_ladder", "pwell", "pw_v", "0.311", "0.307", "Full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "0.669", "-0.001", "No budget", "printed"
+   "bias_mirror", "mirror", "icmp_error_pct", "0.0375", "0.0389", "reference copy budget, within 1%", "met"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-0.154", "-0.143", "no budget", "printed"
+   "bias_mirror", "mirror", "icomp_error_pct", "-3.01", "-0.191", "no budget", "printed"
+   "bias_mirror", "mirror", "ilad_error_pct", "-2.74", "0.0121", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.705", "0.731", "no budget", "printed"
+   "bias_mirror", "mirror", "vbn_v", "0.786", "0.821", "no budget", "printed"
+   "bias_mirror", "mirror", "vcas_v", "1.59", "1.94", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "5.37", "8.48", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
+   "preamp", "preamp_ac", "gain_low_db", "6.34", "9.27", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "5.57", "8.53", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "0.524", "-0.0538", "systematic share of the replica budget, 0.4%", "missed"
+   "pa_core", "replica", "i_main_ma", "13.84", "20.02", "no budget", "printed"
+   "trim_comparator", "comparator", "offset_pct", "-0.00786", "-0.0122", "comparator_offset row, within 2%", "met"
+   "trim_comparator", "comparator", "delay_ns", "9.01", "7.62", "decision budget, 25 ns", "met"
+   "trim_comparator", "comparator", "trip_ma", "16.21", "16.21", "no budget", "printed"
+   "trim_comparator", "comparator", "hysteresis_mv", "0.302", "0.254", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "71.49", "75.52", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "17.70", "13.60", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "-0.914", "-0.13", "no budget", "printed"
+   "bb_ladder", "pwell", "pw_v", "0.305", "0.301", "ladder budget, full scale at most 0.4 V", "met"
+   "pa_core", "pwell", "diode_ua", "0.767", "-0.00136", "no budget", "printed"
 
 Slow transistors, low R and C (ss_rc_low)
 -----------------------------------------
@@ -106,20 +122,27 @@ Slow transistors, low R and C (ss_rc_low)
    :header: "Block", "Bench", "Figure", "Result", "ss", "Judged against", "Verdict"
    :widths: 14 12 16 8 8 30 10
 
-   "bias_mirror", "mirror", "icmp_error_pct", "0.03", "0.01", "Reference copy within 1%", "met"
-   "bias_mirror", "mirror", "ilad_error_pct", "-4.92", "-6.04", "No budget", "printed"
-   "bias_mirror", "mirror", "icomp_error_pct", "-5.26", "-6.21", "No budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "5.87", "6.29", "At least 6 dB at 2.7 GHz", "missed"
-   "preamp", "preamp_ac", "idd_ma", "5.00", "4.96", "No budget (5 to 6 mA planned)", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.18", "0.18", "Systematic share under 0.4%", "met"
-   "pa_core", "replica", "i_main_ma", "14.83", "14.72", "No budget (PW held at 0.186 V)", "printed"
-   "trim_comparator", "comparator", "offset_pct", "0.011", "0.007", "Within 2% (comparator_offset row)", "met"
-   "trim_comparator", "comparator", "delay_ns", "9.3", "10.9", "At most 25 ns", "met"
-   "trim_comparator", "comparator", "trip_ma", "8.103", "8.100", "No budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "59.7", "66.5", "At least 45 deg (buffer_phase_margin row)", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "26.7", "26.3", "At most 35 ns", "met"
-   "bb_ladder", "pwell", "pw_v", "0.302", "0.394", "Full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "0.532", "5.316", "No budget", "printed"
+   "bias_mirror", "mirror", "icmp_error_pct", "0.0334", "0.012", "reference copy budget, within 1%", "met"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-1.44", "-1.35", "no budget", "printed"
+   "bias_mirror", "mirror", "icomp_error_pct", "-5.26", "-6.21", "no budget", "printed"
+   "bias_mirror", "mirror", "ilad_error_pct", "-4.92", "-6.04", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.782", "0.782", "no budget", "printed"
+   "bias_mirror", "mirror", "vbn_v", "0.862", "0.861", "no budget", "printed"
+   "bias_mirror", "mirror", "vcas_v", "1.59", "1.59", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "5.9", "6.31", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
+   "preamp", "preamp_ac", "gain_low_db", "7.14", "7.55", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "5", "4.96", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "0.333", "0.125", "systematic share of the replica budget, 0.4%", "met"
+   "pa_core", "replica", "i_main_ma", "14.83", "14.72", "no budget", "printed"
+   "trim_comparator", "comparator", "offset_pct", "0.0108", "0.00664", "comparator_offset row, within 2%", "met"
+   "trim_comparator", "comparator", "delay_ns", "9.3", "10.94", "decision budget, 25 ns", "met"
+   "trim_comparator", "comparator", "trip_ma", "16.20", "16.20", "no budget", "printed"
+   "trim_comparator", "comparator", "hysteresis_mv", "0.344", "0.466", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "67.92", "75.96", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "19.85", "23.75", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "0.229", "0.207", "no budget", "printed"
+   "bb_ladder", "pwell", "pw_v", "0.296", "0.386", "ladder budget, full scale at most 0.4 V", "met"
+   "pa_core", "pwell", "diode_ua", "0.613", "5.82", "no budget", "printed"
 
 Fast transistors, high R and C (ff_rc_high)
 -------------------------------------------
@@ -128,32 +151,39 @@ Fast transistors, high R and C (ff_rc_high)
    :header: "Block", "Bench", "Figure", "Result", "ff", "Judged against", "Verdict"
    :widths: 14 12 16 8 8 30 10
 
-   "bias_mirror", "mirror", "icmp_error_pct", "0.02", "0.04", "Reference copy within 1%", "met"
-   "bias_mirror", "mirror", "ilad_error_pct", "-0.09", "0.01", "No budget", "printed"
-   "bias_mirror", "mirror", "icomp_error_pct", "-0.18", "-0.19", "No budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "9.09", "8.44", "At least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "idd_ma", "8.54", "8.53", "No budget (5 to 6 mA planned)", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.00", "0.01", "Systematic share under 0.4%", "met"
-   "pa_core", "replica", "i_main_ma", "20.04", "20.02", "No budget (PW held at 0.186 V)", "printed"
-   "trim_comparator", "comparator", "offset_pct", "-0.010", "-0.012", "Within 2% (comparator_offset row)", "met"
-   "trim_comparator", "comparator", "delay_ns", "9.3", "7.6", "At most 25 ns", "met"
-   "trim_comparator", "comparator", "trip_ma", "8.102", "8.105", "No budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "75.5", "68.4", "At least 45 deg (buffer_phase_margin row)", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "20.2", "15.1", "At most 35 ns", "met"
-   "bb_ladder", "pwell", "pw_v", "0.405", "0.307", "Full scale at most 0.4 V", "missed"
-   "pa_core", "pwell", "diode_ua", "0.000", "-0.001", "No budget", "printed"
+   "bias_mirror", "mirror", "icmp_error_pct", "0.0154", "0.0389", "reference copy budget, within 1%", "met"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-0.15", "-0.143", "no budget", "printed"
+   "bias_mirror", "mirror", "icomp_error_pct", "-0.182", "-0.191", "no budget", "printed"
+   "bias_mirror", "mirror", "ilad_error_pct", "-0.0948", "0.0121", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.731", "0.731", "no budget", "printed"
+   "bias_mirror", "mirror", "vbn_v", "0.821", "0.821", "no budget", "printed"
+   "bias_mirror", "mirror", "vcas_v", "1.95", "1.94", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "9.12", "8.48", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "9.98", "9.27", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "8.54", "8.53", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "-0.671", "-0.0538", "systematic share of the replica budget, 0.4%", "missed"
+   "pa_core", "replica", "i_main_ma", "20.04", "20.02", "no budget", "printed"
+   "trim_comparator", "comparator", "offset_pct", "-0.00985", "-0.0122", "comparator_offset row, within 2%", "met"
+   "trim_comparator", "comparator", "delay_ns", "9.25", "7.62", "decision budget, 25 ns", "met"
+   "trim_comparator", "comparator", "trip_ma", "16.20", "16.21", "no budget", "printed"
+   "trim_comparator", "comparator", "hysteresis_mv", "0.353", "0.254", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "84.10", "75.52", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "18.16", "13.60", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "-0.215", "-0.13", "no budget", "printed"
+   "bb_ladder", "pwell", "pw_v", "0.397", "0.301", "ladder budget, full scale at most 0.4 V", "met"
+   "pa_core", "pwell", "diode_ua", "-0.00108", "-0.00136", "no budget", "printed"
 
 Results against budgets
 -----------------------
 
-Three figures miss their budget, in the preamp and the ladder. None is mended yet, so each is listed here as open.
+Four figures miss their budget, in the preamp and in the replica's systematic share. Each is listed as open in signoff/pending.
 
-- **Preamp gain at 2.7 GHz, ff_hot_low (5.34 dB) and ss_rc_low (5.87 dB), budget 6 dB.** The budget holds at ss by only 0.29 dB (6.29 dB). In every run 2.4 to 3.2 dB is lost between the preamp output and the CS gate, across pa_core's series MIM capacitor into the gate capacitance of the CS array (stage_db against gain_db in the preamp_ac logs). At ff_hot_low the preamp current falls to 5.57 mA from 8.53 mA at ff and the gain to the preamp output from 11.61 to 8.31 dB. A scratch split at ff at the same commit (``signoff sim build/work/crossings/crossings.toml preamp_ac --corner ff --at vdd=1.62,1.98 --at temp=-40,85``) gave 8.44 dB at 1.98 V and -40 C, 6.94 dB at 1.62 V and -40 C, 6.64 dB at 1.98 V and 85 C, and 5.34 dB at 1.62 V and 85 C, so the low supply and the heat each cost about 1.5 to 1.8 dB. At ss_rc_low the ss preamp_ac deck was rerun in ngspice with its resistor and capacitor includes swapped for the kit's mixed libraries. It gave 6.17 dB with only the resistors low, 5.97 dB with only the capacitors low and 5.87 dB with both. The low capacitors take most of the loss, and since the gain to the preamp output rises with them (8.94 dB against 8.68 dB), the loss sits in the coupling into the CS gate.
-- **Ladder full scale, ff_rc_high (0.405 V at code 31), budget 0.4 V.** Full scale is the ladder current times the string. The string gives 0.394 V at ss, where the PMOS copy into ILAD is 6% low and partly cancels the high resistors. At ff_rc_high the copy is within 0.1% (19.98 uA at 1.98 V), so nothing cancels and the top of the string sits near 0.418 V. The p-well current there is negligible because the crossing is cold.
+- **Preamp gain at 2.7 GHz, ff_hot_low (5.37 dB) and ss_rc_low (5.90 dB), budget 6 dB.** The budget holds at ss by only 0.31 dB. In every run 2.4 to 3.2 dB is lost between the preamp output and the CS gate, across pa_core's series MIM capacitor into the gate capacitance of the CS array (stage_db against gain_db in the preamp_ac logs). A scratch split at ff on the first run (commit 7520416, ``signoff sim build/work/crossings/crossings.toml preamp_ac --corner ff --at vdd=1.62,1.98 --at temp=-40,85``) gave 8.44 dB at 1.98 V and -40 C, 6.94 dB at 1.62 V and -40 C, 6.64 dB at 1.98 V and 85 C, and 5.34 dB at 1.62 V and 85 C, so the low supply and the heat each cost about 1.5 to 1.8 dB, while the preamp current falls from 8.5 to 5.6 mA. At ss_rc_low a rerun with the kit's mixed libraries put most of the loss on the low capacitors. Scratch copies with a 30 um in place of a 22.5 um coupling unit gained 0.4 dB, and a longer feedback resistor 0.1 dB, and neither was kept. The whole driver held S21 at 20.3 dB at ff_hot_low and 22.2 dB at ss_rc_low in a sparam run at those crossings on the 1:2 schematic (commit 5046e2e), against the 13 dB row.
+- **Replica systematic error, ff_hot_low (+0.52%) and ff_rc_high (-0.67%), budget 0.4%.** The replica drain now sits at its real sense drop, 100 uA times R_ref, which follows the resistor corner. Low resistors raise the replica drain and high ones lower it, and the fast transistors' short-channel output conductance turns that into current. At the CI corners the error stays within 0.13%, and the replica row (3 sigma at tt) keeps about 1.4% of margin.
 
-The bias mirror's PMOS copies are not budgeted, but we list them because they move other blocks. ILAD and ICOMP read 9.6% and 9.8% low at ss_cold (6.0% and 6.2% at ss, 2.7% and 3.0% at ff_hot_low), while ICMP stays within 0.04% everywhere. The copies' own outputs keep about 1 V of headroom or more. A rerun of the mirror decks with the inner nodes printed put the drain of the NMOS cascode that feeds the PMOS diode at 0.258 V and its source at 0.225 V at ss_cold. That cascode has 33 mV across it and sits in triode (0.07 V at ss, 0.14 V at tt), because the PMOS diode stack takes 1.36 V of the 1.62 V supply when cold. At ss_cold this shrinks the DAC step to 11.6 mV (12.9 mV planned) and full scale to 0.364 V, but 16 mA stays within reach (8.39 mA at code 0, 24.09 mA at code 31), and the comparator, with less tail current, still decides in 9.8 ns.
+The bias mirror's PMOS copies are not budgeted, but we list them because they move other blocks. ILAD and ICOMP read 9.6% and 9.8% low at ss_cold (6.0% and 6.2% at ss), while ICMP stays within 0.04% everywhere. In the first run a rerun of the mirror decks with the inner nodes printed put the NMOS cascode that feeds the PMOS diode in triode at ss_cold (33 mV across it), because the PMOS diode stack takes 1.36 V of the 1.62 V supply when cold. This shrinks the DAC step at ss_cold, but 16 mA stays within reach (see iq_code0_ma and iq_code31_ma above).
 
-Every other figure meets its budget at every crossing. The replica's systematic error stays within 0.19%, the comparator offset within 0.03% and its delay at 9.8 ns or less, and the buffer keeps at least 59.7 deg of phase margin and settles within 26.7 ns.
+Every other figure meets its budget at every crossing, the ladder's full scale included (0.397 V at ff_rc_high after the unit was shortened to 2.30 um).
 
 Not covered
 -----------

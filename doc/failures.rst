@@ -127,3 +127,8 @@ Buffer settling on the drawn p-well
 -----------------------------------
 
 With pa_core extracted, the buffer_loop bench at ss took 45.5 ns to settle a rising half-scale step to 1/8 LSB, against a 35 ns budget, while the schematic took 24.3 ns (``signoff sim signoff/cumbodytrim.toml buffer_loop`` at e7608c7). An AC drive of PW in the same deck gave 17.1 pF on the extracted block against 13.3 pF on the schematic, and the 1:1 replica had already added 20 units to the schematic's share. The falling step took only 15.7 ns, so the class A source was the limit. The source is now 25 diode units (500 uA) in place of 15 (300 uA). A scratch copy then settled in 25.1 ns at ss, 20.1 ns at tt and 14.3 ns at ff, with phase margins of 70.1, 68.7 and 69.8 degrees.
+
+Compression probes lost on the extracted block
+----------------------------------------------
+
+The first whole run with pa_core extracted (``signoff run signoff/cumbodytrim.toml`` at e7608c7) gave no OP1dB, because the compression bench stopped at "no such vector cs_vds". The bench reads the CS drain, the CS gate and the cascode gate by their schematic names, and Magic's merged extraction named those nets after their geometry. The layout script now labels GATE, SOURCE, REP_SOURCE and CAS_GATE on their metal 4 buses. A compression run on the labelled extraction then gave 7.76, 10.91 and 9.47 dBm at ss, tt and ff.
