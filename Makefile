@@ -51,6 +51,7 @@ test: all
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/pa_core.toml
 	signoff run signoff/cumbodytrim.toml
 
 trimtone: all

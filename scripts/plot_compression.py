@@ -40,7 +40,7 @@ def main():
     for axis in (power, gain):
         axis.grid(True, alpha=0.3)
         axis.legend()
-    figure.suptitle(f"Compression at 2.5 GHz after trim, schematic ({args.label})", fontsize=9)
+    figure.suptitle(f"Compression at 2.5 GHz after trim ({args.label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=80)
 
