@@ -101,4 +101,4 @@ CPU time of one run at tt on this machine at commit 171feaf, measured with `/usr
 | pwell | 8.2 s | 1 (ff at 85 C) |
 | replica of pa_core alone | 10.4 s | 30 mismatch at tt |
 
-The whole `signoff run signoff/cumbodytrim.toml` at 171feaf took 38.1 minutes on 8 cores (281 CPU minutes), and `signoff run signoff/pa_core.toml` 44 s, so CI runs past its 30-minute aim. The trim run took 70 s in the first landing. Timed one after the other at 7543b04, it took 125 s with pa_core extracted and 124 s with pa_core's schematic, so the growth comes from the circuit and not from the extraction. signoff's own extraction, a device a finger, took 431 s for one trim run, which is why the whole driver runs the merged extraction.
+The whole `signoff run signoff/cumbodytrim.toml` at 171feaf took 38.1 minutes on 8 cores (281 CPU minutes), and `signoff run signoff/pa_core.toml` 44 s. A whole `.ci/run` in a clean clone at bc556fa took 34.9 minutes with nothing else running, so CI runs past its 30-minute aim. The trim run took 70 s in the first landing. Timed one after the other at 7543b04, it took 125 s with pa_core extracted and 124 s with pa_core's schematic, so the growth comes from the circuit and not from the extraction. signoff's own extraction, a device a finger, took 431 s for one trim run, which is why the whole driver runs the merged extraction.
