@@ -5,7 +5,7 @@ CELLS    := bias_mirror preamp pa_core bb_ladder bb_buffer trim_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 VLNGGEN  ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all netlists rtl test signoff trimtone crossings clean
+.PHONY: all netlists rtl test signoff trimtone model logic flow plots crossings clean
 
 all: netlists rtl layout
 
@@ -56,6 +56,21 @@ signoff: all
 
 trimtone: all
 	signoff sim signoff/cumbodytrim.toml trimtone --corner tt
+
+model: all
+	signoff sim signoff/cumbodytrim.toml model --corner ss
+
+logic:
+	signoff sim signoff/cumbodytrim.toml logic --corner tt
+
+flow:
+	signoff sim signoff/cumbodytrim.toml flow --corner tt
+
+# Datasheet plots from the last whole signoff run; RUN names it on each plot.
+plots:
+	@test -n "$(RUN)" || { echo "make plots RUN='signoff run at COMMIT'"; exit 1; }
+	python3 scripts/plot_datasheet.py $(BUILD)/signoff/cumbodytrim --label "$(RUN)"
+	$(or $(PYTHON_EXE),python3) scripts/plot_layout.py
 
 crossings: netlists
 	python3 scripts/crossings.py -j 3

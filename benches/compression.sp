@@ -4,11 +4,12 @@ cumbodytrim compression at 2.5 GHz after the power-up trim
 
 * RF SOURCE
 * Open-circuit peak amplitude for -26 to 0 dBm available, in 2 dB steps of 8 ns from 900 ns.
-vamp amp 0 pwl(0 0 899.7n 0 900n 0.03170 907.7n 0.03170 908n 0.03991 915.7n 0.03991 916n 0.05024
-+ 923.7n 0.05024 924n 0.06325 931.7n 0.06325 932n 0.07962 939.7n 0.07962 940n 0.10024 947.7n 0.10024
-+ 948n 0.12619 955.7n 0.12619 956n 0.15887 963.7n 0.15887 964n 0.20000 971.7n 0.20000 972n 0.25179
-+ 979.7n 0.25179 980n 0.31698 987.7n 0.31698 988n 0.39905 995.7n 0.39905 996n 0.50238 1003.7n 0.50238
-+ 1004n 0.63246)
+* Each step ramps in its first 0.3 ns, inside the settle time, so no window holds a ramp.
+vamp amp 0 pwl(0 0 900n 0 900.3n 0.03170 908n 0.03170 908.3n 0.03991 916n 0.03991 916.3n 0.05024
++ 924n 0.05024 924.3n 0.06325 932n 0.06325 932.3n 0.07962 940n 0.07962 940.3n 0.10024 948n 0.10024
++ 948.3n 0.12619 956n 0.12619 956.3n 0.15887 964n 0.15887 964.3n 0.20000 972n 0.20000
++ 972.3n 0.25179 980n 0.25179 980.3n 0.31698 988n 0.31698 988.3n 0.39905 996n 0.39905
++ 996.3n 0.50238 1004n 0.50238 1004.3n 0.63246)
 ramp amp 0 1meg
 
 * TIME GRID

@@ -1,159 +1,134 @@
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-TESTS = Path(__file__).resolve().parent
-DESIGN = TESTS.parent / "rtl" / "trim_sar.sv"
-BENCH = TESTS / "tb_trim_sar.sv"
-STALE_PATCH = TESTS / "cases" / "stale_cmp.patch"
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "logic"
+sys.path.insert(0, str(BENCH))
 
-DONE_LIMIT = 24         # clocks from the start event to DONE
-RELEASE_CLOCKS = 23     # after a reset release or an override fall
-TRIM_CLOCKS = 24        # after a trim edge, one more for the edge flop
-TARGETS = range(1, 31)
+from run_logic import BUDGET_NS, BenchError, read_count, run_bench, simulate  # noqa: E402
 
-# Release times after a rising edge, with three within 100 ps of it on each side.
-PHASES_PS = [0, 20, 50, 100, 1000, 2000, 3000, 4000, 5000, 6000, 7000, 9000,
-             11000, 13000, 15000, 17000, 19000, 19900, 19950, 19980]
-
-RESULT = re.compile(
-    r"RESULT case=(?P<case>search|override|retrim) target=(?P<target>\d+)"
-    r" phase_ps=(?P<phase_ps>\d+) code=(?P<code>\d+) done=(?P<done>[01])"
-    r" done_cycles=(?P<done_cycles>-?\d+) decisions=(?P<decisions>\d+)"
-    r" stale=(?P<stale>\d+) held=(?P<held>\d+)"
-    r" hold_breaks=(?P<hold_breaks>\d+) faults=(?P<faults>\d+)")
+RUNNER = BENCH / "run_logic.py"
+PLANTED_FAULT = ROOT / "tests" / "faults" / "cmp_rising_edge.patch"
+STALE_CMP = ROOT / "tests" / "cases" / "stale_cmp.patch"
+SEARCHES = 90 + 8 * 8   # every target in three tables, then eight runs of the six sequences
 
 
-class BenchError(RuntimeError):
-    pass
+def copy_project(folder, patch=None):
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    shutil.copytree(BENCH, folder / "benches" / "logic", ignore=shutil.ignore_patterns("__pycache__"))
+    if patch is not None:
+        subprocess.run(["patch", "-s", "-p1", "-d", str(folder), "-i", str(patch)], check=True)
+    return folder
 
 
-# RUNNER
-
-def compile_bench(design, folder):
-    image = Path(folder) / "tb_trim_sar.vvp"
-    run = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(BENCH), str(design)],
-        capture_output=True, text=True)
-    if run.returncode != 0:
-        raise BenchError(f"iverilog failed on {design}:\n{run.stderr}")
-    return image
-
-
-def parse_results(text):
-    results = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        match = RESULT.fullmatch(line.strip())
-        if match is None:
-            raise BenchError(f"unparsed bench line: {line!r}")
-        fields = match.groupdict()
-        results.append({name: value if name == "case" else int(value)
-                        for name, value in fields.items()})
-    if not results:
-        raise BenchError("bench printed no result line")
-    return results
-
-
-def run_bench(image, **plusargs):
-    command = ["vvp", "-n", str(image)]
-    command += [f"+{name}={value}" for name, value in plusargs.items()]
-    run = subprocess.run(command, capture_output=True, text=True)
-    if run.returncode != 0:
-        raise BenchError(f"vvp failed:\n{run.stdout}{run.stderr}")
-    return parse_results(run.stdout)
-
-
-def run_one(image, **plusargs):
-    results = run_bench(image, **plusargs)
-    if len(results) != 1:
-        raise BenchError(f"expected one result line, got {len(results)}")
-    return results[0]
-
-
-def assert_landed(result, target, clocks):
-    assert result["code"] == target
-    assert result["done"] == 1
-    assert result["done_cycles"] == clocks <= DONE_LIMIT
-    assert result["decisions"] == 5
-    assert result["stale"] == 0
-    assert result["hold_breaks"] == 0
-    assert result["faults"] == 0
+def start_runner(runner, signoff_dir):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, str(runner)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
 
 
 @pytest.fixture(scope="session")
-def bench(tmp_path_factory):
-    return compile_bench(DESIGN, tmp_path_factory.mktemp("trim_sar"))
+def clean_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("logic")
+    return folder, start_runner(RUNNER, folder)
 
 
-# SEARCH
+# BENCH ON THE DESIGN
 
-@pytest.mark.parametrize("target", TARGETS)
-def test_every_target_lands(bench, target):
-    result = run_one(bench, case="search", target=target)
-    assert_landed(result, target, RELEASE_CLOCKS)
-    assert result["held"] > 0
-
-
-def test_decision_on_previous_code_fails(tmp_path):
-    design = tmp_path / "trim_sar.sv"
-    shutil.copy(DESIGN, design)
-    subprocess.run(["patch", "-s", "-p2", "-d", str(tmp_path), "-i", str(STALE_PATCH)],
-                   check=True)
-    image = compile_bench(design, tmp_path)
-
-    results = [run_one(image, case="search", target=target) for target in TARGETS]
-    assert any(result["code"] != result["target"] for result in results)
-    assert any(result["stale"] > 0 for result in results)
+def test_runner_prints_figures(clean_run):
+    _, run = clean_run
+    assert run.returncode == 0, run.stderr
+    assert read_count(run.stdout, "failures") == 0
+    assert read_count(run.stdout, "reset_unknowns") == 0
+    assert read_count(run.stdout, "late_settling_failures") > 0
+    assert "FAIL" not in run.stdout
 
 
-# RESET, OVERRIDE AND RESTART
-
-@pytest.mark.parametrize("phase_ps", PHASES_PS)
-def test_reset_release_phase(bench, phase_ps):
-    result = run_one(bench, case="search", target=19, phase_ps=phase_ps)
-    assert_landed(result, 19, RELEASE_CLOCKS)
-
-
-def test_override_holds_search(bench):
-    result = run_one(bench, case="override", target=11, phase_ps=7000)
-    assert result["held"] >= 40
-    assert_landed(result, 11, RELEASE_CLOCKS)
+def test_budget_settling_checks_every_search(clean_run):
+    folder, _ = clean_run
+    log = (folder / "budget.log").read_text()
+    searches, decisions = map(int, re.search(r"checked (\d+) searches and (\d+) decisions", log).groups())
+    assert searches == SEARCHES
+    assert decisions >= 5 * SEARCHES
+    assert read_count(log, "failures") == 0
 
 
-def test_trim_edge_restarts(bench):
-    first, second = run_bench(bench, case="retrim", target=9, retarget=22,
-                              phase_ps=13000)
-    assert_landed(first, 9, RELEASE_CLOCKS)
-    assert second["case"] == "retrim" and second["target"] == 22
-    assert_landed(second, 22, TRIM_CLOCKS)
+def test_late_settling_lands_on_wrong_codes(clean_run):
+    folder, _ = clean_run
+    log = (folder / "late.log").read_text()
+    assert read_count(log, "failures") > 0
+    assert re.search(r"every target, table \d+, target \d+: landed on code", log)
+
+
+def test_reset_run_finishes_a_search(clean_run):
+    folder, _ = clean_run
+    log = (folder / "reset.log").read_text()
+    assert "code 12 and DONE 1 at the end" in log
+    assert read_count(log, "reset_unknowns") == 0
+
+
+def test_lost_sensitivity_is_a_failure(tmp_path):
+    result = run_bench(tmp_path, late_ns=BUDGET_NS)
+    assert result["late_settling_failures"] == 0
+    assert result["failures"] == 1
+    assert "no longer sees a late decision" in result["report"][-1]
+
+
+# DESIGNS THAT MUST FAIL
+
+@pytest.mark.parametrize("patch", [PLANTED_FAULT, STALE_CMP], ids=["cmp_rising_edge", "stale_cmp"])
+def test_patched_design_fails(tmp_path, patch):
+    root = copy_project(tmp_path / "copy", patch)
+    result = run_bench(tmp_path / "run", root=root)
+    assert result["failures"] > 0
+    assert result["reset_unknowns"] == 0
+    assert any("landed on code" in line for line in result["report"])
 
 
 # RUNNER FAILURES
 
-def test_compile_failure_raises(tmp_path):
-    broken = tmp_path / "trim_sar.sv"
-    broken.write_text(DESIGN.read_text()[:-200])
+def test_compile_error_exits_nonzero(tmp_path):
+    root = copy_project(tmp_path / "copy")
+    design = root / "rtl" / "trim_sar.sv"
+    design.write_text(design.read_text()[:-200])
     with pytest.raises(BenchError, match="iverilog failed"):
-        compile_bench(broken, tmp_path)
+        run_bench(tmp_path / "run", root=root)
+    run = start_runner(root / "benches" / "logic" / "run_logic.py", tmp_path / "command")
+    assert run.returncode != 0
+    assert "failures =" not in run.stdout
 
 
-def test_missing_result_raises(bench):
-    with pytest.raises(BenchError, match="unparsed bench line"):
-        run_bench(bench, case="unknown")
-    with pytest.raises(BenchError, match="no result line"):
-        parse_results("\n")
+def test_missing_signoff_dir_exits_nonzero():
+    run = start_runner(RUNNER, None)
+    assert run.returncode != 0
+    assert "SIGNOFF_DIR" in run.stderr
 
 
-def test_garbled_result_raises():
-    line = ("RESULT case=search target=5 phase_ps=0 code=5 done=1 done_cycles=23"
-            " decisions=5 stale=0 held=5 hold_breaks=0 faults=0")
-    assert parse_results(line)[0]["code"] == 5
+def test_vvp_crash_raises(tmp_path):
+    image = tmp_path / "broken.vvp"
+    image.write_text("#! /usr/bin/vvp\n:garbage\n")
+    with pytest.raises(BenchError, match="vvp broken.vvp failed"):
+        simulate(image)
+
+
+def test_missing_summary_raises(clean_run):
+    folder, _ = clean_run
+    text = simulate(folder / "tb_logic.vvp")
+    assert "no +settle_ns" in text
+    with pytest.raises(BenchError, match="no 'failures = N' line"):
+        read_count(text, "failures")
+
+
+@pytest.mark.parametrize("text", ["failures = 3x", "failures = ", "failures=2", "failures = -1",
+                                  "failures = 1\nfailures = 0"])
+def test_garbled_summary_raises(text):
     with pytest.raises(BenchError):
-        parse_results(line.replace(" stale=0", ""))
-    with pytest.raises(BenchError):
-        parse_results(line.replace("code=5", "code=x"))
+        read_count(text, "failures")

@@ -1,0 +1,114 @@
+Tester procedure for the trim
+=============================
+
+The quiescent current of the output stage is set by a 5-bit body-bias code. A
+successive-approximation search finds the code at power-up, and the tester can
+repeat it, read the result and force a code of its own. Everything below runs
+from the 50 MHz CLK, and the pins are plain CMOS levels at VDD.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Pin
+     - Dir
+     - Use
+   * - CLK
+     - in
+     - 50 MHz trim clock, 20 ns period
+   * - RST_N
+     - in
+     - Low holds the logic in reset; its release starts the power-up trim
+   * - TRIM
+     - in
+     - A rising edge starts a new trim
+   * - OVR_EN
+     - in
+     - High applies OVR_CODE to the body-bias DAC and holds the search
+   * - OVR_CODE[4:0]
+     - in
+     - Code forced while OVR_EN is high
+   * - CODE[4:0]
+     - out
+     - Search result, valid while DONE is high
+   * - DONE
+     - out
+     - High once the search has finished
+   * - IREF
+     - in
+     - 100 uA reference, sourced into the chip
+
+Power-up trim
+-------------
+
+#. Apply VDD (1.62 to 1.98 V) and IREF with RST_N, TRIM and OVR_EN low, and
+   start CLK.
+#. Wait at least 300 ns after VDD and IREF reach their final values. The bias
+   mirror and the p-well need this time to settle at mid-code, and the trim
+   compares the replica against the reference from the first decision on.
+#. Release RST_N. The reset synchroniser takes two clocks, then the search
+   decides one bit every four clocks, MSB first.
+#. DONE rises on the 23rd rising CLK edge after the release, which is 22 to 23
+   periods (460 ns at most). Read CODE[4:0] once DONE is high.
+
+CODE changes while the search runs and means nothing until DONE rises. A
+result of 0 or 31 means that the search ran out of range, so the part fails.
+
+Repeating the trim
+------------------
+
+A rising edge on TRIM restarts the search from code 16. TRIM passes through two
+synchroniser flops and an edge flop, so it must stay high for at least two
+clock periods and low for two periods before the next edge. DONE falls on the
+clock that takes the edge and rises again on the 24th rising edge after the
+edge. An edge during a search restarts it. TRIM held high through a reset
+starts no second search.
+
+Override
+--------
+
+While OVR_EN is high, the five multiplexers ahead of the DAC pass OVR_CODE
+straight to the ladder, and the p-well settles within 35 ns of a code change
+without any clock. The search is held at code 16 with DONE low, so CODE reads
+16 during an override. OVR_EN reaches the search through two flops.
+
+The fall of OVR_EN restarts the search, and DONE rises on the 23rd rising edge
+after it. A tester that wants the trimmed code back after an override can
+either let this search run or write the code it read before as OVR_CODE and
+keep OVR_EN high.
+
+A typical characterisation sweep holds OVR_EN high, steps OVR_CODE from 0 to 31
+and measures the supply current at each code.
+
+Timing
+------
+
+The logic bench (benches/logic) checks these numbers on the RTL with a model
+of the analog loop, and the trim bench checks the power-up case on the
+transistors through the co-simulated search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Event
+     - DONE rises on
+     - Limit
+   * - RST_N release
+     - 23rd rising edge
+     - 24 clocks
+   * - OVR_EN fall
+     - 23rd rising edge
+     - 24 clocks
+   * - TRIM rising edge
+     - 24th rising edge
+     - 24 clocks
+
+Each trial code is applied on a rising edge, and the comparator output is
+captured on the falling edge 3.5 clocks (70 ns) later. The DAC, buffer and
+p-well have 35 ns of that to settle and the comparator 25 ns to decide. The
+clock must therefore not run faster than 50 MHz during a trim. A slower clock
+only lengthens the search.

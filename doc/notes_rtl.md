@@ -32,18 +32,40 @@ The cmp path from the capture flop to the search is a half-cycle path, and the f
 
 ## Testbench
 
-tests/test_trim_sar.py compiles tests/tb_trim_sar.sv with the design into a temporary folder and runs one case per vvp call. The bench comparator returns cmp = (code <= target) through a 60 ns transport delay, so the correct result equals the target. Every decision is checked against the settled reading of its trial code. A decision that disagrees is counted as stale.
+The logic bench is `python3 benches/logic/run_logic.py`, started from the project root with SIGNOFF_DIR set to its work folder. It compiles benches/logic/tb_logic.sv and benches/logic/tb_reset.sv with trim_logic in Icarus (`iverilog -g2012`), runs them in vvp and prints `failures` and `reset_unknowns` for the logic rows, and `late_settling_failures` for information. A compile error, a vvp error, or a summary line that is missing or garbled makes it exit non-zero. The whole bench takes well under a second.
 
-| Test | Checks |
-|---|---|
-| Targets 1 to 30 | Exact code, DONE on the 23rd edge, five decisions, none stale |
-| Stale comparator | tests/cases/stale_cmp.patch on a copy adds a second cmp flop, and some target must then end on a wrong code |
-| Reset phase | Release at 20 phases (0 to 19 ns, and within 100 ps either side of a rising edge) |
-| Override | Code 16 and DONE low on every clock for 40 clocks after reset release, then a normal search after the fall |
-| Trim restart | A new target after DONE, DONE on the 24th edge after the trim edge |
-| Runner | A compile error, a missing result line or a garbled field raises |
+tb_logic models the analog loop with three synthetic tables of replica current against code. Each has 16 mA at code 16 and an LSB graded in four segments of eight codes.
 
-The whole file runs in about one second.
+| Table | LSB from code 0 to code 31 | Trip point above the target code |
+|---|---|---|
+| 0 | 1.8, 2.2, 2.6, 3.0% | 1/4 LSB |
+| 1 | 2.2, 2.7, 3.2, 3.7% | 1/2 LSB |
+| 2 | 3.7, 3.1, 2.4, 1.8% | 3/4 LSB |
+
+cmp is 1 while the current at dac_code is below the trip point, so a correct search lands on the target. A new decision is valid only settle_ns after dac_code or the trip point changes. Until then cmp keeps its old reading where the new code reads the same, and is X where it reads otherwise. The runner runs the bench twice.
+
+| Run | settle_ns | Result |
+|---|---|---|
+| Budget | 63 | Printed as `failures` |
+| Late | 71 | Printed as `late_settling_failures`, and counted as one more failure when it is 0, because the bench then no longer sees a late decision |
+
+A monitor checks the outputs on every falling edge against the edges in the timing table above. Every decision is checked against the settled reading of its own trial code, the code must be 16 from the restart edge to the first decision, DONE must rise exactly on its edge, and the result must hold until the next start. A search that ends on any code but the target, or on code 0 or 31, fails. dac_code must equal ovr_code while OVR_EN is high and code otherwise. Every failure is printed with its time, case and reason.
+
+| Case | Searches | Sequence |
+|---|---|---|
+| Every target | 90 | Targets 1 to 30 in each table, each after a reset release |
+| Override through reset | 8 | OVR_EN held through the release for 40 clocks while ovr_code steps through 0, 31 and random codes, then its fall |
+| Override after DONE | 16 | A search, OVR_EN for 40 clocks with a new target, then its fall |
+| Override in mid-search | 8 | OVR_EN raised at a random edge of a search for 24 clocks |
+| Trim after DONE | 16 | A search, a new target, then a TRIM pulse |
+| Trim in mid-search | 8 | A TRIM pulse and a new target at a random edge of a search |
+| Reset in mid-search | 8 | RST_N asserted at a random edge of a search for 1 to 4 clocks, with a new target |
+
+Events fall at phases drawn from a fixed seed, a quarter of them within 100 ps after a rising edge and a quarter within 100 ps before one. Under override the code must read 16 from the third edge after OVR_EN rises. After a mid-search TRIM edge the old search runs on for the two synchroniser clocks, so the monitor skips them.
+
+tb_reset holds every input at X from time zero. RST_N is asserted at 57.3 ns, the other inputs take known values 12.9 ns later, and reset is released 7.1 ns after a rising edge. code, DONE and dac_code are sampled bit by bit on every falling edge while reset is asserted and for 30 clocks after release, with a comparator that trips between codes 12 and 13. `reset_unknowns` is the number of output bits that were X or Z in any sample.
+
+tests/test_trim_sar.py runs the runner and checks that the budget run passes with 154 searches, that the late run lands on wrong codes, and that a bench with no late failure counts one failure. On a copy of rtl/, the planted fault tests/faults/cmp_rising_edge.patch (cmp captured on the rising edge, 60 ns after the code change) and tests/cases/stale_cmp.patch (a second cmp flop) must each fail the bench. It also checks that a compile error, a vvp error and a missing or garbled summary line raise, and that the runner exits non-zero on them. The file runs in about one second.
 
 ## d_cosim check
 
