@@ -28,8 +28,9 @@ bench that now shows it.
      - CMP is captured by one flop on the falling edge 3.5 clocks after the
        code changes and used at the fourth rising edge. Only TRIM, RST_N and
        OVR_EN are synchronised.
-     - ``tests/test_trim_sar.py`` (a stale comparator model gives a wrong
-       code); trim bench, rows iq_trimmed and trim_cycles
+     - logic bench (a comparator settling in 71 ns, the planted fault
+       tests/faults/cmp_rising_edge.patch and tests/cases/stale_cmp.patch
+       each give wrong codes); trim bench, rows iq_trimmed and trim_cycles
    * - DR2
      - A ``.sp`` operating point sees d_cosim outputs at zero, so S-parameters
        would be judged at code 0 with Iq about a third low.
@@ -110,8 +111,8 @@ bench that now shows it.
      - serious
      - OVR_EN is synchronised into trim_sar; DONE stays low while it is high
        and its fall restarts the search.
-     - ``tests/test_trim_sar.py`` (override sequence); the logic bench is
-       not built yet
+     - logic bench (override through reset, after DONE and in mid-search,
+       with dac_code checked against OVR_CODE)
    * - R3
      - Board parts with a fixed loss resistor have a Q of only 2.5 at 10 GHz,
        which can hide a negative resistance above the band.
@@ -126,8 +127,8 @@ bench that now shows it.
      - serious
      - Reset is asserted asynchronously and released through a two-flop
        synchroniser, counted in the two start clocks.
-     - ``tests/test_trim_sar.py``; recovery and removal checks in the flow
-       are not built yet
+     - logic bench (release phases within 100 ps of an edge); flow bench,
+       rows logic_setup_slow to logic_hold_fast with recovery and removal
    * - DR12
      - The replica row misses with N = 4 and with N = 2 alone: the replica
        drain sits 0.5 V below the main drain and reads 1.0% low, and the
@@ -153,14 +154,18 @@ bench that now shows it.
      - serious
      - A 512-point IFFT at 160 MS/s with a cyclic prefix and a linear-phase
        FIR; the clean input's ACPR is printed and held to -45 dBc.
-     - not built yet (model bench)
+     - model bench, row model_input_acpr (-105.4 dBc at ss in the signoff
+       run at 1466ab8); ``tests/test_model.py`` (FIR attenuation, the
+       signal's own ACPR, unequal adjacent bands in both orders)
    * - DR15
      - A circuit fault meant to move the model is caught by no model row,
        because the model is compared only with its own run.
      - serious
      - The model bench prints its own OP1dB from the ss tables, held to
        7 dBm at ss, and the model fault pulls the ss compression below it.
-     - not built yet (model bench and its fault)
+     - row model_op1db_slow and the planted fault
+       tests/faults/vcas_divider.patch (R4 of the VCAS divider at L = 12),
+       which the signoff run at 1466ab8 catches
    * - DR16
      - Magic's latch-up rules (LU.2, LU.2.1) hold every n+ diffusion near a
        tap in its own well; a unit array with only a ring fails DRC.
@@ -183,21 +188,26 @@ bench that now shows it.
      - ``y = g(|x|) exp(j Phi(|x|)) x`` with g(0) the small-signal gain, a sweep
        at least 6 dB past the input 1 dB point, and a failure beyond the
        table.
-     - not built yet (model bench and its pytest cases)
+     - rtl/pa_model.sv; model bench (the sweep reaches 12.4 dB past the
+       input 1 dB point at ss in the signoff run at 1466ab8);
+       ``tests/test_model.py`` (cubic nonlinearity against its closed form,
+       a sample beyond the table, missing and garbled tables)
    * - DR19
      - A logic bench with no corners can't take tables from transistor runs,
        and committed tables go stale.
      - moderate
      - Synthetic monotonic tables over the plan's range and a comparator
        that settles within 63 ns, with a 71 ns case that must fail.
-     - not built yet (logic bench)
+     - logic bench, rows logic_bench and logic_reset (every setting up to
+       69.9 ns passes and 70.1 ns fails, in scratch runs of the bench)
    * - DR20
      - Without a reset synchroniser a release inside the recovery window
        lets some flops leave reset a clock late.
      - moderate
      - Already in the first landing (R4): a two-flop release synchroniser.
-     - ``tests/test_trim_sar.py``; recovery and removal in the flow are not
-       built yet
+     - logic bench (reset in mid-search, release phases within 100 ps of an
+       edge); flow bench, where recovery and removal count in the setup and
+       hold rows
    * - R5
      - With a 1:1 replica, every ohm of metal that the 16 mA of R_rep shares
        with R_ref but not with the input pair moves the trip point by 3.2%

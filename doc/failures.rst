@@ -132,3 +132,13 @@ Compression probes lost on the extracted block
 ----------------------------------------------
 
 The first whole run with pa_core extracted (``signoff run signoff/cumbodytrim.toml`` at e7608c7) gave no OP1dB, because the compression bench stopped at "no such vector cs_vds". The bench reads the CS drain, the CS gate and the cascode gate by their schematic names, and Magic's merged extraction named those nets after their geometry. The layout script now labels GATE, SOURCE, REP_SOURCE and CAS_GATE on their metal 4 buses. A compression run on the labelled extraction then gave 7.76, 10.91 and 9.47 dBm at ss, tt and ff.
+
+Mixed-signal runs held to a truncation-error tolerance of 1
+-----------------------------------------------------------
+
+Every bench that holds the co-simulated search printed "Reducing trtol to 1 for xspice 'A' devices", and one trim run at tt took 109 s with 25379 accepted and 14534 rejected time points (a scratch copy of the trim deck at 106c0bf with ``rusage``). ngspice lowers the truncation-error tolerance from its default of 7 to 1 whenever an XSPICE device is present, and the analog part of the driver then rejects more than a third of its steps. The configuration now sets ``xtrtol=7``, which gives the mixed-signal runs ngspice's own analog default back. The same run took 43 s with the trimmed current 0.003% away. At ss, in signoff sim runs at 106c0bf, the trimmed error moved from 1.152% to 1.161%, the trim-then-tone gain stayed at 21.12 dB, and OP1dB moved from 7.758 to 7.748 dBm.
+
+Amplitude steps inside the compression windows
+----------------------------------------------
+
+Each power step of the compression deck ramped to the next amplitude in the last 0.3 ns of its 8 ns, and the measurement window, the last 4 ns of each step, held that ramp. The source amplitude read 0.93% high and the small-signal gain 0.065 dB low, and OP1dB moved by 0.025 dB when the windows stopped early (the ff compression run of the signoff run at 171feaf, read again by measure/model.py). Each step now ramps in its first 0.3 ns, inside the settle time, so no window holds a ramp.

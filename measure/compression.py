@@ -31,12 +31,7 @@ def window_peak(data, name, first, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--file", default="compression.txt")
-    parser.add_argument("--freq", type=float, default=2.5e9)
-    parser.add_argument("--first", type=float, required=True, help="start of the first power step, s")
-    parser.add_argument("--step", type=float, required=True, help="length of a power step, s")
-    parser.add_argument("--settle", type=float, required=True, help="time left out at the start of each step, s")
-    parser.add_argument("--steps", type=int, required=True)
+    rf.add_sweep_arguments(parser)
     parser.add_argument("--stress", nargs="*", default=[], help="columns whose peak magnitude is printed, in V")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)

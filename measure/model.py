@@ -151,12 +151,7 @@ def write_spectrum(path, frequency, density):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--file", default="compression.txt")
-    parser.add_argument("--freq", type=float, default=2.5e9)
-    parser.add_argument("--first", type=float, required=True, help="start of the first power step, s")
-    parser.add_argument("--step", type=float, required=True, help="length of a power step, s")
-    parser.add_argument("--settle", type=float, required=True, help="time left out at the start of each step, s")
-    parser.add_argument("--steps", type=int, required=True)
+    rf.add_sweep_arguments(parser)
     parser.add_argument("--vdd", type=float, help="supply voltage, V (default SIGNOFF_VDD)")
     parser.add_argument("--out", help="folder for the table and spectra (default SIGNOFF_DIR)")
     args = parser.parse_args(argv)

@@ -63,6 +63,16 @@ def mean_over(time, value, start, stop):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def add_sweep_arguments(parser):
+    """The stepped-tone options that the compression and model scripts share."""
+    parser.add_argument("--file", default="compression.txt")
+    parser.add_argument("--freq", type=float, default=2.5e9)
+    parser.add_argument("--first", type=float, required=True, help="start of the first power step, s")
+    parser.add_argument("--step", type=float, required=True, help="length of a power step, s")
+    parser.add_argument("--settle", type=float, required=True, help="time left out at the start of each step, s")
+    parser.add_argument("--steps", type=int, required=True)
+
+
 def dbm(watts):
     return 10 * np.log10(np.asarray(watts) / 1e-3)
 

@@ -302,11 +302,15 @@ module tb_logic;
     searches++;
   endtask
 
-  task automatic power_up_search(input int table_choice, input int target_code);
+  task automatic start_search(input int table_choice, input int target_code);
     assert_reset();
     set_loop(table_choice, target_code);
     repeat (5) @(posedge clk);
     release_reset();
+  endtask
+
+  task automatic power_up_search(input int table_choice, input int target_code);
+    start_search(table_choice, target_code);
     expect_landed();
   endtask
 
@@ -345,10 +349,7 @@ module tb_logic;
 
   task automatic override_in_search();
     begin_case("override in mid-search");
-    assert_reset();
-    set_loop(draw(TABLES), 1 + draw(30));
-    repeat (5) @(posedge clk);
-    release_reset();
+    start_search(draw(TABLES), 1 + draw(30));
     await_edge(1 + draw(22));
     raise_override();
     step_override_code(24);
@@ -369,10 +370,7 @@ module tb_logic;
   // the two synchroniser clocks, so the monitor skips them.
   task automatic trim_in_search();
     begin_case("trim in mid-search");
-    assert_reset();
-    set_loop(draw(TABLES), 1 + draw(30));
-    repeat (5) @(posedge clk);
-    release_reset();
+    start_search(draw(TABLES), 1 + draw(30));
     await_edge(1 + draw(22));
     at_random_phase();
     trim = 1'b1;
@@ -385,10 +383,7 @@ module tb_logic;
 
   task automatic reset_in_search();
     begin_case("reset in mid-search");
-    assert_reset();
-    set_loop(draw(TABLES), 1 + draw(30));
-    repeat (5) @(posedge clk);
-    release_reset();
+    start_search(draw(TABLES), 1 + draw(30));
     await_edge(1 + draw(22));
     at_random_phase();
     assert_reset();

@@ -30,42 +30,28 @@ The picture is drawn from the built GDS by scripts/plot_layout.py. The p-well to
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/pa_core.toml` and `signoff run signoff/cumbodytrim.toml` at commit 171feaf. In the whole-driver rows pa_core is its extracted layout and every other block is its schematic with estimated wire loads. mu_schematic keeps pa_core on its schematic. Corners are tt (1.8 V, 27 C), ss (1.62 V, 85 C, high R and C) and ff (1.98 V, -40 C, low R and C).
+`signoff run signoff/cumbodytrim.toml` at commit 1466ab8 ended SIGNOFF PASS, with pa_core on its extracted layout and every other block on its schematic, and `signoff run signoff/pa_core.toml` at 171feaf ended SIGNOFF PASS on the drawn block alone (pa_core has not changed since). doc/datasheet.rst has every figure of those runs with its source, and the plots drawn from them by scripts/plot_datasheet.py. The main figures:
 
-| Row | Limit | tt | ss | ff | Source | Status |
-|---|---|---|---|---|---|---|
-| S21, 2.3 to 2.7 GHz, worst | at least 13 dB | 21.22 | 19.95 | 23.70 | extracted | met |
-| OP1dB at 2.5 GHz | at least 7 dBm | 10.91 | 7.76 | 9.47 | extracted | met |
-| S11, 2.3 to 2.7 GHz, worst | at most -8 dB | -13.40 | -10.09 | -24.11 | extracted | met |
-| mu, 0.1 to 10 GHz, at the board ports | at least 1 | 1.0001 | 1.0001 | 1.0001 | extracted | met |
-| mu, 0.1 to 10 GHz, at the board ports | at least 1 | 1.0001 | 1.0001 | 1.0001 | schematic | met |
-| Iq error after trim | at most 6% | 0.89 | 1.15 | 0.35 | extracted | met |
-| Iq error after trim, 30 mismatch samples a corner | at most 6% | 1.87 | 2.01 | 3.31 | extracted | met, worst of each corner |
-| Iq error at mid-code before trim, 30 samples a corner (printed) | | -12.3 to +7.1 | -23.5 to -5.9 | +3.3 to +29.1 | extracted | |
-| Clock cycles from start to DONE | at most 24 | 22.92 | 23.07 | 22.87 | extracted | met |
-| Replica ratio error, 3 sigma of 30 samples (whole driver) | within 3% | -1.52 to +1.61 | | | extracted, merged units | met |
-| Replica ratio error, 3 sigma of 30 samples (pa_core alone) | within 3% | -1.66 to +1.81 | | | extracted, a device a finger | met |
-| Comparator offset, 3 sigma of 30 samples | within 2% | -0.67 to +0.76 | | | schematic | met |
-| Buffer phase margin, worst of codes 1, 16, 31 | at least 45 deg | 68.7 | 70.1 | 69.8 | extracted | met |
-| DC power without drive | at most 85 mW | 69.14 | | | extracted | met |
-| Trim then 2.5 GHz tone, gain | at least 13 dB | 22.22 | 21.12 | 24.43 | extracted | met |
-| PAE at OP1dB (stretch) | at least 10% | 12.39 | | | extracted | met |
-| S11 (stretch) | at most -10 dB | -13.40 | -10.09 | -24.11 | extracted | met |
-| P-well forward current, ff at 85 C, code 31 (printed) | | | | 3.80 uA | extracted | |
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| OP1dB at 2.5 GHz | at least 7 dBm | 7.71 dBm | ss | extracted |
+| S21, 2.3 to 2.7 GHz | at least 13 dB | 19.95 dB | ss | extracted |
+| S11, 2.3 to 2.7 GHz | at most -8 dB | -10.09 dB | ss | extracted |
+| mu, 0.1 to 10 GHz | at least 1 | 1.0001 | every corner | extracted and schematic |
+| Iq error after trim, 30 mismatch samples a corner | at most 6% | 3.32% | ff | extracted |
+| DC power without drive | at most 85 mW | 69.14 mW | tt | extracted |
+| ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.46 dBc | ss | model |
+| Model OP1dB against the transistors | within 1 dB | 0.035 dB | tt | model |
+| Trim logic bench failures, unknowns after reset | 0 | 0, 0 | | RTL in Icarus |
+| Trim logic routing violations, worst setup and hold slack | 0, at least 0 | 0, 5.05 ns, 0.11 ns | slow and fast | routed netlist |
 
-"Extracted" means that pa_core runs from its extracted layout while the other blocks stay schematic. The comparator offset row holds no pa_core. The second mu row is the same bench on pa_core's schematic (mu_schematic).
-
-The trim ended at code 15 at tt, 17 at ss and 9 at ff, from untrimmed errors of -1.0%, -13.0% and +18.3%. In the same run the buffer settled a half-scale step in 20.1 ns at tt, 25.1 ns at ss and 14.3 ns at ff. The compression bench put the peak cascode VDS at 2.99 V and its VGD at 1.87 V at ff, and the p-well ripple at OP1dB at 24 to 31 mV.
-
-Extraction costs the driver about 3.5 dB of S21 at ss: the sparam_schematic bench of the same run, with pa_core on its schematic, gave 24.36, 23.41 and 26.37 dB at tt, ss and ff. OP1dB at ss was 9.48 dBm on the 1:2 schematic in a compression run at c3b5906, against 7.76 dBm extracted here. The sparam bench also prints the bare core's own mu between 50 ohm ports, with the drain fed through an ideal bench bias tee. With pa_core on its schematic it stays above 1 (1.034, 1.032 and 1.037 at 10 GHz at tt, ss and ff in the same run), but on the extracted layout it falls to 0.982 at 5.8 GHz at tt, 0.976 at 4.4 GHz at ss and 0.988 at 8.1 GHz at ff. The board-plane row is met, and this shortfall is listed in signoff/pending.
-
-The forward-biased p-well is also the base of a vertical NPN, whose emitter is the n+ in the p-well and whose collector is the deep n-well at VDD. The pwell bench estimates it with the kit's npn_05v5 over the drawn 980 um2 of n+ and prints its collector current: 0.11 uA at ff, 85 C and code 31, which is what it adds to the supply current there. The estimate sits in that bench only, since its junctions repeat those already modelled in the top cell.
-
-The model, logic bench and flow rows are not built yet. signoff/pending lists every open row and part with its reason, doc/failures.rst has the design failures met on the way, and doc/design_review.rst the review findings and what covers each.
+All four planted faults were caught in those runs: a short R_ref string in the comparator (iq_trimmed, 11.5% at ss), a VCAS divider resistor missing a zero (model_op1db_slow, 4.38 dBm), the comparator captured on the rising edge (logic_bench, 320 failures) and a replica gate strapped to GATE in the layout (lvs of pa_core).
 
 ![Compression at 2.5 GHz](doc/plots/compression.png)
 
-The plot is drawn by scripts/plot_compression.py from the compression runs of the same signoff run, with pa_core extracted.
+The real-number model (rtl/pa_model.sv) is a complex-baseband AM-AM and AM-PM table model. The model bench fits it to a stepped tone on the trimmed transistors at the same corner, runs its own tone sweep and the OFDM signal through it in Icarus, and prints the ACPR. doc/tester.rst gives the tester procedure for the trim, and doc/notes_rtl.md the trim logic, its bench and its flow.
+
+signoff/pending lists what is still open: the bare core's own mu between 50 ohm ports on the extracted layout, two block budgets missed at crossings outside CI, and the time of a whole CI run. doc/failures.rst has the design failures met on the way, and doc/design_review.rst the review findings and what covers each.
 
 ## Crossings
 
@@ -73,12 +59,16 @@ The plot is drawn by scripts/plot_compression.py from the compression runs of th
 
 ## Running
 
-The project needs `signoff`, the sign-off command installed on this machine, together with xschem, Magic, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog and the SKY130 kit under $PDK_ROOT. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on this machine, together with xschem, Magic, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Yosys, KLayout and the SKY130 kit under $PDK_ROOT. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make layout      # pa_core's GDS and its merged extraction, in build/layout
 make trimtone    # the power-up trim, then a 2.5 GHz tone through the trimmed driver, at tt
-make test        # pytest: measurements, the trim search against a delayed comparator, generated schematics
+make model       # the model bench at ss: tone sweep on the transistors, the model fitted, OFDM through it
+make logic       # the trim logic's self-checking bench and reset test in Icarus
+make flow        # the trim logic through the OpenROAD flow, with slack at the slow and fast corners
+make test        # pytest: measurements, the model, the logic bench, generated schematics
+make plots RUN=… # the datasheet plots from the last whole signoff run
 make crossings   # the shortest bench of each block at the crossings, a record outside CI
 ```
 
@@ -86,19 +76,21 @@ make crossings   # the shortest bench of each block at the crossings, a record o
 
 ## Bench run times
 
-CPU time of one run at tt on this machine at commit 171feaf, measured with `/usr/bin/time` around `signoff sim` (one ngspice thread, pa_core extracted, eleven runs at once on 8 cores).
+CPU time of one run on this machine at commit 1466ab8, measured with `/usr/bin/time` around `signoff sim` at tt (pwell at ff), with one ngspice thread, pa_core extracted and eleven runs at once on 8 cores.
 
 | Bench | CPU time | Runs in a whole signoff run |
 |---|---|---|
-| trim | 125 s | 3 nominal and 90 mismatch |
-| trimtone | 130 s | 3 |
-| sparam, sparam_schematic | 133 s each | 3 each |
-| compression | 307 s | 3 |
-| idle | 128 s | 1 |
-| replica | 8.5 s | 30 mismatch at tt |
-| comparator | 2.1 s | 30 mismatch at tt |
-| buffer_loop | 12.0 s | 3 |
-| pwell | 8.2 s | 1 (ff at 85 C) |
-| replica of pa_core alone | 10.4 s | 30 mismatch at tt |
+| trim | 61 s | 3 nominal and 90 mismatch |
+| trimtone | 78 s | 3 |
+| sparam, sparam_schematic | 66 s and 62 s | 3 each |
+| compression | 272 s | 3 |
+| model | 272 s | 2 (tt and ss), and once more for its planted fault |
+| idle | 59 s | 1 |
+| buffer_loop | 13 s | 3 |
+| pwell | 9.6 s | 1 (ff at 85 C) |
+| logic | 1.1 s | 1 |
+| flow | 87 s | 1 |
 
-The whole `signoff run signoff/cumbodytrim.toml` at 171feaf took 38.1 minutes on 8 cores (281 CPU minutes), and `signoff run signoff/pa_core.toml` 44 s. A whole `.ci/run` in a clean clone at bc556fa took 34.9 minutes with nothing else running, so CI runs past its 30-minute aim. The trim run took 70 s in the first landing. Timed one after the other at 7543b04, it took 125 s with pa_core extracted and 124 s with pa_core's schematic, so the growth comes from the circuit and not from the extraction. signoff's own extraction, a device a finger, took 431 s for one trim run, which is why the whole driver runs the merged extraction.
+replica (8.5 s), comparator (2.1 s) and the replica of pa_core alone (10.4 s) were timed at 171feaf and have not changed since.
+
+Every bench that holds the co-simulated search runs with `set xtrtol=7`. ngspice otherwise lowers its truncation-error tolerance to 1 whenever an XSPICE device is present, which made a trim run 2.5 times slower for a change of 0.003% in the trimmed current (doc/failures.rst). The whole `signoff run signoff/cumbodytrim.toml` at 1466ab8 took 21.8 minutes on 8 cores, 16.7 of them for the benches and 5.1 for the three planted faults, of which the model fault's tone run at ss is the longest. signoff's own extraction of pa_core, a device a finger, took 431 s for one trim run at 7543b04 (before xtrtol), which is why the whole driver runs the merged extraction.

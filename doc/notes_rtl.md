@@ -28,7 +28,7 @@ A trial code is applied at a rising edge, cmp is captured on the falling edge 3.
 
 The trim bench measures from the RST_N crossing, about half a clock before the first edge, so it should print done_cycles near 22.5.
 
-The cmp path from the capture flop to the search is a half-cycle path, and the flow must constrain it so.
+The cmp path from the capture flop to the search is a half-cycle path. flow/constraint.sdc keeps it timed, with cmp itself constrained against the falling edge.
 
 ## Testbench
 
@@ -66,6 +66,23 @@ Events fall at phases drawn from a fixed seed, a quarter of them within 100 ps a
 tb_reset holds every input at X from time zero. RST_N is asserted at 57.3 ns, the other inputs take known values 12.9 ns later, and reset is released 7.1 ns after a rising edge. code, DONE and dac_code are sampled bit by bit on every falling edge while reset is asserted and for 30 clocks after release, with a comparator that trips between codes 12 and 13. `reset_unknowns` is the number of output bits that were X or Z in any sample.
 
 tests/test_trim_sar.py runs the runner and checks that the budget run passes with 154 searches, that the late run lands on wrong codes, and that a bench with no late failure counts one failure. On a copy of rtl/, the planted fault tests/faults/cmp_rising_edge.patch (cmp captured on the rising edge, 60 ns after the code change) and tests/cases/stale_cmp.patch (a second cmp flop) must each fail the bench. It also checks that a compile error, a vvp error and a missing or garbled summary line raise, and that the runner exits non-zero on them. The file runs in about one second.
+
+## Flow
+
+flow/run.sh takes trim_logic (trim_sar and code_override) through the kit's stock OpenROAD flow for sky130hd, in the work folder that signoff gives it, and prints the five figures of the flow bench. flow/config.mk sets both corners for the flow's own repair (slow: ss_100C_1v60, fast: ff_n40C_1v95), a hold margin of 0.1 ns and a fixed seed. Timing repair runs after the clock tree, from a hook that sources the SDC again so that port delays count from the built tree.
+
+flow/constraint.sdc has the 20 ns clock, tester input and output delays of 4 ns, a 10 fF load, a buf_2 drive and a 5% derate. cmp is constrained against the falling edge with 13 ns, since the analog loop settles 63 ns into the 70 ns before the capture. The capture flop then feeds the search on the next rising edge, a half-cycle path that stays timed.
+
+After the flow, flow/slack.tcl loads one corner at a time on the final database, with the kit's maximum RC rules at the slow corner and its minimum ones at the fast corner, and takes the worst slack over every path group, so recovery counts with setup and removal with hold. It stops if no recovery or removal check exists or the capture flop's path is untimed. The route figure is the router's DRC check on the final database plus the antenna count.
+
+| Figure | Signoff run at 1466ab8 |
+|---|---|
+| Cells after synthesis | 72 (21 flops) |
+| Routing violations | 0 |
+| Setup slack, slow and fast | 5.05 ns and 6.41 ns |
+| Hold slack, slow and fast | 0.27 ns and 0.11 ns |
+
+The worst setup path at the slow corner is cmp into the falling-edge capture flop, and the half-cycle path from that flop into the search has 7.61 ns. Recovery, at 9.27 ns, is on the reset synchroniser's output into the capture flop. The fast library is characterised at 1.95 V, a little below the 1.98 V maximum, so the fast hold figure is slightly optimistic. The whole flow takes about 90 CPU seconds.
 
 ## d_cosim check
 
