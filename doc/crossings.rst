@@ -185,6 +185,22 @@ The bias mirror's PMOS copies are not budgeted, but we list them because they mo
 
 Every other figure meets its budget at every crossing, the ladder's full scale included (0.397 V at ff_rc_high after the unit was shortened to 2.30 um).
 
+Attempts on the replica's systematic share
+------------------------------------------
+
+The replica's error follows its drain, and its drain follows the sense drop, which moves with the resistor corner (0.38 V at ff_hot_low, 0.68 V at ff_rc_high). The two crossings are 1.19% apart, more than the 0.8% that a 0.4% share allows, so no change that only centres the error can meet the budget. Three changes were tried in scratch copies of f94d595 on the schematic, each with the replica bench at the two crossings (``signoff sim build/work/crossings/crossings.toml replica``).
+
+.. csv-table::
+   :header: "Change", "ff_hot_low (%)", "ff_rc_high (%)", "Span (%)", "tt (%)"
+   :widths: 40 15 15 15 15
+
+   "None (as built)", "+0.52", "-0.67", "1.19", "+0.12"
+   "44 replica cascode units in place of 38", "+1.65", "+0.16", "1.49", "+0.75"
+   "Cascodes at L = 0.8 um in place of 0.5 um", "+2.23", "+1.50", "0.73", "+1.18"
+   "Sense drop of 0.33 V (R_ref of six units, R_rep of 27)", "+1.04", "+0.14", "0.90", "+0.47"
+
+More replica cascodes only move the error. A smaller sense drop narrows the span but not below 0.8%. Longer cascodes narrow it to 0.73%, so with the replica cascode count set again to centre it the share could be met. That change was not made: it redraws the cascode array, raises the cascode VGS, which takes headroom from the CS device where OP1dB at ss has 0.71 dB of margin, and lowers the cascode's speed at 2.5 GHz. It stays listed in signoff/pending with the figures of the design as built.
+
 Not covered
 -----------
 

@@ -63,8 +63,7 @@ Repeating the trim
 A rising edge on TRIM restarts the search from code 16. TRIM passes through two
 synchroniser flops and an edge flop, so it must stay high for at least two
 clock periods and low for two periods before the next edge. DONE falls on the
-clock that takes the edge and rises again on the 24th rising edge after the
-edge. An edge during a search restarts it. TRIM held high through a reset
+third rising edge after TRIM rises and rises again on the 24th. An edge during a search restarts it. TRIM held high through a reset
 starts no second search.
 
 Override
@@ -72,8 +71,9 @@ Override
 
 While OVR_EN is high, the five multiplexers ahead of the DAC pass OVR_CODE
 straight to the ladder, and the p-well settles within 35 ns of a code change
-without any clock. The search is held at code 16 with DONE low, so CODE reads
-16 during an override. OVR_EN reaches the search through two flops.
+without any clock. OVR_EN reaches the search through two flops, and from the
+third rising edge after it rises the search is held at code 16 with DONE low,
+so CODE reads 16 during an override.
 
 The fall of OVR_EN restarts the search, and DONE rises on the 23rd rising edge
 after it. A tester that wants the trimmed code back after an override can

@@ -417,7 +417,7 @@ C {devices/lab_pin.sym} 1820 570 0 0 {name=l85 lab=VBN}
 C {devices/lab_pin.sym} 1780 600 0 1 {name=l86 lab=VBN}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l88 lab=VSS}
-T {VBN reference: 1/55 of the preamp NMOS} 1840 640 0 0 0.2 0.2 {}
+T {VBN reference: 1/72 of the preamp NMOS} 1840 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 600 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 570 0 0 {name=l89 lab=VBN}
 C {devices/lab_pin.sym} 2200 630 0 0 {name=l90 lab=VSS}

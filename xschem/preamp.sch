@@ -38,9 +38,9 @@ C {devices/lab_pin.sym} 1400 30 0 0 {name=l9 lab=GATE_P}
 C {devices/lab_pin.sym} 1380 0 0 1 {name=l10 lab=VSS}
 T {shunt feedback sets the input resistance} 1440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M1
-W=200
+W=260
 L=0.15
-nf=40
+nf=52
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1820 -30 0 0 {name=l11 lab=OUT}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l12 lab=GATE_N}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l14 lab=VSS}
-T {NMOS: mirrors VBN for 5.5 mA} 1840 40 0 0 0.2 0.2 {}
+T {NMOS: mirrors VBN for 7 mA, enough for 6 dB into the CS gate when fast, hot and at 1.62 V} 1840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M2
 W=400
 L=0.15
