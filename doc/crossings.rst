@@ -44,7 +44,7 @@ How it runs
 Run
 ---
 
-Every figure below comes from one run of ``make crossings`` at commit 7543b04 with no uncommitted changes, on the schematics with the estimated wire loads and without mismatch. pa_core is the 1:1 replica, trim_comparator has R_rep in 36 strings, the replica bench is loaded by the comparator itself, and the buffer's output source carries 500 uA. All 95 figures came out.
+Every figure below comes from one run of ``make crossings`` at commit 11b0ff3 with no uncommitted changes, on the schematics with the estimated wire loads and without mismatch. pa_core is the 1:1 replica, trim_comparator has R_rep in 36 strings, the replica bench is loaded by the comparator itself, the buffer's output source carries 500 uA, and the preamp NMOS is 260 um (7 mA at tt). All 95 figures came out.
 
 Slow process, cold (ss_cold)
 ----------------------------
@@ -54,15 +54,15 @@ Slow process, cold (ss_cold)
    :widths: 14 12 16 8 8 30 10
 
    "bias_mirror", "mirror", "icmp_error_pct", "0.00598", "0.012", "reference copy budget, within 1%", "met"
-   "bias_mirror", "mirror", "ibuf_error_pct", "-1.52", "-1.35", "no budget", "printed"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-1.51", "-1.35", "no budget", "printed"
    "bias_mirror", "mirror", "icomp_error_pct", "-9.79", "-6.21", "no budget", "printed"
    "bias_mirror", "mirror", "ilad_error_pct", "-9.63", "-6.04", "no budget", "printed"
    "bias_mirror", "mirror", "vg_v", "0.828", "0.782", "no budget", "printed"
    "bias_mirror", "mirror", "vbn_v", "0.898", "0.861", "no budget", "printed"
    "bias_mirror", "mirror", "vcas_v", "1.59", "1.59", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "7.33", "6.31", "preamp budget, at least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "gain_low_db", "8.58", "7.55", "no budget", "printed"
-   "preamp", "preamp_ac", "idd_ma", "4.49", "4.96", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "8.6", "7.69", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "9.81", "8.91", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "5.75", "6.36", "no budget", "printed"
    "pa_core", "replica", "ratio_error_pct", "0.1", "0.125", "systematic share of the replica budget, 0.4%", "met"
    "pa_core", "replica", "i_main_ma", "14.54", "14.72", "no budget", "printed"
    "trim_comparator", "comparator", "offset_pct", "0.0243", "0.00664", "comparator_offset row, within 2%", "met"
@@ -100,10 +100,10 @@ Fast process, hot, low supply (ff_hot_low)
    "bias_mirror", "mirror", "vg_v", "0.705", "0.731", "no budget", "printed"
    "bias_mirror", "mirror", "vbn_v", "0.786", "0.821", "no budget", "printed"
    "bias_mirror", "mirror", "vcas_v", "1.59", "1.94", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "5.37", "8.48", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
-   "preamp", "preamp_ac", "gain_low_db", "6.34", "9.27", "no budget", "printed"
-   "preamp", "preamp_ac", "idd_ma", "5.57", "8.53", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.524", "-0.0538", "systematic share of the replica budget, 0.4%", "missed"
+   "preamp", "preamp_ac", "gain_db", "6.39", "9.18", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "7.27", "9.85", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "7.01", "10.75", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "0.523", "-0.0537", "systematic share of the replica budget, 0.4%", "missed"
    "pa_core", "replica", "i_main_ma", "13.84", "20.02", "no budget", "printed"
    "trim_comparator", "comparator", "offset_pct", "-0.00786", "-0.0122", "comparator_offset row, within 2%", "met"
    "trim_comparator", "comparator", "delay_ns", "9.01", "7.62", "decision budget, 25 ns", "met"
@@ -112,7 +112,7 @@ Fast process, hot, low supply (ff_hot_low)
    "bb_buffer", "buffer_loop", "pm_deg", "71.49", "75.52", "buffer_phase_margin row, at least 45 deg", "met"
    "bb_buffer", "buffer_loop", "settle_ns", "17.70", "13.60", "settling budget, 35 ns", "met"
    "bb_buffer", "buffer_loop", "dc_error_mv", "-0.914", "-0.13", "no budget", "printed"
-   "bb_ladder", "pwell", "pw_v", "0.305", "0.301", "ladder budget, full scale at most 0.4 V", "met"
+   "bb_ladder", "pwell", "pw_v", "0.305", "0.3", "ladder budget, full scale at most 0.4 V", "met"
    "pa_core", "pwell", "diode_ua", "0.767", "-0.00136", "no budget", "printed"
 
 Slow transistors, low R and C (ss_rc_low)
@@ -129,9 +129,9 @@ Slow transistors, low R and C (ss_rc_low)
    "bias_mirror", "mirror", "vg_v", "0.782", "0.782", "no budget", "printed"
    "bias_mirror", "mirror", "vbn_v", "0.862", "0.861", "no budget", "printed"
    "bias_mirror", "mirror", "vcas_v", "1.59", "1.59", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "5.9", "6.31", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
-   "preamp", "preamp_ac", "gain_low_db", "7.14", "7.55", "no budget", "printed"
-   "preamp", "preamp_ac", "idd_ma", "5", "4.96", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "7.25", "7.69", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "8.46", "8.91", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "6.41", "6.36", "no budget", "printed"
    "pa_core", "replica", "ratio_error_pct", "0.333", "0.125", "systematic share of the replica budget, 0.4%", "met"
    "pa_core", "replica", "i_main_ma", "14.83", "14.72", "no budget", "printed"
    "trim_comparator", "comparator", "offset_pct", "0.0108", "0.00664", "comparator_offset row, within 2%", "met"
@@ -152,16 +152,16 @@ Fast transistors, high R and C (ff_rc_high)
    :widths: 14 12 16 8 8 30 10
 
    "bias_mirror", "mirror", "icmp_error_pct", "0.0154", "0.0389", "reference copy budget, within 1%", "met"
-   "bias_mirror", "mirror", "ibuf_error_pct", "-0.15", "-0.143", "no budget", "printed"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-0.149", "-0.143", "no budget", "printed"
    "bias_mirror", "mirror", "icomp_error_pct", "-0.182", "-0.191", "no budget", "printed"
    "bias_mirror", "mirror", "ilad_error_pct", "-0.0948", "0.0121", "no budget", "printed"
    "bias_mirror", "mirror", "vg_v", "0.731", "0.731", "no budget", "printed"
    "bias_mirror", "mirror", "vbn_v", "0.821", "0.821", "no budget", "printed"
    "bias_mirror", "mirror", "vcas_v", "1.95", "1.94", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "9.12", "8.48", "preamp budget, at least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "gain_low_db", "9.98", "9.27", "no budget", "printed"
-   "preamp", "preamp_ac", "idd_ma", "8.54", "8.53", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "-0.671", "-0.0538", "systematic share of the replica budget, 0.4%", "missed"
+   "preamp", "preamp_ac", "gain_db", "9.91", "9.18", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "10.66", "9.85", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "10.76", "10.75", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "-0.671", "-0.0537", "systematic share of the replica budget, 0.4%", "missed"
    "pa_core", "replica", "i_main_ma", "20.04", "20.02", "no budget", "printed"
    "trim_comparator", "comparator", "offset_pct", "-0.00985", "-0.0122", "comparator_offset row, within 2%", "met"
    "trim_comparator", "comparator", "delay_ns", "9.25", "7.62", "decision budget, 25 ns", "met"
@@ -169,17 +169,17 @@ Fast transistors, high R and C (ff_rc_high)
    "trim_comparator", "comparator", "hysteresis_mv", "0.353", "0.254", "no budget", "printed"
    "bb_buffer", "buffer_loop", "pm_deg", "84.10", "75.52", "buffer_phase_margin row, at least 45 deg", "met"
    "bb_buffer", "buffer_loop", "settle_ns", "18.16", "13.60", "settling budget, 35 ns", "met"
-   "bb_buffer", "buffer_loop", "dc_error_mv", "-0.215", "-0.13", "no budget", "printed"
-   "bb_ladder", "pwell", "pw_v", "0.397", "0.301", "ladder budget, full scale at most 0.4 V", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "-0.214", "-0.13", "no budget", "printed"
+   "bb_ladder", "pwell", "pw_v", "0.397", "0.3", "ladder budget, full scale at most 0.4 V", "met"
    "pa_core", "pwell", "diode_ua", "-0.00108", "-0.00136", "no budget", "printed"
 
 Results against budgets
 -----------------------
 
-Four figures miss their budget, in the preamp and in the replica's systematic share. Each is listed as open in signoff/pending.
+Two figures miss their budget, both the replica's systematic share. They are listed as open in signoff/pending.
 
-- **Preamp gain at 2.7 GHz, ff_hot_low (5.37 dB) and ss_rc_low (5.90 dB), budget 6 dB.** The budget holds at ss by only 0.31 dB. In every run 2.4 to 3.2 dB is lost between the preamp output and the CS gate, across pa_core's series MIM capacitor into the gate capacitance of the CS array (stage_db against gain_db in the preamp_ac logs). A scratch split at ff on the first run (commit 7520416, ``signoff sim build/work/crossings/crossings.toml preamp_ac --corner ff --at vdd=1.62,1.98 --at temp=-40,85``) gave 8.44 dB at 1.98 V and -40 C, 6.94 dB at 1.62 V and -40 C, 6.64 dB at 1.98 V and 85 C, and 5.34 dB at 1.62 V and 85 C, so the low supply and the heat each cost about 1.5 to 1.8 dB, while the preamp current falls from 8.5 to 5.6 mA. At ss_rc_low a rerun with the kit's mixed libraries put most of the loss on the low capacitors. Scratch copies with a 30 um in place of a 22.5 um coupling unit gained 0.4 dB, and a longer feedback resistor 0.1 dB, and neither was kept. The whole driver held S21 at 20.3 dB at ff_hot_low and 22.2 dB at ss_rc_low in a sparam run at those crossings on the 1:2 schematic (commit 5046e2e), against the 13 dB row.
-- **Replica systematic error, ff_hot_low (+0.52%) and ff_rc_high (-0.67%), budget 0.4%.** The replica drain now sits at its real sense drop, 100 uA times R_ref, which follows the resistor corner. Low resistors raise the replica drain and high ones lower it, and the fast transistors' short-channel output conductance turns that into current. At the CI corners the error stays within 0.13%, and the replica row (3 sigma at tt) keeps about 1.4% of margin.
+- **Replica systematic error, ff_hot_low (+0.52%) and ff_rc_high (-0.67%), budget 0.4%.** The replica drain sits at its real sense drop, 100 uA times R_ref, which follows the resistor corner. Low resistors raise the replica drain and high ones lower it, and the fast transistors' short-channel output conductance turns that into current. At the CI corners the error stays within 0.13%, and the replica row (3 sigma at tt) keeps about 1.4% of margin. The attempts to bring it in are below.
+- **Preamp gain at 2.7 GHz, mended.** At 7543b04 the preamp gave 5.37 dB at ff_hot_low and 5.90 dB at ss_rc_low, against 6 dB, because its NMOS current fell to 5.6 and 5.0 mA there. A larger coupling unit (+0.4 dB) and a longer feedback resistor (+0.1 dB) did not close it. The NMOS is now 260 um, and the run above gives 6.39 and 7.25 dB (doc/failures.rst has the sizes tried).
 
 The bias mirror's PMOS copies are not budgeted, but we list them because they move other blocks. ILAD and ICOMP read 9.6% and 9.8% low at ss_cold (6.0% and 6.2% at ss), while ICMP stays within 0.04% everywhere. In the first run a rerun of the mirror decks with the inner nodes printed put the NMOS cascode that feeds the PMOS diode in triode at ss_cold (33 mV across it), because the PMOS diode stack takes 1.36 V of the 1.62 V supply when cold. This shrinks the DAC step at ss_cold, but 16 mA stays within reach (see iq_code0_ma and iq_code31_ma above).
 

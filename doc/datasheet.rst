@@ -107,7 +107,7 @@ Results
 -------
 
 Every figure below comes from one run of ``signoff run
-signoff/cumbodytrim.toml`` at commit 1466ab8, which ended SIGNOFF PASS. In
+signoff/cumbodytrim.toml`` at commit 11b0ff3, which ended SIGNOFF PASS. In
 that configuration pa_core, the output stage and its replica, is its extracted
 layout (Magic's extraction with the fingers of each unit merged), and every
 other block is its schematic with estimated wire loads. "Extracted" in the
@@ -130,23 +130,23 @@ C).
      - Source
    * - S21, 2.3 to 2.7 GHz, worst
      - >= 13
-     - 21.22
-     - 19.95
-     - 23.70
+     - 21.82
+     - 20.77
+     - 23.84
      - dB
      - extracted
    * - OP1dB at 2.5 GHz
      - >= 7
-     - 10.86
-     - 7.71
-     - 9.44
+     - 10.98
+     - 7.76
+     - 9.69
      - dBm
      - extracted
    * - S11, 2.3 to 2.7 GHz, worst
      - <= -8
-     - -13.40
-     - -10.09
-     - -24.11
+     - -16.07
+     - -12.01
+     - -18.20
      - dB
      - extracted
    * - mu, 0.1 to 10 GHz, at the board ports
@@ -165,30 +165,30 @@ C).
      - schematic
    * - Iq error after trim
      - <= 6
-     - 0.89
-     - 1.16
-     - 0.35
+     - 0.90
+     - 1.15
+     - 0.34
      - %
      - extracted
    * - Iq error after trim, worst of 30 mismatch samples
      - <= 6
      - 1.89
-     - 2.00
+     - 2.02
      - 3.32
      - %
      - extracted
    * - Iq error at mid-code before trim, 30 samples
      -
-     - -12.3 to +7.1
-     - -23.5 to -5.9
-     - +3.4 to +29.1
+     - -12.7 to +6.8
+     - -24.4 to -7.0
+     - +3.3 to +29.0
      - %
      - extracted
    * - Clock cycles from trim start to DONE
      - <= 24
      - 22.92
      - 23.07
-     - 22.87
+     - 22.88
      -
      - extracted
    * - Replica ratio error, 3 sigma of 30 samples, whole driver
@@ -221,42 +221,42 @@ C).
      - extracted
    * - DC power without drive
      - <= 85
-     - 69.14
+     - 71.88
      -
      -
      - mW
      - extracted
    * - Trim, then a 2.5 GHz tone, gain
      - >= 13
-     - 22.22
-     - 21.12
-     - 24.43
+     - 22.82
+     - 21.93
+     - 24.56
      - dB
      - extracted
    * - ACPR, 20 MHz OFDM at 6 dB below OP1dB
      - <= -30
      -
-     - -38.46
+     - -38.48
      -
      - dBc
      - model
    * - Model OP1dB less transistor OP1dB, magnitude
      - <= 1
-     - 0.035
+     - 0.066
      -
      -
      - dB
      - model
    * - Model OP1dB from its own tables
      - >= 7
-     - 10.90
-     - 7.75
+     - 11.05
+     - 7.83
      -
      - dBm
      - model
    * - PAE at OP1dB (stretch)
      - >= 10
-     - 12.32
+     - 12.31
      -
      -
      - %
@@ -275,7 +275,7 @@ but by different extractions, as above. The untrimmed row and the p-well
 current are printed and hold no limit.
 
 The trim ended at code 15 at tt, 17 at ss and 9 at ff. The compression bench
-put the peak cascode VDS at 3.00 V and its VGD at 1.87 V at ff, and the
+put the peak cascode VDS at 2.99 V and its VGD at 1.86 V at ff, and the
 p-well ripple at OP1dB at 24 to 31 mV over the corners.
 
 Compression and PAE
@@ -284,8 +284,8 @@ Compression and PAE
 .. image:: plots/compression.png
 
 Output power, gain and PAE against available input power at 2.5 GHz after the
-power-up trim, from the compression runs of the signoff run at 1466ab8 with
-pa_core extracted. The input 1 dB points are -10.33, -12.38 and -13.93 dBm at
+power-up trim, from the compression runs of the signoff run at 11b0ff3 with
+pa_core extracted. The input 1 dB points are -10.81, -13.13 and -13.81 dBm at
 tt, ss and ff.
 
 S-parameters and stability
@@ -316,18 +316,18 @@ Linearity
 
 The 802.11a-style OFDM test signal (52 occupied subcarriers of a 20 MHz grid,
 16-QAM, 100 symbols, 160 MS/s) before and after the real-number model with the
-ss tables, at an average output of 1.72 dBm, 6 dB below the model's OP1dB. The
+ss tables, at an average output of 1.80 dBm, 6 dB below the model's OP1dB. The
 shaded bands are the 18 MHz channels at 0 and 20 MHz offset. The clean input
-gives -105.4 dBc and the model output -38.46 dBc on the worst side (the lower).
-The signal's peak-to-average ratio is 10.2 dB, and its highest peak uses 36% of
+gives -105.4 dBc and the model output -38.48 dBc on the worst side (the lower).
+The signal's peak-to-average ratio is 10.2 dB, and its highest peak uses 34% of
 the table's amplitude range.
 
 The model, rtl/pa_model.sv, computes y = g(\|x\|) exp(j Phi(\|x\|)) x from
 tables of gain and phase against the input's peak amplitude, interpolated
 linearly. The model bench takes the tables from a stepped 2.5 GHz tone on the
 trimmed transistors at the same corner and in the same run, 14 steps from -26
-to 0 dBm available, which reaches 10.3 dB past the input 1 dB point at tt and
-12.4 dB at ss. A sample beyond the table stops the run.
+to 0 dBm available, which reaches 10.8 dB past the input 1 dB point at tt and
+13.1 dB at ss. A sample beyond the table stops the run.
 
 Output stage layout
 -------------------
@@ -357,10 +357,10 @@ Known limits
 
 signoff/pending lists every open item with its figure. In short:
 
-- The bare core's own mu between 50 ohm ports falls to 0.976 to 0.988 between
+- The bare core's own mu between 50 ohm ports falls to 0.975 to 0.987 between
   4.4 and 8.1 GHz on the extracted layout. The board-plane row is met.
-- At two crossings outside the CI corners the preamp's gain into the output
-  stage and the replica's systematic error miss their block budgets, while the
-  driver's rows held there (doc/crossings.rst).
+- At two crossings outside the CI corners the replica's systematic error
+  misses its 0.4% share of the replica budget, +0.52% and -0.67%
+  (doc/crossings.rst). At the CI corners it stays within 0.13%.
 - Only pa_core is drawn. Every other block is a schematic with estimated
   wire loads.

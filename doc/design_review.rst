@@ -155,7 +155,7 @@ bench that now shows it.
      - A 512-point IFFT at 160 MS/s with a cyclic prefix and a linear-phase
        FIR; the clean input's ACPR is printed and held to -45 dBc.
      - model bench, row model_input_acpr (-105.4 dBc at ss in the signoff
-       run at 1466ab8); ``tests/test_model.py`` (FIR attenuation, the
+       run at 11b0ff3); ``tests/test_model.py`` (FIR attenuation, the
        signal's own ACPR, unequal adjacent bands in both orders)
    * - DR15
      - A circuit fault meant to move the model is caught by no model row,
@@ -165,7 +165,7 @@ bench that now shows it.
        7 dBm at ss, and the model fault pulls the ss compression below it.
      - row model_op1db_slow and the planted fault
        tests/faults/vcas_divider.patch (R4 of the VCAS divider at L = 12),
-       which the signoff run at 1466ab8 catches
+       which the signoff run at 11b0ff3 catches (4.51 dBm)
    * - DR16
      - Magic's latch-up rules (LU.2, LU.2.1) hold every n+ diffusion near a
        tap in its own well; a unit array with only a ring fails DRC.
@@ -188,8 +188,8 @@ bench that now shows it.
      - ``y = g(|x|) exp(j Phi(|x|)) x`` with g(0) the small-signal gain, a sweep
        at least 6 dB past the input 1 dB point, and a failure beyond the
        table.
-     - rtl/pa_model.sv; model bench (the sweep reaches 12.4 dB past the
-       input 1 dB point at ss in the signoff run at 1466ab8);
+     - rtl/pa_model.sv; model bench (the sweep reaches 13.1 dB past the
+       input 1 dB point at ss in the signoff run at 11b0ff3);
        ``tests/test_model.py`` (cubic nonlinearity against its closed form,
        a sample beyond the table, missing and garbled tables)
    * - DR19

@@ -142,3 +142,8 @@ Amplitude steps inside the compression windows
 ----------------------------------------------
 
 Each power step of the compression deck ramped to the next amplitude in the last 0.3 ns of its 8 ns, and the measurement window, the last 4 ns of each step, held that ramp. The source amplitude read 0.93% high and the small-signal gain 0.065 dB low, and OP1dB moved by 0.025 dB when the windows stopped early (the ff compression run of the signoff run at 171feaf, read again by measure/model.py). Each step now ramps in its first 0.3 ns, inside the settle time, so no window holds a ramp.
+
+Preamp gain short at the fast, hot, low-supply crossing
+-------------------------------------------------------
+
+The preamp's gain into the CS gate at 2.7 GHz was 5.37 dB with fast transistors at 1.62 V and 85 C and 5.90 dB with slow transistors and low R and C, against a 6 dB budget (``make crossings`` at 7543b04). A larger coupling unit (+0.4 dB) and a longer feedback resistor (+0.1 dB) were tried first and not kept. The cause is the preamp's own transconductance: at 1.62 V and 85 C its NMOS, mirrored from VBN at 5.5 mA nominal, falls to 5.6 mA at ff and 5.0 mA at ss. Scratch copies of f94d595 with the NMOS at 240, 260 and 280 um gave 6.11, 6.39 and 6.63 dB at ff_hot_low and 6.86, 7.25 and 7.60 dB at ss_rc_low. The NMOS is now 260 um (7 mA at tt), the smallest of the three with a useful margin. In signoff sim runs of the same copy the change raised S21 by 0.1 to 0.8 dB, improved S11 at ss from -10.09 to -12.01 dB, and left OP1dB at ss at 7.76 dBm and the bare core's mu unchanged.

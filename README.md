@@ -30,32 +30,32 @@ The picture is drawn from the built GDS by scripts/plot_layout.py. The p-well to
 
 ## Results
 
-`signoff run signoff/cumbodytrim.toml` at commit 1466ab8 ended SIGNOFF PASS, with pa_core on its extracted layout and every other block on its schematic, and `signoff run signoff/pa_core.toml` at 171feaf ended SIGNOFF PASS on the drawn block alone (pa_core has not changed since). doc/datasheet.rst has every figure of those runs with its source, and the plots drawn from them by scripts/plot_datasheet.py. The main figures:
+`signoff run signoff/cumbodytrim.toml` at commit 11b0ff3 ended SIGNOFF PASS, with pa_core on its extracted layout and every other block on its schematic, and `signoff run signoff/pa_core.toml` at 171feaf ended SIGNOFF PASS on the drawn block alone (pa_core has not changed since). doc/datasheet.rst has every figure of those runs with its source, and the plots drawn from them by scripts/plot_datasheet.py. The main figures:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| OP1dB at 2.5 GHz | at least 7 dBm | 7.71 dBm | ss | extracted |
-| S21, 2.3 to 2.7 GHz | at least 13 dB | 19.95 dB | ss | extracted |
-| S11, 2.3 to 2.7 GHz | at most -8 dB | -10.09 dB | ss | extracted |
+| OP1dB at 2.5 GHz | at least 7 dBm | 7.76 dBm | ss | extracted |
+| S21, 2.3 to 2.7 GHz | at least 13 dB | 20.77 dB | ss | extracted |
+| S11, 2.3 to 2.7 GHz | at most -8 dB | -12.01 dB | ss | extracted |
 | mu, 0.1 to 10 GHz | at least 1 | 1.0001 | every corner | extracted and schematic |
 | Iq error after trim, 30 mismatch samples a corner | at most 6% | 3.32% | ff | extracted |
-| DC power without drive | at most 85 mW | 69.14 mW | tt | extracted |
-| ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.46 dBc | ss | model |
-| Model OP1dB against the transistors | within 1 dB | 0.035 dB | tt | model |
+| DC power without drive | at most 85 mW | 71.88 mW | tt | extracted |
+| ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.48 dBc | ss | model |
+| Model OP1dB against the transistors | within 1 dB | 0.066 dB | tt | model |
 | Trim logic bench failures, unknowns after reset | 0 | 0, 0 | | RTL in Icarus |
 | Trim logic routing violations, worst setup and hold slack | 0, at least 0 | 0, 5.05 ns, 0.11 ns | slow and fast | routed netlist |
 
-All four planted faults were caught in those runs: a short R_ref string in the comparator (iq_trimmed, 11.5% at ss), a VCAS divider resistor missing a zero (model_op1db_slow, 4.38 dBm), the comparator captured on the rising edge (logic_bench, 320 failures) and a replica gate strapped to GATE in the layout (lvs of pa_core).
+All four planted faults were caught in those runs: a short R_ref string in the comparator (iq_trimmed, 11.5% at ss), a VCAS divider resistor missing a zero (model_op1db_slow, 4.51 dBm), the comparator captured on the rising edge (logic_bench, 320 failures) and a replica gate strapped to GATE in the layout (lvs of pa_core).
 
 ![Compression at 2.5 GHz](doc/plots/compression.png)
 
 The real-number model (rtl/pa_model.sv) is a complex-baseband AM-AM and AM-PM table model. The model bench fits it to a stepped tone on the trimmed transistors at the same corner, runs its own tone sweep and the OFDM signal through it in Icarus, and prints the ACPR. doc/tester.rst gives the tester procedure for the trim, and doc/notes_rtl.md the trim logic, its bench and its flow.
 
-signoff/pending lists what is still open: the bare core's own mu between 50 ohm ports on the extracted layout, two block budgets missed at crossings outside CI, and the time of a whole CI run. doc/failures.rst has the design failures met on the way, and doc/design_review.rst the review findings and what covers each.
+signoff/pending lists what is still open: the bare core's own mu between 50 ohm ports on the extracted layout and the replica's systematic share at two crossings outside CI, each with the attempts made. doc/failures.rst has the design failures met on the way, and doc/design_review.rst the review findings and what covers each.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at ss and -40 C, at ff and 85 C with 1.62 V, and with resistors and capacitors at the opposite extreme to the transistors, and the DAC transfer of all 32 codes at the slow-cold crossing. doc/crossings.rst records the last run. Four figures miss their block budgets there: the preamp's gain into the CS gate (5.37 and 5.90 dB against 6 dB) and the replica's systematic share (+0.52% and -0.67% against 0.4%). Both are listed in signoff/pending.
+`make crossings` runs each block's shortest bench once, outside CI, at ss and -40 C, at ff and 85 C with 1.62 V, and with resistors and capacitors at the opposite extreme to the transistors, and the DAC transfer of all 32 codes at the slow-cold crossing. doc/crossings.rst records the last run, at 11b0ff3. Two figures miss their block budget there, the replica's systematic share (+0.52% at ff_hot_low and -0.67% at ff_rc_high against 0.4%), and they are listed in signoff/pending with the attempts made. The preamp's gain into the CS gate, which missed at two crossings before its NMOS was widened, now holds 6.39 dB at the worst one.
 
 ## Running
 
