@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Model bench: the compression deck on the transistors at this corner, then the real-number model fitted to it.
 set -euo pipefail
 
 root=$PWD
