@@ -268,12 +268,21 @@ module tb_logic;
     follow_start(0, 6);
   endtask
 
-  task automatic send_trim();
+  // TRIM is held for three clocks; a case may move the loop at the trim edge.
+  task automatic raise_trim();
     at_random_phase();
     trim = 1'b1;
     follow_start(3, 7);
+  endtask
+
+  task automatic drop_trim();
     repeat (3) @(posedge clk);
     trim = 1'b0;
+  endtask
+
+  task automatic send_trim();
+    raise_trim();
+    drop_trim();
   endtask
 
   // Override codes are stepped while OVR_EN is held, rails first.
@@ -372,12 +381,9 @@ module tb_logic;
     begin_case("trim in mid-search");
     start_search(draw(TABLES), 1 + draw(30));
     await_edge(1 + draw(22));
-    at_random_phase();
-    trim = 1'b1;
-    follow_start(3, 7);
+    raise_trim();
     set_loop(draw(TABLES), 1 + draw(30));
-    repeat (3) @(posedge clk);
-    trim = 1'b0;
+    drop_trim();
     expect_landed();
   endtask
 
