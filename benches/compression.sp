@@ -5,6 +5,7 @@ cumbodytrim compression at 2.5 GHz after the power-up trim
 * RF SOURCE
 * Open-circuit peak amplitude for -26 to 0 dBm available, in 2 dB steps of 8 ns from 900 ns.
 * Each step ramps in its first 0.3 ns, inside the settle time, so no window holds a ramp.
+* STEPPED_TONE in measure/rf.py holds the same timing for the scripts that read the steps.
 vamp amp 0 pwl(0 0 900n 0 900.3n 0.03170 908n 0.03170 908.3n 0.03991 916n 0.03991 916.3n 0.05024
 + 924n 0.05024 924.3n 0.06325 932n 0.06325 932.3n 0.07962 940n 0.07962 940.3n 0.10024 948n 0.10024
 + 948.3n 0.12619 956n 0.12619 956.3n 0.15887 964n 0.15887 964.3n 0.20000 972n 0.20000

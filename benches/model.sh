@@ -37,4 +37,4 @@ echo "code = $code"
 
 # MODEL
 cd "$run"
-python3 "$root/measure/model.py" --file compression.txt --first 900e-9 --step 8e-9 --settle 4e-9 --steps 14
+python3 "$root/measure/model.py"

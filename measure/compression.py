@@ -12,9 +12,7 @@ import rf
 def sweep(data, frequency, first, step, settle, steps, vdd):
     """Per power step: available and delivered input power, output power and DC power, in W."""
     rows = []
-    for k in range(steps):
-        start = first + k * step + settle
-        stop = first + (k + 1) * step
+    for start, stop in rf.step_windows(first, step, settle, steps):
         source = rf.phasor(data["time"], data["vs"], frequency, start, stop)
         port_v = rf.phasor(data["time"], data["vi"], frequency, start, stop)
         port_i = rf.phasor(data["time"], data["ii"], frequency, start, stop)
@@ -50,8 +48,8 @@ def main(argv=None):
     print(f"pae_pct = {rf.at_input(pin_db, pae, p1_in):.4f}")
     print(f"pdc_p1db_mw = {1e3 * rf.at_input(pin_db, dc, p1_in):.4f}")
     end = args.first + args.steps * args.step
-    ripple = [np.ptp(data["pw"][(data["time"] >= args.first + k * args.step + args.settle) & (data["time"] <= args.first + (k + 1) * args.step)])
-              for k in range(args.steps)]
+    ripple = [np.ptp(data["pw"][(data["time"] >= start) & (data["time"] <= stop)])
+              for start, stop in rf.step_windows(args.first, args.step, args.settle, args.steps)]
     print(f"pw_ripple_mv = {1e3 * max(ripple):.4f}")
     for name in args.stress:
         print(f"{name}_peak_v = {window_peak(data, name, args.first, end):.4f}")

@@ -76,9 +76,7 @@ class ModelBench:
 def tone_steps(data, frequency, first, step, settle, steps):
     """Source and load phasors (peak volts) and mean supply current of each power step."""
     source, load, supply = [], [], []
-    for k in range(steps):
-        start = first + k * step + settle
-        stop = first + (k + 1) * step
+    for start, stop in rf.step_windows(first, step, settle, steps):
         source.append(rf.phasor(data["time"], data["vs"], frequency, start, stop))
         load.append(rf.phasor(data["time"], data["vo"], frequency, start, stop))
         supply.append(rf.mean_over(data["time"], data["isup"], start, stop))
@@ -102,7 +100,7 @@ def write_table(path, table):
 
 def envelope_dbm(samples):
     """Average power of a complex envelope in peak volts, into 50 ohm."""
-    return float(rf.dbm(np.mean(np.abs(samples) ** 2) / (2 * rf.Z0)))
+    return float(rf.dbm(np.mean(rf.load_power(samples))))
 
 
 def amplitude_for(power_dbm):
@@ -118,7 +116,7 @@ def model_compression(bench, table_path, table):
     levels = np.arange(-SWEEP_SPAN_DB, 0.0, SWEEP_STEP_DB)
     amplitude = top * 10 ** (np.r_[levels, 0.0] / 20)
     output = bench.run(table_path, amplitude)
-    return rf.compression_point(rf.dbm(amplitude ** 2 / (2 * rf.Z0)), rf.dbm(np.abs(output) ** 2 / (2 * rf.Z0)))
+    return rf.compression_point(rf.dbm(rf.load_power(amplitude)), rf.dbm(rf.load_power(output)))
 
 
 def drive(bench, table_path, unit_signal, target_dbm, small_signal_gain_db):

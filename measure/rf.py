@@ -63,14 +63,25 @@ def mean_over(time, value, start, stop):
     return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+# The RF source of benches/compression.sp: 14 power steps of 8 ns from 900 ns,
+# each ramping in its first 0.3 ns, so the first 4 ns of a step are left out.
+STEPPED_TONE = {"freq": 2.5e9, "first": 900e-9, "step": 8e-9, "settle": 4e-9, "steps": 14}
+
+
 def add_sweep_arguments(parser):
-    """The stepped-tone options that the compression and model scripts share."""
+    """The stepped-tone options that the compression and model scripts share, by default those of the compression deck."""
     parser.add_argument("--file", default="compression.txt")
-    parser.add_argument("--freq", type=float, default=2.5e9)
-    parser.add_argument("--first", type=float, required=True, help="start of the first power step, s")
-    parser.add_argument("--step", type=float, required=True, help="length of a power step, s")
-    parser.add_argument("--settle", type=float, required=True, help="time left out at the start of each step, s")
-    parser.add_argument("--steps", type=int, required=True)
+    parser.add_argument("--freq", type=float, default=STEPPED_TONE["freq"])
+    parser.add_argument("--first", type=float, default=STEPPED_TONE["first"], help="start of the first power step, s")
+    parser.add_argument("--step", type=float, default=STEPPED_TONE["step"], help="length of a power step, s")
+    parser.add_argument("--settle", type=float, default=STEPPED_TONE["settle"],
+                        help="time left out at the start of each step, s")
+    parser.add_argument("--steps", type=int, default=STEPPED_TONE["steps"])
+
+
+def step_windows(first, step, settle, steps):
+    """(start, stop) of each power step's measuring window, after its settle time."""
+    return [(first + k * step + settle, first + (k + 1) * step) for k in range(steps)]
 
 
 def dbm(watts):

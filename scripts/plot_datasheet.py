@@ -19,7 +19,6 @@ import compression  # noqa: E402
 import rf  # noqa: E402
 
 CORNERS = (("tt", 1.8), ("ss", 1.62), ("ff", 1.98))
-SWEEP = dict(frequency=2.5e9, first=900e-9, step=8e-9, settle=4e-9, steps=14)
 
 
 def need(path):
@@ -43,8 +42,8 @@ def plot_compression(run, label, out):
     for corner, vdd in CORNERS:
         data = rf.read_wrdata(need(run / "spec" / "compression" / corner / "compression.txt"),
                               ["vs", "vi", "ii", "vo", "isup", "pw"])
-        table = compression.sweep(data, SWEEP["frequency"], SWEEP["first"], SWEEP["step"],
-                                  SWEEP["settle"], SWEEP["steps"], vdd)
+        tone = rf.STEPPED_TONE
+        table = compression.sweep(data, tone["freq"], tone["first"], tone["step"], tone["settle"], tone["steps"], vdd)
         available, delivered, output, dc = table.T
         pin, pout = rf.dbm(available), rf.dbm(output)
         power.plot(pin, pout, marker=".", label=corner)
