@@ -95,4 +95,4 @@ replica (8.5 s), comparator (2.1 s) and the replica of pa_core alone (10.4 s) we
 
 Every bench that holds the co-simulated search runs with `set xtrtol=7`. ngspice otherwise lowers its truncation-error tolerance to 1 whenever an XSPICE device is present, which made a trim run 2.5 times slower for a change of 0.003% in the trimmed current (doc/failures.rst). The whole `signoff run signoff/cumbodytrim.toml` at 1466ab8 took 21.8 minutes on 8 cores, 16.7 of them for the benches and 5.1 for the three planted faults, of which the model fault's tone run at ss is the longest. signoff's own extraction of pa_core, a device a finger, took 431 s for one trim run at 7543b04 (before xtrtol), which is why the whole driver runs the merged extraction.
 
-A whole `.ci/run` in a clean clone of 2800f73, with an empty HOME on an otherwise idle machine of 8 cores, took 23.7 minutes (1421 s) and ended with exit status 0: the build, 76 pytest tests, `signoff run signoff/cumbodytrim.toml` (SIGNOFF PASS; benches 1048 s, three planted faults 295 s) and `signoff run signoff/pa_core.toml` (SIGNOFF PASS).
+A whole `.ci/run` in a fresh clone of 5c4c84f beside the project folder, with an empty HOME on an otherwise idle machine of 8 cores, took 22.9 minutes (1375 s) and ended with exit status 0: the build, 76 pytest tests, `signoff run signoff/cumbodytrim.toml` (SIGNOFF PASS; benches 1014 s, three planted faults 296 s) and `signoff run signoff/pa_core.toml` (SIGNOFF PASS). An earlier clean run at 2800f73, under `env -i`, took 23.7 minutes.
