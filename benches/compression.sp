@@ -45,12 +45,12 @@ let isup = -i(vsup)
 let pw = v(x1.pw)
 
 * OUTPUT DEVICE STRESS
-let cs_vds = v(x1.xpa.source)
+let cs_vds = v(x1.xpa.source_a)
 let cs_vgs = v(x1.xpa.gate)
-let cs_vgd = v(x1.xpa.gate) - v(x1.xpa.source)
-let cas_vds = v(rfout) - v(x1.xpa.source)
+let cs_vgd = v(x1.xpa.gate) - v(x1.xpa.source_a)
+let cas_vds = v(rfout) - v(x1.xpa.source_a)
 let cas_vgd = v(x1.xpa.cas_gate) - v(rfout)
-let cas_vgs = v(x1.xpa.cas_gate) - v(x1.xpa.source)
+let cas_vgs = v(x1.xpa.cas_gate) - v(x1.xpa.source_a)
 wrdata compression.txt vs vi ii vo isup pw cs_vds cs_vgs cs_vgd cas_vds cas_vgd cas_vgs
 .endc
 .end

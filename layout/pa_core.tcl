@@ -24,7 +24,7 @@ proc place_flat {cell x y} {
 
 # Port label, numbered in the schematic's port order
 proc tag {name layer x0 y0 x1 y1} {
-    set order {IN VG VCAS PW OUT REP VDD VSS}
+    set order {IN VG VCAS VCAS_B VCAS_REP PW OUT REP VDD VSS VSS_REP}
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make [expr {[lsearch $order $name] + 1}]
@@ -61,197 +61,254 @@ proc ring {diff contact x0 y0 x1 y1} {
     tap $diff $contact v $x1 $y0 $y1
 }
 
-# Vertical metal 3 stripe tied by via 2 to every metal 2 track of its net that it crosses.
-proc stripe {x0 x1 y0 y1 tracks} {
-    rect m3 $x0 $y0 $x1 $y1
-    foreach {t0 t1} $tracks {
-        rect via2 [expr {$x0 + 0.1}] [expr {$t0 + 0.1}] [expr {$x1 - 0.1}] [expr {$t1 - 0.1}]
-    }
+# A via between two metals over a rectangle, inset in both.
+proc via {cut x0 y0 x1 y1} {
+    rect $cut [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
-proc bus {x0 x1 y0 y1} { rect m4 $x0 $y0 $x1 $y1 }
-
-proc drop {x0 x1 y0 y1} {
-    rect via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.2}] [expr {$x1 - 0.1}] [expr {$y1 - 0.2}]
+# Metal 3 rectangle joined by via 2 to the metal 2 below it, and by via 3 to a metal 4 span.
+proc lift {x0 x1 y0 y1 track strap} {
+    rect m3 $x0 $y0 $x1 $y1
+    if {$track ne ""} {
+        lassign $track t0 t1
+        via via2 $x0 $t0 $x1 $t1
+    }
+    if {$strap ne ""} {
+        lassign $strap s0 s1
+        rect m4 $x0 $s0 $x1 $s1
+        via via3 $x0 $s0 $x1 $s1
+    }
 }
 
 # DEVICE CELLS
 set cs_device [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 10 guard 0]
-set cs_end_device [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0]
 set cas_device [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 10 l 0.5 nf 10 guard 0]
 set r1_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 5.5]
 set r2_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 0.7]
 set c1_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.5 l 22.5 nx 2 ny 2]
-set c2_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27 l 27 nx 3 ny 3]
-set c3_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26 l 26 nx 2 ny 3]
+set c2_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27 l 27 nx 2 ny 2]
+set c2_rep_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 27 l 27 nx 1 ny 2]
+set c3_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26 l 26 nx 3 ny 2]
 
-# UNIT CELLS
-# Each unit ties its own fingers together, so an extraction of the hierarchy can merge
-# them into one device a unit. The arrays add the shared tracks and stripes on top.
-array set cs_track {VSS {-2.45 -0.75} SOURCE {-0.45 1.05} REP_SOURCE {1.35 2.45}}
-array set cas_track {OUT {-4.9 -2.0} SOURCE {-1.7 1.2} REP {1.5 3.0} REP_SOURCE {3.3 4.9}}
+# CS UNITS
+# Each unit has its own diffusion, so main and replica share no source, and each ties its own
+# fingers together so that an extraction of the hierarchy can merge them into one device a unit.
+# Metal 2 tracks gather the fingers, metal 3 lifts take them to the row straps on metal 4, and the
+# two gate lanes run through every column on metal 3.
+set cs_pitch 5.8
+array set cs_track {source {-2.45 -0.75} drain {-0.45 1.05}}
+array set cs_strap {VSS {-3.4 -2.2} VSS_REP {-1.9 -0.7} SOURCE_A {-0.4 0.5} SOURCE_B {0.8 1.7} REP_SOURCE {2.0 3.4}}
+array set cs_lane {source {-2.75 -1.15} drain {-0.85 0.75} GATE {1.05 1.65} VG {1.95 2.55}}
 
-proc fingers {count pitch height source drain} {
-    global cs_track cas_track
-    set tracks [expr {$height < 3 ? "cs_track" : "cas_track"}]
-    for {set k 0} {$k <= $count} {incr k} {
-        lassign [set ${tracks}([expr {$k % 2 ? $drain : $source}])] t0 t1
-        set x [expr {$pitch * ($k - $count / 2.0)}]
-        rect m1 [expr {$x - 0.13}] -$height [expr {$x + 0.13}] $height
-        rect via1 [expr {$x - 0.13}] [expr {$t0 + 0.1}] [expr {$x + 0.13}] [expr {$t1 - 0.1}]
-    }
-}
-
-# Via stack from a metal 1 gate strap up to a metal 3 stripe segment, centred on x.
-proc gate_lift {x y0 y1} {
-    rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.09}] [expr {$x + 0.13}] [expr {$y1 - 0.09}]
-    rect m2 [expr {$x - 0.28}] $y0 [expr {$x + 0.28}] $y1
-    rect via2 [expr {$x - 0.2}] [expr {$y0 + 0.12}] [expr {$x + 0.2}] [expr {$y1 - 0.12}]
-}
-
-proc cs_unit {name drain} {
-    global cs_device cs_track
-    cellname create $name
-    load $name
-    place_flat $cs_device 0 0
-    rect dnwell -2.4 -3.4 2.4 3.4
-    rect pwell -2.4 -3.4 2.4 3.4
-    fingers 10 0.48 2.5 VSS $drain
-    foreach net [list VSS $drain] { rect m2 -2.4 [lindex $cs_track($net) 0] 2.4 [lindex $cs_track($net) 1] }
-    rect m1 -1.825 2.66 2.305 3.4
-    rect m1 -2.305 -3.4 1.825 -2.66
-    gate_lift 1.75 2.66 3.4
-    gate_lift 1.75 -3.4 -2.66
-    rect m3 1.4 -3.4 2.1 3.4
-}
-
-proc cs_dummy {name} {
+proc cs_base {name} {
     global cs_device
     cellname create $name
     load $name
     place_flat $cs_device 0 0
-    rect dnwell -2.4 -3.4 2.4 3.4
-    rect pwell -2.4 -3.4 2.4 3.4
-    rect m1 -2.4 -3.4 2.4 3.4
-    rect via1 -2.0 -2.35 2.0 -0.85
-    rect m2 -2.4 -2.45 2.4 -0.75
+    rect dnwell -2.9 -3.4 2.9 3.4
+    rect pwell -2.9 -3.4 2.9 3.4
 }
 
-# Two-finger dummy at a row end; side is 1 at the left end and -1 at the right end.
-proc cs_end {name side} {
-    global cs_end_device
-    cellname create $name
-    load $name
-    place_flat $cs_end_device 0 0
-    rect dnwell -0.6 -3.4 0.6 3.4
-    rect pwell -0.6 -3.4 0.6 3.4
-    rect m1 [expr {-0.6 * $side}] -2.5 [expr {0.595 * $side}] 2.5
-    rect m1 [expr {-0.6 * $side}] -3.4 [expr {0.28 * $side}] 3.4
-    rect via1 -0.3 -2.35 0.1 -0.85
-    rect m2 -0.6 -2.45 0.6 -0.75
+proc cs_unit {name drain source gate} {
+    global cs_track cs_strap cs_lane
+    cs_base $name
+    for {set k 0} {$k <= 10} {incr k} {
+        lassign $cs_track([expr {$k % 2 ? "drain" : "source"}]) t0 t1
+        set x [expr {0.48 * ($k - 5)}]
+        rect m1 [expr {$x - 0.13}] -2.5 [expr {$x + 0.13}] 2.5
+        rect via1 [expr {$x - 0.13}] [expr {$t0 + 0.1}] [expr {$x + 0.13}] [expr {$t1 - 0.1}]
+    }
+    foreach side {source drain} { rect m2 -2.7 [lindex $cs_track($side) 0] 2.7 [lindex $cs_track($side) 1] }
+    foreach {side net} [list source $source drain $drain] {
+        lassign $cs_lane($side) x0 x1
+        set y0 [expr {min([lindex $cs_track($side) 0], [lindex $cs_strap($net) 0])}]
+        set y1 [expr {max([lindex $cs_track($side) 1], [lindex $cs_strap($net) 1])}]
+        lift $x0 $x1 $y0 $y1 $cs_track($side) $cs_strap($net)
+    }
+    rect m1 -2.6 2.66 2.6 3.4
+    rect m1 -2.6 -3.4 2.6 -2.66
+    lassign $cs_lane($gate) x0 x1
+    set x [expr {($x0 + $x1) / 2}]
+    foreach {y0 y1} {2.66 3.4 -3.4 -2.66} {
+        rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.09}] [expr {$x + 0.13}] [expr {$y1 - 0.09}]
+        rect m2 [expr {$x - 0.28}] $y0 [expr {$x + 0.28}] $y1
+        rect via2 [expr {$x - 0.2}] [expr {$y0 + 0.12}] [expr {$x + 0.2}] [expr {$y1 - 0.12}]
+    }
+    rect m3 $x0 -3.4 $x1 3.4
 }
 
-proc cas_unit {name source drain} {
-    global cas_device cas_track
+proc cs_dummy {name} {
+    global cs_track cs_strap cs_lane
+    cs_base $name
+    rect m1 -2.55 -3.4 2.55 3.4
+    lassign $cs_track(source) t0 t1
+    rect via1 -2.3 [expr {$t0 + 0.1}] 2.3 [expr {$t1 - 0.1}]
+    rect m2 -2.7 $t0 2.7 $t1
+    lift {*}$cs_lane(source) [lindex $cs_strap(VSS) 0] $t1 $cs_track(source) $cs_strap(VSS)
+}
+
+cs_unit cs_main_a SOURCE_A VSS GATE
+cs_unit cs_main_b SOURCE_B VSS GATE
+cs_unit cs_replica REP_SOURCE VSS_REP VG
+cs_dummy cs_dummy
+
+# CASCODE UNITS
+# Drain fingers meet on the upper metal 2 track and source fingers on the lower one. The drain
+# leaves upward in its lane on the left (metal 4 for OUT, metal 3 for REP) and the source leaves
+# downward on metal 3 on the right, so OUT and its source never run side by side.
+set cas_pitch 8.52
+array set cas_track {drain {1.9 4.9} source {-4.9 -1.9}}
+array set cas_lane {OUT {-4.1 -1.5} REP {-4.1 -2.9} gate {-0.8 -0.2} source {0.9 4.0}}
+
+proc cas_unit {name drain} {
+    global cas_device cas_track cas_lane
     cellname create $name
     load $name
     place_flat $cas_device 0 0
-    fingers 10 0.79 5.0 $source $drain
-    foreach net [list $source $drain] { rect m2 -4.26 [lindex $cas_track($net) 0] 4.26 [lindex $cas_track($net) 1] }
+    for {set k 0} {$k <= 10} {incr k} {
+        lassign $cas_track([expr {$k % 2 ? "drain" : "source"}]) t0 t1
+        set x [expr {0.79 * ($k - 5)}]
+        rect m1 [expr {$x - 0.13}] -5.0 [expr {$x + 0.13}] 5.0
+        rect via1 [expr {$x - 0.13}] [expr {$t0 + 0.1}] [expr {$x + 0.13}] [expr {$t1 - 0.1}]
+    }
+    foreach side {drain source} { rect m2 -4.16 [lindex $cas_track($side) 0] 4.16 [lindex $cas_track($side) 1] }
+    lassign $cas_lane($drain) x0 x1
+    lift $x0 $x1 {*}$cas_track(drain) $cas_track(drain) [expr {$drain eq "OUT" ? $cas_track(drain) : ""}]
+    lassign $cas_lane(source) x0 x1
+    lift $x0 $x1 {*}$cas_track(source) $cas_track(source) ""
+    lassign $cas_lane(gate) x0 x1
+    set x [expr {($x0 + $x1) / 2}]
     foreach {y0 y1} {5.16 5.9 -5.9 -5.16} {
         rect m1 -3.785 $y0 3.785 $y1
-        gate_lift 3.62 $y0 $y1
+        rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.09}] [expr {$x + 0.13}] [expr {$y1 - 0.09}]
+        rect m2 [expr {$x - 0.28}] $y0 [expr {$x + 0.28}] $y1
+        rect via2 [expr {$x - 0.2}] [expr {$y0 + 0.12}] [expr {$x + 0.2}] [expr {$y1 - 0.12}]
     }
-    rect m3 3.29 -5.9 3.96 5.9
+    rect m3 $x0 -5.9 $x1 5.9
 }
 
-cs_unit cs_main SOURCE
-cs_unit cs_replica REP_SOURCE
-cs_dummy cs_dummy
-cs_end cs_end_left 1
-cs_end cs_end_right -1
-cas_unit cas_main SOURCE OUT
-cas_unit cas_replica REP_SOURCE REP
+cas_unit cas_main_a OUT
+cas_unit cas_main_b OUT
+cas_unit cas_replica REP
 
 cellname create pa_core
 load pa_core
 
 # BUSES (metal 4), name {x0 x1 y0 y1}
-# SOURCE, VSS and OUT are 10 um wide, for 68 mA of average and 149 mA of RMS current.
+# Widths follow the largest input's currents (doc/layout.rst). Each replica path is drawn as wide,
+# for its current, as the main path that it copies: REP_SOURCE twice a half's source bus, and
+# VSS_REP as VSS, up to the ports where the top cell ties them.
 array set buses {
-    SOURCE     {-3 136.5 -22 -12}
-    REP_SOURCE {-3 136.5 -26 -23}
-    VSS        {-68 143.4 -37 -27}
-    GATE       {-20 50.1 -40.5 -38}
-    VG         {-20 36 -44 -41.5}
-    OUT        {50.6 136.5 90 100}
-    REP        {50.6 136.5 101 104}
-    CAS_GATE   {18 136.5 105 107}
+    SOURCE_A     {-34.6 198.5 -14.5 -8.5}
+    SOURCE_B     {-34.6 198.5 -21.0 -15.0}
+    REP_SOURCE   {-34.6 198.5 -33.5 -21.5}
+    VSS_REP      {-34.6 75.2 -44.5 -34.0}
+    VSS          {-34.6 249 -55.5 -45.0}
+    GATE         {-20 50.1 -58.5 -56.0}
+    VG           {-20 43.5 -62.0 -59.5}
+    OUT          {77 194 60.5 72.5}
+    REP          {77 194 73.0 75.5}
+    CAS_GATE     {66 196 76.0 78.0}
+    CAS_GATE_B   {66 196 78.5 80.5}
+    REP_CAS_GATE {66 229 81.0 83.0}
 }
-foreach name [array names buses] { bus {*}$buses($name) }
+foreach name [array names buses] {
+    lassign $buses($name) x0 x1 y0 y1
+    rect m4 $x0 $y0 $x1 $y1
+}
 
 # CS ARRAY
-# The replica columns mirror about the centre, so the replica shares the array's centroid.
-# Rows 0 and 6 are dummy units, and every row ends in a two-finger dummy.
-set cs_pitch 4.8
-set cs_columns {M R R M M R R M}
+# Rows alternate M R R M and R M M R, so neither kind holds both row ends, and the halves A and B
+# alternate by row within each column. A, B and the replica each keep the array's centroid.
+# Rows 0 and 6 and the two end columns are dummy units.
 set cs_rows {0 7.2 15.6 22.8 30.0 38.4 45.6}
-set cs_last [expr {([llength $cs_columns] - 1) * $cs_pitch}]
-set cs_left -3.48
-set cs_right [expr {$cs_last + 3.48}]
-array set cs_cell {M cs_main R cs_replica}
-array set cs_drain {M SOURCE R REP_SOURCE}
-array set cs_gate {M GATE R VG}
+set cs_pattern {
+    {D D D D D D D D D D}
+    {D A R R B B R R A D}
+    {D R B A R R A B R D}
+    {D B R R A A R R B D}
+    {D R A B R R B A R D}
+    {D A R R B B R R A D}
+    {D D D D D D D D D D}
+}
+array set cs_cell {A cs_main_a B cs_main_b R cs_replica D cs_dummy}
+set cs_left [expr {-1.5 * $cs_pitch}]
+set cs_columns [llength [lindex $cs_pattern 0]]
 
-foreach y $cs_rows {
-    set dummy_row [expr {$y == 0 || $y == 45.6}]
-    place cs_end_left -2.88 $y
-    place cs_end_right [expr {$cs_last + 2.88}] $y
-    foreach net {VSS SOURCE REP_SOURCE} {
-        if {$net eq "VSS" || !$dummy_row} {
-            lassign $cs_track($net) t0 t1
-            rect m2 $cs_left [expr {$y + $t0}] $cs_right [expr {$y + $t1}]
-        }
-    }
-    if {$dummy_row} {
-        rect m1 $cs_left [expr {$y - 3.4}] $cs_right [expr {$y + 3.4}]
-    }
-    for {set j 0} {$j < [llength $cs_columns]} {incr j} {
-        set kind [lindex $cs_columns $j]
-        place [expr {$dummy_row ? "cs_dummy" : $cs_cell($kind)}] [expr {$j * $cs_pitch}] $y
+for {set i 0} {$i < [llength $cs_rows]} {incr i} {
+    set y [lindex $cs_rows $i]
+    for {set j 0} {$j < $cs_columns} {incr j} {
+        place $cs_cell([lindex $cs_pattern $i $j]) [expr {($j - 1) * $cs_pitch}] $y
     }
 }
 
-for {set j 0} {$j < [llength $cs_columns]} {incr j} {
-    set x [expr {$j * $cs_pitch}]
-    set kind [lindex $cs_columns $j]
-    set top [expr {45.6 + 3.5}]
-    foreach {net x0 x1} [list VSS -2.2 -0.7 $cs_drain($kind) -0.4 1.1 $cs_gate($kind) 1.4 2.1] {
-        set tracks {}
-        if {$net ne $cs_gate($kind)} {
-            foreach y $cs_rows {
-                if {$net eq "VSS" || ($y != 0 && $y != 45.6)} {
-                    lassign $cs_track($net) t0 t1
-                    lappend tracks [expr {$y + $t0}] [expr {$y + $t1}]
-                }
-            }
-        }
+# Row straps run out to the collectors on both sides, so each carries at most half its row.
+# Collectors, name {x0 x1}, mirrored about the array's centre.
+set cs_centre [expr {3.5 * $cs_pitch}]
+array set collector_left {REP_SOURCE {-16.4 -11.0} VSS_REP {-22.3 -16.9} SOURCE_B {-25.5 -22.8} SOURCE_A {-28.7 -26.0} VSS {-34.6 -29.2}}
+set collector_top 43.8
+foreach net [array names collector_left] {
+    lassign $collector_left($net) x0 x1
+    foreach {c0 c1} [list $x0 $x1 [expr {2 * $cs_centre - $x1}] [expr {2 * $cs_centre - $x0}]] {
         lassign $buses($net) b0 b1 bottom bus_top
-        stripe [expr {$x + $x0}] [expr {$x + $x1}] [expr {$bottom + 0.4}] $top $tracks
-        drop [expr {$x + $x0}] [expr {$x + $x1}] $bottom $bus_top
+        rect m3 $c0 [expr {$bottom + 0.2}] $c1 $collector_top
+        via via3 $c0 $bottom $c1 $bus_top
+        lappend collector_x($net) $c0 $c1
+    }
+}
+for {set i 0} {$i < [llength $cs_rows]} {incr i} {
+    set y [lindex $cs_rows $i]
+    set nets [expr {$i == 0 || $i == 6 ? "VSS" : [array names cs_strap]}]
+    foreach net $nets {
+        lassign $cs_strap($net) s0 s1
+        rect m4 [lindex $collector_x(VSS) 0] [expr {$y + $s0}] [lindex $collector_x(VSS) 3] [expr {$y + $s1}]
+        foreach {c0 c1} $collector_x($net) { via via3 $c0 [expr {$y + $s0}] $c1 [expr {$y + $s1}] }
+    }
+}
+
+# Gate lanes of every active column, down to their buses
+set lane_top [expr {[lindex $cs_rows 5] + 3.4}]
+for {set j 0} {$j < 8} {incr j} {
+    foreach net {GATE VG} {
+        lassign $cs_lane($net) x0 x1
+        lassign $buses($net) b0 b1 bottom bus_top
+        set x [expr {$j * $cs_pitch}]
+        rect m3 [expr {$x + $x0}] [expr {$bottom + 0.2}] [expr {$x + $x1}] $lane_top
+        via via3 [expr {$x + $x0}] $bottom [expr {$x + $x1}] $bus_top
     }
 }
 
 # P-WELL TAPS (PW) AND DEEP N-WELL WITH ITS N-WELL RING (VDD)
-# Two tap rows keep every CS diffusion within reach of a tap (LU.2.1), symmetric about the centre row.
-set tap_x0 -4.3
-set tap_x1 [expr {$cs_last + 4.3}]
-ring psd psc $tap_x0 -4.2 $tap_x1 49.8
+# Two tap rows keep every CS diffusion within reach of a tap (LU.2.1), symmetric about the centre
+# row. The ring and the tap rows carry a metal 2 mesh, and the ring's upper side meets the p-well
+# bypass on metal 4 along its whole length.
+set tap_x0 [expr {$cs_left - 0.9}]
+set tap_x1 [expr {2 * $cs_centre - $tap_x0}]
+set tap_y0 -4.2
+set tap_y1 49.8
+ring psd psc $tap_x0 $tap_y0 $tap_x1 $tap_y1
 foreach y {11.4 34.2} { tap psd psc h $y $tap_x0 $tap_x1 }
+foreach y [list $tap_y0 11.4 34.2 $tap_y1] {
+    set half [expr {$y == 11.4 || $y == 34.2 ? 0.5 : 0.7}]
+    rect m1 $tap_x0 [expr {$y - 0.5}] $tap_x1 [expr {$y + 0.5}]
+    rect m2 [expr {$tap_x0 - 0.7}] [expr {$y - $half}] [expr {$tap_x1 + 0.7}] [expr {$y + $half}]
+    via via1 $tap_x0 [expr {$y - 0.45}] $tap_x1 [expr {$y + 0.45}]
+}
+foreach x [list $tap_x0 $tap_x1] {
+    rect m1 [expr {$x - 0.5}] $tap_y0 [expr {$x + 0.5}] $tap_y1
+    rect m2 [expr {$x - 0.7}] [expr {$tap_y0 - 0.7}] [expr {$x + 0.7}] [expr {$tap_y1 + 0.7}]
+    via via1 [expr {$x - 0.45}] $tap_y0 [expr {$x + 0.45}] $tap_y1
+}
+set pw_strap [list [expr {$tap_x0 - 0.7}] [expr {$tap_y1 - 0.7}] [expr {$tap_x1 + 0.7}] [expr {$tap_y1 + 0.7}]]
+rect m3 {*}$pw_strap
+rect m4 {*}$pw_strap
+via via2 {*}$pw_strap
+via via3 {*}$pw_strap
+
 set well_x0 [expr {$tap_x0 - 0.3 - 1.0}]
 set well_x1 [expr {$tap_x1 + 0.3 + 1.0}]
-set well_y0 [expr {-4.5 - 1.0}]
-set well_y1 [expr {50.1 + 1.0}]
+set well_y0 [expr {$tap_y0 - 0.3 - 1.0}]
+set well_y1 [expr {$tap_y1 + 0.3 + 1.0}]
 rect pwell $well_x0 $well_y0 $well_x1 $well_y1
 rect dnwell [expr {$well_x0 - 1.1}] [expr {$well_y0 - 1.1}] [expr {$well_x1 + 1.1}] [expr {$well_y1 + 1.1}]
 foreach {x0 y0 x1 y1} [list \
@@ -265,71 +322,108 @@ ring nsd nsc [expr {$well_x0 - 1.0}] [expr {$well_y0 - 1.0}] [expr {$well_x1 + 1
 tag VDD m1 [expr {$well_x0 - 1.2}] 20 [expr {$well_x0 - 0.8}] 21
 tag PW m1 [expr {$tap_x0 - 0.2}] 20 [expr {$tap_x0 + 0.2}] 21
 
-# CASCODE ARRAY
-# 30 main (M) and 38 replica (R) units, the same after a half turn and after a mirror about
-# the centre. The two empty slots (E) keep that symmetry.
-set cas_pitch 8.52
-set cas_x0 55.3
-set cas_pattern {
-    {R M R M R R M R M R}
-    {M R M R M M R M R M}
-    {R M R M R R M R M R}
-    {E R M R R R R M R E}
-    {R M R M R R M R M R}
-    {M R M R M M R M R M}
-    {R M R M R R M R M R}
+# C3, PW TO VSS, above the CS array
+# The top plates are reached at the array's own metal 4 stubs from a strap that comes down onto
+# the p-well strap at six points. The bottom plates meet on metal 3 along the lower edge, which
+# the two VSS collectors reach.
+set c3_x $cs_centre
+set c3_bottom [expr {$well_y1 + 2.0 + 1.6}]
+set c3_y [expr {$c3_bottom + 27.6}]
+place_flat $c3_cell $c3_x $c3_y
+rect m4 [expr {$c3_x - 30.8}] [expr {$c3_bottom - 2.0}] [expr {$c3_x + 29.4}] [expr {$c3_bottom - 0.3}]
+foreach dx {-29.79 -0.73 28.33} {
+    rect m4 [expr {$c3_x + $dx - 0.26}] [expr {$c3_bottom - 0.5}] [expr {$c3_x + $dx + 0.26}] [expr {$c3_bottom + 0.6}]
 }
-set cas_rows [llength $cas_pattern]
-set cas_columns [llength [lindex $cas_pattern 0]]
+foreach x {-7 4 15 26 37 48} {
+    rect m4 [expr {$x - 1.0}] [lindex $pw_strap 3] [expr {$x + 1.0}] [expr {$c3_bottom - 2.0}]
+}
+rect m3 [lindex $collector_x(VSS) 0] [expr {$c3_bottom + 0.2}] [lindex $collector_x(VSS) 3] [expr {$c3_bottom + 1.2}]
+foreach {x0 x1} $collector_x(VSS) { rect m3 $x0 $collector_top $x1 [expr {$c3_bottom + 1.2}] }
+
+# CASCODE ARRAY
+# Columns hold one kind each, so a column needs one lane a net: 3 of A, 3 of B and 8 of the
+# replica, the two outer replica columns one unit short at the centre row. The replica columns
+# are mirrored about the centre, and A and B are each other's mirror.
+set cas_x0 83
+set cas_rows 5
+set cas_pattern {R A R B R A R R B R A R B R}
+set cas_columns [llength $cas_pattern]
 set cas_last [expr {$cas_x0 + ($cas_columns - 1) * $cas_pitch}]
 set cas_top [expr {13.2 * ($cas_rows - 1)}]
-array set cas_cell {M cas_main R cas_replica}
-set cas_left [expr {$cas_x0 - 4.4}]
-set cas_right [expr {$cas_last + 4.4}]
-
-for {set i 0} {$i < $cas_rows} {incr i} {
-    set y [expr {13.2 * $i}]
-    foreach net {OUT SOURCE REP REP_SOURCE} {
-        lassign $cas_track($net) t0 t1
-        rect m2 $cas_left [expr {$y + $t0}] $cas_right [expr {$y + $t1}]
-    }
-    foreach {g0 g1} {5.16 5.9 -5.9 -5.16} {
-        rect m1 [expr {$cas_x0 - 3.785}] [expr {$y + $g0}] [expr {$cas_last + 3.785}] [expr {$y + $g1}]
-    }
-    for {set j 0} {$j < $cas_columns} {incr j} {
-        set kind [lindex $cas_pattern $i $j]
-        if {$kind ne "E"} {
-            place $cas_cell($kind) [expr {$cas_x0 + $j * $cas_pitch}] $y
-        }
-    }
-}
+array set cas_cell {A cas_main_a B cas_main_b R cas_replica}
+array set cas_source {A SOURCE_A B SOURCE_B R REP_SOURCE}
+array set cas_gate {A CAS_GATE B CAS_GATE_B R REP_CAS_GATE}
 
 for {set j 0} {$j < $cas_columns} {incr j} {
+    set kind [lindex $cas_pattern $j]
     set x [expr {$cas_x0 + $j * $cas_pitch}]
-    foreach {net x0 x1} {OUT -4.11 -2.01 SOURCE -1.71 0.39 REP 0.69 1.69 REP_SOURCE 1.99 2.99 CAS_GATE 3.29 3.96} {
-        set tracks {}
-        if {$net ne "CAS_GATE"} {
-            lassign $cas_track($net) t0 t1
-            for {set i 0} {$i < $cas_rows} {incr i} {
-                lappend tracks [expr {13.2 * $i + $t0}] [expr {13.2 * $i + $t1}]
-            }
-        }
-        lassign $buses($net) b0 b1 bottom bus_top
-        if {$bottom < 0} {
-            stripe [expr {$x + $x0}] [expr {$x + $x1}] [expr {$bottom + 0.4}] [expr {$cas_top + 6.2}] $tracks
-        } else {
-            stripe [expr {$x + $x0}] [expr {$x + $x1}] -6.2 [expr {$bus_top - 0.4}] $tracks
-        }
-        drop [expr {$x + $x0}] [expr {$x + $x1}] $bottom $bus_top
+    set rows {}
+    for {set i 0} {$i < $cas_rows} {incr i} {
+        if {$kind eq "R" && ($j == 0 || $j == $cas_columns - 1) && $i == 2} continue
+        place $cas_cell($kind) $x [expr {13.2 * $i}]
+        lappend rows [expr {13.2 * $i}]
     }
+    set low [lindex $rows 0]
+    set high [lindex $rows end]
+
+    # drain up, on metal 4 for OUT and metal 3 for REP
+    if {$kind eq "R"} {
+        lassign $cas_lane(REP) x0 x1
+        lassign $buses(REP) b0 b1 bottom bus_top
+        rect m3 [expr {$x + $x0}] [expr {$low + 1.9}] [expr {$x + $x1}] [expr {$bus_top - 0.2}]
+        via via3 [expr {$x + $x0}] $bottom [expr {$x + $x1}] $bus_top
+    } else {
+        lassign $cas_lane(OUT) x0 x1
+        rect m4 [expr {$x + $x0}] [expr {$low + 1.9}] [expr {$x + $x1}] [lindex $buses(OUT) 3]
+    }
+
+    # source down, gate up
+    lassign $cas_lane(source) x0 x1
+    lassign $buses($cas_source($kind)) b0 b1 bottom bus_top
+    rect m3 [expr {$x + $x0}] [expr {$bottom + 0.2}] [expr {$x + $x1}] [expr {$high - 1.9}]
+    via via3 [expr {$x + $x0}] $bottom [expr {$x + $x1}] $bus_top
+    lassign $cas_lane(gate) x0 x1
+    lassign $buses($cas_gate($kind)) b0 b1 bottom bus_top
+    rect m3 [expr {$x + $x0}] [expr {$low - 5.9}] [expr {$x + $x1}] [expr {$bus_top - 0.2}]
+    via via3 [expr {$x + $x0}] $bottom [expr {$x + $x1}] $bus_top
 }
 
 # CASCODE SUBSTRATE TAPS (VSS), between every row and around the array
 set cas_ring_x0 [expr {$cas_x0 - 5.4}]
-set cas_ring_x1 [expr {$cas_last + 4.095 + 1.3}]
+set cas_ring_x1 [expr {$cas_last + 5.4}]
 ring mvpsd mvpsc $cas_ring_x0 -6.6 $cas_ring_x1 [expr {$cas_top + 6.6}]
 for {set i 1} {$i < $cas_rows} {incr i} {
     tap mvpsd mvpsc h [expr {13.2 * $i - 6.6}] $cas_ring_x0 $cas_ring_x1
+}
+
+# C2, CASCODE GATES TO VSS
+# A and B above the cascodes, the replica's beside them. Each top plate is reached from below at
+# the array's own metal 4 stubs, placed between the gate lanes. Bottom plates meet on metal 3
+# along the upper edges and come down to VSS on the right.
+set c2_bottom [expr {[lindex $buses(REP_CAS_GATE) 3] + 2.5}]
+set c2_y [expr {$c2_bottom + 28.6}]
+set vss_riser {245 249}
+lassign $buses(VSS) b0 b1 vss_bottom vss_top
+foreach {net c2_x cell tabs} [list \
+        CAS_GATE 117 $c2_cell {-15.76 14.3} \
+        CAS_GATE_B 180.5 $c2_cell {-15.76 14.3} \
+        REP_CAS_GATE 228 $c2_rep_cell {-0.73}] {
+    place_flat $cell $c2_x $c2_y
+    foreach dx $tabs {
+        set x [expr {$c2_x + $dx}]
+        rect m3 [expr {$x - 0.5}] [lindex $buses($net) 2] [expr {$x + 0.5}] [expr {$c2_bottom - 0.7}]
+        via via3 [expr {$x - 0.5}] [lindex $buses($net) 2] [expr {$x + 0.5}] [lindex $buses($net) 3]
+        rect m4 [expr {$x - 0.5}] [expr {$c2_bottom - 1.6}] [expr {$x + 0.5}] [expr {$c2_bottom + 0.3}]
+        via via3 [expr {$x - 0.5}] [expr {$c2_bottom - 1.6}] [expr {$x + 0.5}] [expr {$c2_bottom - 0.7}]
+    }
+}
+set c2_top [expr {$c2_y + 28.6}]
+rect m3 [expr {117 - 29.46}] [expr {$c2_top - 0.8}] [lindex $vss_riser 1] [expr {$c2_top + 0.6}]
+rect m3 [lindex $vss_riser 0] [expr {$vss_bottom + 0.2}] [lindex $vss_riser 1] [expr {$c2_top + 0.6}]
+via via3 [lindex $vss_riser 0] $vss_bottom [lindex $vss_riser 1] $vss_top
+foreach y [list -6.6 6.6 19.8 33.0 46.2 [expr {$cas_top + 6.6}]] {
+    rect m1 [expr {$cas_ring_x1 - 0.2}] [expr {$y - 0.4}] [expr {[lindex $vss_riser 0] + 2.0}] [expr {$y + 0.4}]
+    stack [expr {[lindex $vss_riser 0] + 1.6}] $y 3
 }
 
 # C1, IN TO GATE
@@ -341,42 +435,11 @@ set c1_top [expr {$c1_y + 24.1}]
 foreach dx {-13.51 12.05} {
     rect m4 [expr {$c1_x + $dx - 0.26}] [expr {$c1_top - 0.7}] [expr {$c1_x + $dx + 0.26}] [expr {$c1_top + 0.6}]
 }
-bus -12 36 [expr {$c1_top + 0.4}] [expr {$c1_top + 2.2}]
+rect m4 -12 [expr {$c1_top + 0.4}] 36 [expr {$c1_top + 2.2}]
 tag IN m4 10 [expr {$c1_top + 0.9}] 11 [expr {$c1_top + 1.7}]
 rect m3 [expr {$c1_x - 24.96}] [expr {$c1_y - 24.7}] 49.6 [expr {$c1_y - 23.3}]
 rect m3 47.6 [expr {$c1_y - 24.7}] 49.6 [expr {[lindex $buses(GATE) 3] - 0.2}]
-drop 47.6 49.6 {*}[lrange $buses(GATE) 2 3]
-
-# C3, PW TO VSS, beside the p-well ring
-set c3_x -39.06
-set c3_y 22.8
-place_flat $c3_cell $c3_x $c3_y
-foreach dx {-15.26 13.8} {
-    rect m4 [expr {$c3_x + $dx - 0.26}] 63.6 [expr {$c3_x + $dx + 0.26}] 64.8
-}
-bus [expr {$c3_x - 28}] -3.0 64.6 66.6
-rect m1 -4.7 49.4 -3.9 50.2
-stack -4.3 49.8
-bus -5.0 -3.0 49.4 66.6
-lassign $buses(VSS) b0 b1 vss_bottom vss_top
-rect m3 [expr {$c3_x - 28.46}] [expr {$vss_bottom + 0.2}] [expr {$c3_x + 28.46}] [expr {$c3_y - 40.6}]
-drop [expr {$c3_x - 28.46}] [expr {$c3_x + 28.46}] $vss_bottom $vss_top
-
-# C2, CAS_GATE TO VSS, above the cascodes
-set c2_x 96.4
-set c2_bottom [expr {[lindex $buses(CAS_GATE) 3] + 0.5}]
-set c2_y [expr {$c2_bottom + 42.9}]
-place_flat $c2_cell $c2_x $c2_y
-foreach dx {-30.79 -0.73 29.33} {
-    rect m4 [expr {$c2_x + $dx - 0.26}] [expr {$c2_bottom - 0.7}] [expr {$c2_x + $dx + 0.26}] [expr {$c2_bottom + 0.5}]
-}
-rect m3 [expr {$c2_x - 44.49}] [expr {$c2_y + 42.1}] [expr {$c2_x + 46.0}] [expr {$c2_y + 43.5}]
-rect m3 [expr {$c2_x + 44.0}] [expr {$vss_bottom + 0.2}] [expr {$c2_x + 46.0}] [expr {$c2_y + 43.5}]
-drop [expr {$c2_x + 44.0}] [expr {$c2_x + 46.0}] $vss_bottom $vss_top
-foreach y {-6.6 19.8 46.2 72.6} {
-    rect m1 [expr {$cas_ring_x1 - 0.2}] [expr {$y - 0.4}] [expr {$c2_x + 45.4}] [expr {$y + 0.4}]
-    stack [expr {$c2_x + 45.0}] $y 3
-}
+via via3 47.6 [lindex $buses(GATE) 2] 49.6 [lindex $buses(GATE) 3]
 
 # R1, VG TO GATE
 set r1_x -15
@@ -384,32 +447,34 @@ set r1_y [expr {[lindex $buses(VG) 2] - 10}]
 place_flat $r1_cell $r1_x $r1_y
 stack $r1_x [expr {$r1_y + 3.75}] 3
 rect m3 [expr {$r1_x - 0.4}] [expr {$r1_y + 3.75}] [expr {$r1_x + 0.4}] [expr {[lindex $buses(VG) 3] - 0.2}]
-drop [expr {$r1_x - 0.4}] [expr {$r1_x + 0.4}] {*}[lrange $buses(VG) 2 3]
+via via3 [expr {$r1_x - 0.4}] [lindex $buses(VG) 2] [expr {$r1_x + 0.4}] [lindex $buses(VG) 3]
 stack $r1_x [expr {$r1_y - 3.75}] 3
 rect m3 -19.5 [expr {$r1_y - 4.15}] [expr {$r1_x + 0.4}] [expr {$r1_y - 3.35}]
 rect m3 -19.5 [expr {$r1_y - 4.15}] -18.5 [expr {[lindex $buses(GATE) 3] - 0.2}]
-drop -19.5 -18.5 {*}[lrange $buses(GATE) 2 3]
+via via3 -19.5 [lindex $buses(GATE) 2] -18.5 [lindex $buses(GATE) 3]
 
-# R2, VCAS TO CAS_GATE
-set r2_x 20
-set r2_y [expr {[lindex $buses(CAS_GATE) 3] + 5}]
-place_flat $r2_cell $r2_x $r2_y
-stack $r2_x [expr {$r2_y - 1.35}]
-bus [expr {$r2_x - 0.5}] [expr {$r2_x + 0.5}] [lindex $buses(CAS_GATE) 2] [expr {$r2_y - 0.95}]
-rect m1 [expr {$r2_x - 0.3}] [expr {$r2_y + 0.4}] [expr {$r2_x + 0.3}] [expr {$r2_y + 2.3}]
-tag VCAS m1 [expr {$r2_x - 0.2}] [expr {$r2_y + 1.0}] [expr {$r2_x + 0.2}] [expr {$r2_y + 1.6}]
+# R2, CASCODE GATE FEEDS, one a gate net, above the gate buses beside C3
+foreach {port net r2_x} {VCAS CAS_GATE 67.5 VCAS_B CAS_GATE_B 70.5 VCAS_REP REP_CAS_GATE 73.5} {
+    set r2_y [expr {[lindex $buses(REP_CAS_GATE) 3] + 5}]
+    place_flat $r2_cell $r2_x $r2_y
+    stack $r2_x [expr {$r2_y - 1.35}] 3
+    rect m3 [expr {$r2_x - 0.4}] [lindex $buses($net) 2] [expr {$r2_x + 0.4}] [expr {$r2_y - 0.95}]
+    via via3 [expr {$r2_x - 0.4}] [lindex $buses($net) 2] [expr {$r2_x + 0.4}] [lindex $buses($net) 3]
+    rect m1 [expr {$r2_x - 0.3}] [expr {$r2_y + 0.4}] [expr {$r2_x + 0.3}] [expr {$r2_y + 2.3}]
+    tag $port m1 [expr {$r2_x - 0.2}] [expr {$r2_y + 1.0}] [expr {$r2_x + 0.2}] [expr {$r2_y + 1.6}]
+}
 
 # PORT LABELS
-foreach name {VSS VG OUT REP} {
+foreach name {VSS VSS_REP VG OUT REP} {
     lassign $buses($name) x0 x1 y0 y1
     tag $name m4 [expr {$x0 + 1}] $y0 [expr {$x0 + 2}] $y1
 }
 
 # INNER NET LABELS
 # Benches probe these nets by their schematic names, which the merged extraction keeps only from labels.
-foreach name {GATE SOURCE REP_SOURCE CAS_GATE} {
+foreach name {GATE SOURCE_A SOURCE_B REP_SOURCE CAS_GATE CAS_GATE_B REP_CAS_GATE} {
     lassign $buses($name) x0 x1 y0 y1
-    box [um [expr {$x0 + 1}]] [um $y0] [um [expr {$x0 + 2}]] [um $y1]
+    box [um [expr {$x1 - 2}]] [um $y0] [um [expr {$x1 - 1}]] [um $y1]
     label $name c m4
 }
 
@@ -433,7 +498,7 @@ foreach line [split [read $netlist] \n] {
     regexp {^\.subckt cs_\S+.* (w_\S+)} $line -> well
     if {$well ne ""} { set line [regsub -all {\mVSUBS\M} $line $well] }
     if {[string match .ends* $line]} { set well "" }
-    set line [regsub -all {cs_[a-z]+_[0-9]+/VSUBS} $line VSS]
+    set line [regsub -all {cs_[a-z_]+_[0-9]+/VSUBS} $line VSS]
 
     # Magic writes a unit as one finger with M copies, which would give the whole unit a single
     # finger's mismatch. Each unit becomes one device of M fingers, with its total width and junctions.

@@ -9,7 +9,7 @@ xbias IREF VG VBN VCAS ICMP IBUF ICOMP ILAD VDD VSS bias_mirror
 
 * SIGNAL PATH
 xpre RFIN PRE VBN VDD VSS preamp
-xpa PRE VG VCAS PW RFOUT REP VDD VSS pa_core
+xpa PRE VG VCAS VCAS VCAS PW RFOUT REP VDD VSS VSS pa_core
 
 * P-WELL JUNCTION
 * Magic does not extract the drawn p-well to deep n-well junction, so it sits here with the drawn area.
