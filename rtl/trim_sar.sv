@@ -78,9 +78,8 @@ module trim_sar (
       if (clocks == 2'd3) begin
         code      <= (cmp_held ? code : code & ~trial_bit) | (trial_bit >> 1);
         trial_bit <= trial_bit >> 1;
+        done      <= trial_bit[0];  // with the last decision
       end
-    end else begin
-      done <= 1'b1;
     end
 
 endmodule

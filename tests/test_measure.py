@@ -298,7 +298,7 @@ def test_garbled_touchstone_fails(tmp_path):
 
 def trim_values(path, iq, code=19, lines=None):
     bits = {f"bit{k}": 1.8 if code >> k & 1 else 0.0 for k in range(5)}
-    values = {"vdd_level": 1.8, "iq": iq, "iq_untrimmed": 14.6e-3, "t_start": 400.5e-9, "t_done": 858.9e-9, **bits}
+    values = {"vdd_level": 1.8, "iq": iq, "iq_untrimmed": 14.6e-3, "t_start": 400.5e-9, "t_done": 838.9e-9, **bits}
     with open(path, "w") as stream:
         for name, value in values.items():
             stream.write(f"{name} = {value:.10e}\n")
@@ -313,7 +313,7 @@ def test_trim_error_is_a_magnitude_low_and_high(tmp_path, iq, signed):
     assert found["iq_error_signed_pct"] == pytest.approx(signed, abs=1e-6)
     assert found["iq_error_pct"] == pytest.approx(abs(signed), abs=1e-6)
     assert found["code"] == 19
-    assert found["done_cycles"] == pytest.approx(22.92, abs=1e-3)
+    assert found["done_cycles"] == pytest.approx(21.92, abs=1e-3)
 
 
 def test_trim_code_reads_each_bit(tmp_path):

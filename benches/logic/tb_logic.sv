@@ -116,8 +116,8 @@ module tb_logic;
   // Sampled on falling edges, half a clock after the search moves. Rising
   // edges are counted from the start event, as in the timing table of the
   // trim logic notes. The code is 16 from the restart edge, a decision falls
-  // on every fourth edge from the first, and DONE rises on the next edge
-  // after the fifth.
+  // on every fourth edge from the first, and DONE rises on the edge of the
+  // fifth.
   typedef enum {IDLE, HELD, SEARCHING, FINISHED} monitor_mode;
 
   monitor_mode mode = IDLE;
@@ -179,17 +179,18 @@ module tb_logic;
     else if (edges < first_decision) begin
       if (code !== MID_CODE || done !== 1'b0)
         stop($sformatf("code %0d, DONE %b on edge %0d, before the first decision", code, done, edges));
-    end else if (edges <= first_decision + 16) begin
+    end else if (edges < first_decision + 16) begin
       if (done !== 1'b0) stop($sformatf("DONE early, on edge %0d", edges));
       else if ((edges - first_decision) % 4 == 0) check_decision();
       else if (code !== trial) stop($sformatf("code moved from %0d to %0d between decisions", trial, code));
     end else if (done !== 1'b1) begin
-      stop($sformatf("DONE still low on edge %0d", edges));
-    end else if (code !== trial) begin
-      stop($sformatf("code moved from %0d to %0d as DONE rose", trial, code));
+      stop($sformatf("DONE still low on edge %0d, the fifth decision", edges));
     end else begin
-      mode       = FINISHED;
-      final_code = code;
+      check_decision();
+      if (mode == SEARCHING) begin
+        mode       = FINISHED;
+        final_code = code;
+      end
     end
   endtask
 
@@ -359,7 +360,7 @@ module tb_logic;
   task automatic override_in_search();
     begin_case("override in mid-search");
     start_search(draw(TABLES), 1 + draw(30));
-    await_edge(1 + draw(22));
+    await_edge(1 + draw(21));
     raise_override();
     step_override_code(24);
     drop_override();
@@ -380,7 +381,7 @@ module tb_logic;
   task automatic trim_in_search();
     begin_case("trim in mid-search");
     start_search(draw(TABLES), 1 + draw(30));
-    await_edge(1 + draw(22));
+    await_edge(1 + draw(21));
     raise_trim();
     set_loop(draw(TABLES), 1 + draw(30));
     drop_trim();
@@ -390,7 +391,7 @@ module tb_logic;
   task automatic reset_in_search();
     begin_case("reset in mid-search");
     start_search(draw(TABLES), 1 + draw(30));
-    await_edge(1 + draw(22));
+    await_edge(1 + draw(21));
     at_random_phase();
     assert_reset();
     set_loop(draw(TABLES), 1 + draw(30));
