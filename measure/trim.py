@@ -12,7 +12,7 @@ PERIOD = 20e-9   # s, trim clock
 NAMES = ("vdd_level", "iq", "iq_untrimmed", "t_start", "t_done", "bit4", "bit3", "bit2", "bit1", "bit0")
 
 
-def read_values(path):
+def read_values(path, names=NAMES):
     """The 'name = value' lines that ngspice's print wrote, as {name: float}."""
     try:
         with open(path) as stream:
@@ -29,15 +29,20 @@ def read_values(path):
         if not equals or not math.isfinite(value):
             raise rf.MeasureError(f"{path}: can't read the line '{line}'")
         values[name.strip()] = value
-    missing = [name for name in NAMES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise rf.MeasureError(f"{path} has no value for {', '.join(missing)}")
     return values
 
 
-def figures(values):
+def read_code(values, prefix="bit"):
+    """The code from the five CODE pin levels named PREFIX4 to PREFIX0."""
     half = values["vdd_level"] / 2
-    code = sum(16 >> k for k, bit in enumerate(("bit4", "bit3", "bit2", "bit1", "bit0")) if values[bit] > half)
+    return sum(1 << k for k in range(5) if values[f"{prefix}{k}"] > half)
+
+
+def figures(values):
+    code = read_code(values)
     # A search that ends on a rail has run out of range, so its current is no result.
     if code in (0, 31):
         raise rf.MeasureError(f"the search ended at code {code}, a rail")

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 import compression
+import restart
 import rf
 import sparam
 import tone
@@ -360,3 +361,58 @@ def test_band_edges_off_a_log_grid_are_judged(slope):
     found = sparam.figures(frequency, s)
     assert found["s21_min_db"] == pytest.approx(18.0, abs=1e-3)
     assert found["s11_max_db"] == pytest.approx(-18.0, abs=1e-3)
+
+
+# RESTART
+
+def restart_values(path, code=19, restart_code=None, t_restart_done=1331.75e-9, skip=(), lines=None):
+    restart_code = code if restart_code is None else restart_code
+    values = {"vdd_level": 1.8, "t_done": 831.7e-9, "t_trim": 870.75e-9, "t_restart_done": t_restart_done}
+    values.update({f"bit{k}": 1.8 if code >> k & 1 else 0.0 for k in range(5)})
+    values.update({f"restart_bit{k}": 1.8 if restart_code >> k & 1 else 0.0 for k in range(5)})
+    with open(path, "w") as stream:
+        for name, value in values.items():
+            if name not in skip:
+                stream.write(f"{name} = {value:.10e}\n")
+        for line in lines or []:
+            stream.write(line + "\n")
+
+
+def test_restart_cycles_and_codes(tmp_path, monkeypatch, capsys):
+    restart_values(tmp_path / "restart_values.txt", code=21)
+    found = restart.figures(trim.read_values(tmp_path / "restart_values.txt", restart.NAMES))
+    assert found == {"code": 21, "restart_code": 21, "done_cycles": pytest.approx(23.05, abs=1e-6)}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    restart.main([])
+    assert "done_cycles = 23.05\n" in capsys.readouterr().out
+
+
+def test_restart_on_another_code_fails_after_printing(tmp_path, monkeypatch, capsys):
+    restart_values(tmp_path / "restart_values.txt", code=19, restart_code=18)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(rf.MeasureError, match="code 18, the power-up trim on 19"):
+        restart.main([])
+    printed = capsys.readouterr().out
+    assert "code = 19\n" in printed and "restart_code = 18\n" in printed
+
+
+def test_restart_done_before_trim_fails(tmp_path):
+    restart_values(tmp_path / "restart_values.txt", t_restart_done=850e-9)
+    with pytest.raises(rf.MeasureError, match="out of order"):
+        restart.figures(trim.read_values(tmp_path / "restart_values.txt", restart.NAMES))
+
+
+def test_restart_values_missing_or_garbled_fail(tmp_path):
+    script = Path(restart.__file__)
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+    run = subprocess.run([sys.executable, str(script)], env=environment, capture_output=True, text=True)
+    assert run.returncode != 0 and "restart_values.txt" in run.stderr
+
+    restart_values(tmp_path / "restart_values.txt", skip=("t_restart_done",))
+    run = subprocess.run([sys.executable, str(script)], env=environment, capture_output=True, text=True)
+    assert run.returncode != 0 and "no value for t_restart_done" in run.stderr
+    assert "done_cycles" not in run.stdout
+
+    restart_values(tmp_path / "restart_values.txt", lines=["t_trim = garbage"])
+    with pytest.raises(rf.MeasureError, match="can't read the line"):
+        trim.read_values(tmp_path / "restart_values.txt", restart.NAMES)
