@@ -51,8 +51,9 @@ Power-up trim
    compares the replica against the reference from the first decision on.
 #. Release RST_N. The reset synchroniser takes two clocks, then the search
    decides one bit every four clocks, MSB first.
-#. DONE rises on the 23rd rising CLK edge after the release, which is 22 to 23
-   periods (460 ns at most). Read CODE[4:0] once DONE is high.
+#. DONE rises on the 22nd rising CLK edge after the release, which is 21 to 22
+   periods (440 ns at most), together with the last bit's decision. Read
+   CODE[4:0] once DONE is high.
 
 CODE changes while the search runs and means nothing until DONE rises. A
 result of 0 or 31 means that the search ran out of range, so the part fails.
@@ -63,7 +64,8 @@ Repeating the trim
 A rising edge on TRIM restarts the search from code 16. TRIM passes through two
 synchroniser flops and an edge flop, so it must stay high for at least two
 clock periods and low for two periods before the next edge. DONE falls on the
-third rising edge after TRIM rises and rises again on the 24th. An edge during a search restarts it. TRIM held high through a reset
+third rising edge after TRIM rises and rises again on the 23rd, which is 22 to
+23 periods. An edge during a search restarts it. TRIM held high through a reset
 starts no second search.
 
 Override
@@ -75,7 +77,7 @@ without any clock. OVR_EN reaches the search through two flops, and from the
 third rising edge after it rises the search is held at code 16 with DONE low,
 so CODE reads 16 during an override.
 
-The fall of OVR_EN restarts the search, and DONE rises on the 23rd rising edge
+The fall of OVR_EN restarts the search, and DONE rises on the 22nd rising edge
 after it. A tester that wants the trimmed code back after an override can
 either let this search run or write the code it read before as OVR_CODE and
 keep OVR_EN high.
@@ -87,8 +89,9 @@ Timing
 ------
 
 The logic bench (benches/logic) checks these numbers on the RTL with a model
-of the analog loop, and the trim bench checks the power-up case on the
-transistors through the co-simulated search.
+of the analog loop. On the transistors, through the co-simulated search, the
+trim bench checks the power-up case and the restart bench a TRIM edge at its
+worst phase after it.
 
 .. list-table::
    :header-rows: 1
@@ -98,14 +101,19 @@ transistors through the co-simulated search.
      - DONE rises on
      - Limit
    * - RST_N release
-     - 23rd rising edge
+     - 22nd rising edge
      - 24 clocks
    * - OVR_EN fall
-     - 23rd rising edge
+     - 22nd rising edge
      - 24 clocks
    * - TRIM rising edge
-     - 24th rising edge
+     - 23rd rising edge
      - 24 clocks
+
+DONE reaches its pin 8.7 ns after the edge at tt and 11.6 ns at ss into a 2 pF
+load. A TRIM edge just after a rising edge waits a whole period in the first
+synchroniser flop, and the restart bench measured 23.41, 23.55 and 23.37
+periods from TRIM to DONE at tt, ss and ff (signoff sim at fc30e84).
 
 Each trial code is applied on a rising edge, and the comparator output is
 captured on the falling edge 3.5 clocks (70 ns) later. The DAC, buffer and

@@ -12,21 +12,26 @@ trim_sar searches the body-bias code MSB first, four clocks a bit. It runs insid
 | ovr_en | in | Holds the search at code 16 with DONE low (two flops), and its fall restarts it |
 | cmp | in | 1 while the replica current is too low, captured by one falling-edge flop |
 | code[4:0] | out | 16 in reset and under override, the trim result after DONE |
-| done | out | High from the clock after the fifth decision until the next start |
+| done | out | High from the edge of the fifth decision until the next start |
 
 The wrapper trim_sar_cosim packs the ports into one input vector `[clk rst_n trim ovr_en cmp]` and one output vector `[c4 c3 c2 c1 c0 done]`, both MSB first, because vlnggen may reorder separate ports.
 
 ## Timing
 
-A trial code is applied at a rising edge, cmp is captured on the falling edge 3.5 clocks later (70 ns) and the decision is taken at the fourth rising edge, where the next trial is applied. Reset and override hold the first trial (code 16) already, so their release costs only the synchroniser. A trim edge needs one more clock for its edge flop.
+A trial code is applied at a rising edge, cmp is captured on the falling edge 3.5 clocks later (70 ns) and the decision is taken at the fourth rising edge, where the next trial is applied. DONE rises on the edge of the fifth decision. Reset and override hold the first trial (code 16) already, so their release costs only the synchroniser. A trim edge needs one more clock for its edge flop.
 
 | Start event | DONE rises on rising edge | Periods after the event |
 |---|---|---|
-| Reset release | 23rd | 22 to 23 |
-| Override fall | 23rd | 22 to 23 |
-| Trim edge | 24th | 23 to 24 |
+| Reset release | 22nd | 21 to 22 |
+| Override fall | 22nd | 21 to 22 |
+| Trim edge | 23rd | 22 to 23 |
 
-The trim bench measures from the RST_N crossing, about half a clock before the first edge, so it should print done_cycles near 22.5.
+DONE reaches its pin 8.7 ns after the edge at tt and 11.6 ns at ss, with the benches' 2 pF load on it. The trim bench measures from the RST_N crossing, about half a clock before the first edge, and printed done_cycles = 21.92 at tt (`signoff sim` at b3539f3). The restart bench raises TRIM 0.5 ns after a clock edge once the power-up trim is done, so the edge waits a whole period, and measures from the TRIM crossing.
+
+| Restart bench, `signoff sim` at fc30e84 | tt | ss | ff |
+|---|---|---|---|
+| done_cycles | 23.41 | 23.55 | 23.37 |
+| Code after power-up and after restart | 15, 15 | 17, 17 | 9, 9 |
 
 The cmp path from the capture flop to the search is a half-cycle path. flow/constraint.sdc keeps it timed, with cmp itself constrained against the falling edge.
 
@@ -86,7 +91,7 @@ The worst setup path at the slow corner is cmp into the falling-edge capture flo
 
 ## d_cosim check
 
-Before the move to Verilator we ran a plain deck with the Icarus image of trim_sar, adc_bridge inputs, dac_bridge outputs, the code turned into a voltage and a comparator behind a 60 ns delay line. Override was held to 300 ns, reset released at 100 ns, and a trim edge came at 1000 ns with a new target.
+Before the move to Verilator we ran a plain deck with the Icarus image of trim_sar, adc_bridge inputs, dac_bridge outputs, the code turned into a voltage and a comparator behind a 60 ns delay line. Override was held to 300 ns, reset released at 100 ns, and a trim edge came at 1000 ns with a new target. DONE then rose one clock after the fifth decision.
 
 | Lag | Code after override fall (target 13) | Code after trim (target 21) | Clocks to DONE |
 |---|---|---|---|
@@ -101,4 +106,4 @@ DONE stayed low and the code stayed at 16 under override. The 75 ns run fails as
 - The Icarus library can be set up only once in an ngspice process, so an operating point or `.sp` after the trim transient saw a logic block with no ports. The Verilator model is built again for each analysis, which is why the top cell uses it.
 - d_cosim drives its outputs to 0 until the Verilog first changes them. With rst_n low from time zero, code reads 0 until the first clock edge (10 ns in the benches) and 16 after it. The supply ramp hides this, but a bench that starts the clock late sees code 0 meanwhile.
 - In Icarus 13 a `case` on a string variable in the testbench failed at run time with VVP operand errors and took the first branch for every name, so the bench selects its case with `if` on string equality.
-- Override is synchronised, so the search can still decide up to two clocks after OVR_EN rises while the analog already sees the override code. DONE can only rise on such a decision if OVR_EN rose within the last half clock before the final capture, and the analog path needs about 60 ns (35 ns settling, 25 ns comparator), far more than 10 ns. Every such search is restarted when OVR_EN falls.
+- Override is synchronised, so the search can still decide up to two clocks after OVR_EN rises while the analog already sees the override code. DONE can only rise on such a decision if OVR_EN rose within the last one and a half clocks before the final capture, and the analog path needs about 60 ns (35 ns settling, 25 ns comparator), twice those 30 ns. Every such search is restarted when OVR_EN falls.
