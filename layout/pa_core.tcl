@@ -97,7 +97,7 @@ set c3_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26 l 2
 # two gate lanes run through every column on metal 3.
 set cs_pitch 5.8
 array set cs_track {source {-2.45 -0.75} drain {-0.45 1.05}}
-array set cs_strap {VSS {-3.4 -2.2} VSS_REP {-1.9 -0.7} SOURCE_A {-0.4 0.5} SOURCE_B {0.8 1.7} REP_SOURCE {2.0 3.4}}
+array set cs_strap {VSS {-3.45 -2.25} VSS_REP {-1.95 -0.75} SOURCE_A {-0.45 0.75} SOURCE_B {1.05 2.25} REP_SOURCE {2.55 3.45}}
 array set cs_lane {source {-2.75 -1.15} drain {-0.85 0.75} GATE {1.05 1.65} VG {1.95 2.55}}
 
 proc cs_base {name} {

@@ -22,6 +22,11 @@ def mu_minimum(frequency, s, span=(0.1e9, 10e9)):
     return float(mu[lowest]), float(where[lowest])
 
 
+def largest_reflections(frequency, s, span=(0.1e9, 10e9)):
+    """Largest |S11| and |S22| over the span, as linear magnitudes."""
+    return tuple(float(rf.in_band(frequency, np.abs(s[:, port, port]), *span).max()) for port in (0, 1))
+
+
 def figures(frequency, s, band=(2.3e9, 2.7e9), span=(0.1e9, 10e9)):
     decibels = 20 * np.log10(np.abs(s))
     mu_min, mu_min_hz = mu_minimum(frequency, s, span)
@@ -43,7 +48,9 @@ def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     nominal = figures(*rf.read_touchstone(os.path.join(folder, args.nominal)))
     high_q = figures(*rf.read_touchstone(os.path.join(folder, args.high_q)))
-    core_mu, core_hz = mu_minimum(*rf.read_touchstone(os.path.join(folder, args.core)))
+    core = rf.read_touchstone(os.path.join(folder, args.core))
+    core_mu, core_hz = mu_minimum(*core)
+    core_s11, core_s22 = largest_reflections(*core)
     for name in ("s21_min_db", "s11_max_db", "s22_max_db"):
         print(f"{name} = {nominal[name]:.4f}")
 
@@ -57,6 +64,8 @@ def main(argv=None):
     # The output match sets mu at the board plane at low frequency, so the bare core's margin is printed apart.
     print(f"mu_core_min = {core_mu:.4f}")
     print(f"mu_core_min_ghz = {core_hz / 1e9:.4f}")
+    print(f"core_s11_peak = {core_s11:.4f}")
+    print(f"core_s22_peak = {core_s22:.4f}")
 
 
 if __name__ == "__main__":

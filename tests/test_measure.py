@@ -266,6 +266,20 @@ def test_core_and_board_mu_with_their_frequencies(tmp_path, monkeypatch, capsys)
         assert printed["mu_min_ghz"] == pytest.approx(worst_hz / 1e9, abs=1e-4)
         assert printed["mu_core_min"] == pytest.approx(1.3, abs=1e-4)
         assert printed["mu_core_min_ghz"] == pytest.approx(LOG_GRID[330] / 1e9, abs=1e-4)
+        assert "core_s11_peak" in printed and "core_s22_peak" in printed
+
+
+@pytest.mark.parametrize("s11_peak, s22_peak", [(0.9, 1.02), (1.02, 0.9)])
+def test_largest_reflections_of_each_port(s11_peak, s22_peak):
+    frequency = LOG_GRID
+    s = np.zeros((len(frequency), 2, 2), complex)
+    s[:, 0, 0] = 0.3
+    s[:, 1, 1] = 0.4
+    s[120, 0, 0] = s11_peak
+    s[300, 1, 1] = -s22_peak
+    s[-1, 1, 1] = 2.0
+    found = sparam.largest_reflections(frequency, s, span=(0.1e9, frequency[-2]))
+    assert found == pytest.approx((s11_peak, s22_peak), abs=1e-9)
 
 
 def test_core_touchstone_missing_or_garbled_fails(tmp_path, monkeypatch):
