@@ -8,8 +8,13 @@ added R1 to R4. After the first whole circuit landed, the plan for the layout,
 the model, the trim logic, the planted faults and the crossings was reviewed in
 the same way, from the plan and the first landing's figures, which added DR12 to
 DR20. The change to a 1:1 replica was reviewed in the same way and added R5
-to R9. Each row gives the failing case, its severity, the fix, and the test or
-bench that now shows it.
+to R9. With the specification signed off on schematics and the drawn pa_core,
+the plan for drawing every block, the bare core's stability and the two modes
+was reviewed by hand from the built netlists and layout script, and the
+signoff run at c1dae7a was read as a review of the drawn output stage; that
+added DR21 to DR33. Rows marked not built yet belong to the drawing of the
+other blocks or to the modes. Each row gives the failing case, its severity,
+the fix, and the test or bench that now shows it.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +213,106 @@ bench that now shows it.
      - logic bench (reset in mid-search, release phases within 100 ps of an
        edge); flow bench, where recovery and removal count in the setup and
        hold rows
+   * - DR21
+     - Main and replica sources share one 0.3 ohm bus, while the VG
+       reference and the ladder bottom return elsewhere. When the replica
+       is switched off at DONE the bus drops 4.8 mV less and the main
+       current rises about 4%.
+     - serious
+     - Main and replica sources drawn on their own straps, collectors and
+       buses to separate ports, VSS and VSS_REP, of equal width for equal
+       current (doc/layout.rst). The star point, the Kelvin lines of the VG
+       reference and the ladder, and the metal carried in simulation are
+       not built yet.
+     - doc/layout.rst; the trim bench's figure before and after DONE is not
+       built yet
+   * - DR22
+     - GAIN_LO has no interlock with the search, and an edge in the 60 ns
+       before a capture can flip a bit.
+     - serious
+     - Not built yet. Half B has its own drain net, cascodes and cascode gate
+       port for it.
+     - not built yet
+   * - DR23
+     - DONE rises on the 24th clock edge after a TRIM edge, up to 24.6
+       periods with the output delay and the worst phase.
+     - serious
+     - DONE rises on the edge of the fifth decision, one clock earlier on
+       every start.
+     - restart_cycles row on the restart bench at every corner; logic bench
+   * - DR24
+     - A replica cascode gate on VCAS, switched on 70 ns before the first
+       capture of a restart, dips the main cascode gates by 0.3 V or more.
+     - serious
+     - The replica cascode gate has its own port (VCAS_REP), resistor and
+       bypass. The divider, the switch pair and REP_EN are not built yet.
+     - not built yet
+   * - DR25
+     - R_rep carries 16 mA at 30 ohm, so 0.1 ohm of metal in series moves
+       the trip by 0.33%.
+     - serious
+     - Not built yet; it is part of the comparator's layout.
+     - not built yet
+   * - DR26
+     - Half A against the whole replica has a ratio sigma of 0.64%, and only
+       outer columns keep both centroids with whole columns.
+     - moderate
+     - A and B alternate by row within each CS column, so A, B and the
+       replica share the array's centroid.
+     - pa_core layout; the low-step quiescent rows are not built yet
+   * - DR27
+     - Drawing the preamp and the buffer doubles the MOS count of every
+       whole-driver deck, about 270 CPU minutes of CI.
+     - moderate
+     - Not built yet; the timing comes with those layouts.
+     - not built yet
+   * - DR28
+     - Between 50 ohm ports the extracted core has mu of 0.975 to 0.987,
+       with |S22| above 1 from 3.9 to 10 GHz. Only the board's loss keeps
+       the board-plane row met.
+     - serious
+     - Cascode array redrawn with OUT on metal 4 and the sources on metal 3,
+       2.4 um apart, drain and source tracks at opposite ends of each unit,
+       and the p-well meshed to its bypass. That took the core's mu to 0.986
+       at ss; the rest is taken by damping between each half's cascode gate
+       net and its bypass (doc/failures.rst).
+     - mu_core row on the sparam bench at every corner
+   * - DR29
+     - Only pa_core of the six analog blocks is drawn, so signoff notes every
+       whole-driver figure as a schematic one.
+     - serious
+     - Not built yet.
+     - not built yet
+   * - DR30
+     - At the compression sweep's top each CS column stripe carried about
+       11 mA/um of metal 3, against 6.8 mA/um, and the datasheet stated no
+       absolute maximum input.
+     - serious
+     - Straps and cuts sized to the tech LEF limits at the largest input
+       that the datasheet allows, -6 dBm available, at ff; every strap
+       leaves its row on both sides.
+     - doc/layout.rst; doc/datasheet.rst
+   * - DR31
+     - The replica's drain path had about 1.5 ohm against 0.6 ohm for the
+       main's, and the p-well reached its bypass through about 15 ohm.
+     - moderate
+     - Each replica path is as wide, for its current, as the main path that
+       it copies; the p-well has a metal 2 mesh and meets its bypass along
+       the ring's whole upper side.
+     - replica_ratio rows; doc/layout.rst
+   * - DR32
+     - The model's agreement row compares the model with the tone run that it
+       was fitted to, and a transistor two-tone at ss shows IM3 up to 2 dB
+       worse than the model.
+     - moderate
+     - Not built yet.
+     - not built yet
+   * - DR33
+     - The trim clock runs through every RF bench, with spurs near -65 dBm
+       around the carrier, and the datasheet says nothing of it.
+     - moderate
+     - Not built yet.
+     - not built yet
    * - R5
      - With a 1:1 replica, every ohm of metal that the 16 mA of R_rep shares
        with R_ref but not with the input pair moves the trip point by 3.2%

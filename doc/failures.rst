@@ -147,3 +147,28 @@ Preamp gain short at the fast, hot, low-supply crossing
 -------------------------------------------------------
 
 The preamp's gain into the CS gate at 2.7 GHz was 5.37 dB with fast transistors at 1.62 V and 85 C and 5.90 dB with slow transistors and low R and C, against a 6 dB budget (``make crossings`` at 7543b04). A larger coupling unit (+0.4 dB) and a longer feedback resistor (+0.1 dB) were tried first and not kept. The cause is the preamp's own transconductance: at 1.62 V and 85 C its NMOS, mirrored from VBN at 5.5 mA nominal, falls to 5.6 mA at ff and 5.0 mA at ss. Scratch copies of f94d595 with the NMOS at 240, 260 and 280 um gave 6.11, 6.39 and 6.63 dB at ff_hot_low and 6.86, 7.25 and 7.60 dB at ss_rc_low. The NMOS is now 260 um (7 mA at tt), the smallest of the three with a useful margin. In signoff sim runs of the same copy the change raised S21 by 0.1 to 0.8 dB, improved S11 at ss from -10.09 to -12.01 dB, and left OP1dB at ss at 7.76 dBm and the bare core's mu unchanged.
+
+Output stage shorted in its first extraction
+--------------------------------------------
+
+The first build of the redrawn pa_core failed LVS with VG, PW, VSS and VSS_REP on one net, and every CS unit's drain, gate and source on it too. Units alone, and the array with its taps, extracted cleanly when parts of the script were left out in turn, and Magic's ``select short`` between the labels then showed one via 3 rectangle over most of the CS array. The via from C1's riser to the GATE bus still passed its coordinates in the order of the old drop helper (x0 x1 y0 y1) to the new via helper, which takes x0 y0 x1 y1. The call was corrected, and LVS then matched.
+
+Bypass top plates not reached
+-----------------------------
+
+With the cascode gate bypasses split in three, LVS counted 7 MIM groups in the layout against 5 in the schematic, and the top plates of C2 and one column of C3 were on nets of their own. The kit's MIM array starts each top plate's metal 4 about 1 um inside the cell edge and reaches the edge only through a stub in the middle of each column, and pads moved off the stubs to clear the gate lanes touched nothing. A via region 0.3 um tall also came out with no via 3 cut at all. The pads now sit on the stubs, the arrays are placed so that each stub falls between two gate lanes, the p-well strap reaches C3's first column, and every via region is at least 0.4 um tall.
+
+Too few cuts for the largest input
+----------------------------------
+
+The first row straps of the CS array were 0.6 to 0.9 um tall, which left three via 3 cuts under a main unit's drain (1.44 mA at the tech LEF's 0.48 mA a cut), counted in the built GDS with KLayout. A main unit carries 2.56 mA average at -6 dBm available at ff and 3.26 mA at the compression sweep's top (the compression bench at ff on a copy of c1dae7a with an ammeter at OUT). The main straps are now 1.2 um, which gives six cuts (2.88 mA), and the datasheet's absolute maximum input is -6 dBm, since at 0 dBm even six cuts would carry 113% of the limit.
+
+Bare core still below a mu of 1 after the redraw
+------------------------------------------------
+
+With OUT and the cascode sources on different layers and apart, the extracted coupling between them outside the units fell from 0.24 pF to 0.05 pF, and OP1dB at ss rose from 7.77 to 8.52 dBm, but the bare core's mu was still 0.9895 at tt, 0.9861 at ss and 0.9932 at ff (signoff sim of sparam and compression on copies of 04e5d2f). The rest of the coupling, 13 fF a cascode unit between its interleaved drain and source fingers, belongs to the device. Scratch runs on copies of c1dae7a had shown that a stiffer cascode gate bypass lowers mu, the p-well's RF ground changes it by less than 0.002, and a few ohms between the cascode gate net and its bypass raise it at the least cost in S21. On copies of 04e5d2f with an ideal resistor between each half's gate net and its bypass, mu at ss was 0.9939, 1.0015 and 1.0085 for 2, 4 and 6 ohm, 6 ohm gave 1.0175 at tt and 1.0267 at ff, and OP1dB at ss fell from 8.52 to 8.16 and 7.93 dBm for 4 and 6 ohm. Each half now reaches its bypass through a metal 2 resistor of 40 squares (5 ohm typical, about 6.6 ohm at ss and 3.4 ohm at ff from the kit's sheet resistance and its temperature coefficient).
+
+Floating resistor body in the merged extraction
+-----------------------------------------------
+
+The first sparam run with the metal resistors (tt, on a copy of the layout before this fix) gave S21 of -48 dB: the operating point was singular at one node a resistor. ext2spice writes a metal resistor's body as a node of its own that only coupling capacitors touch, so it has no DC path. The layout script's post-processing now joins each such node to the resistor end that it couples to most, so its few femtofarads stay in the netlist and every node has a DC path.

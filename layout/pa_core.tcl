@@ -398,23 +398,50 @@ for {set i 1} {$i < $cas_rows} {incr i} {
 
 # C2, CASCODE GATES TO VSS
 # A and B above the cascodes, the replica's beside them. Each top plate is reached from below at
-# the array's own metal 4 stubs, placed between the gate lanes. Bottom plates meet on metal 3
-# along the upper edges and come down to VSS on the right.
+# the array's own metal 4 stubs. A and B reach their gate buses through a 40 square metal 2
+# resistor (5 ohm), which damps the gate network above the band and keeps the bare core's mu
+# above 1; the replica's gates carry no RF and meet their bypass directly. Risers stand between
+# the gate lanes. Bottom plates meet on metal 3 along the upper edges and come down to VSS on
+# the right.
 set c2_bottom [expr {[lindex $buses(REP_CAS_GATE) 3] + 2.5}]
 set c2_y [expr {$c2_bottom + 28.6}]
 set vss_riser {245 249}
 lassign $buses(VSS) b0 b1 vss_bottom vss_top
-foreach {net c2_x cell tabs} [list \
-        CAS_GATE 117 $c2_cell {-15.76 14.3} \
-        CAS_GATE_B 180.5 $c2_cell {-15.76 14.3} \
-        REP_CAS_GATE 228 $c2_rep_cell {-0.73}] {
+foreach {net c2_x cell tabs feed} [list \
+        CAS_GATE 117 $c2_cell {-15.76 14.3} {94.72 135.72} \
+        CAS_GATE_B 180.5 $c2_cell {-15.76 14.3} {162.88 203.88} \
+        REP_CAS_GATE 228 $c2_rep_cell {-0.73} {}] {
     place_flat $cell $c2_x $c2_y
+    set risers {}
     foreach dx $tabs {
         set x [expr {$c2_x + $dx}]
-        rect m3 [expr {$x - 0.5}] [lindex $buses($net) 2] [expr {$x + 0.5}] [expr {$c2_bottom - 0.7}]
-        via via3 [expr {$x - 0.5}] [lindex $buses($net) 2] [expr {$x + 0.5}] [lindex $buses($net) 3]
         rect m4 [expr {$x - 0.5}] [expr {$c2_bottom - 1.6}] [expr {$x + 0.5}] [expr {$c2_bottom + 0.3}]
-        via via3 [expr {$x - 0.5}] [expr {$c2_bottom - 1.6}] [expr {$x + 0.5}] [expr {$c2_bottom - 0.7}]
+        lappend risers $x
+    }
+    if {$feed ne ""} {
+        # damping resistor from its riser (x_riser) to the bar under the plates (x_bar)
+        lassign $feed x_riser x_bar
+        set r0 [expr {$c2_bottom - 1.8}]
+        set r1 [expr {$c2_bottom - 0.8}]
+        rect m4 [expr {$c2_x + [lindex $tabs 0] - 0.5}] [expr {$c2_bottom - 1.6}] [expr {$x_bar + 0.5}] $r1
+        box [um [expr {$x_bar - 0.5}]] [um [expr {$c2_bottom - 1.6}]] [um [expr {$x_bar + 0.5}]] [um $r1]
+        label [string map {CAS_GATE CAS_BYPASS} $net] c m4
+        rect m3 [expr {$x_bar - 0.5}] [expr {$r0 - 0.1}] [expr {$x_bar + 0.5}] $r1
+        via via3 [expr {$x_bar - 0.5}] [expr {$c2_bottom - 1.6}] [expr {$x_bar + 0.5}] $r1
+        rect m2 [expr {$x_riser - 0.5}] $r0 [expr {$x_bar + 0.5}] $r1
+        rect rm2 [expr {$x_riser + 0.5}] $r0 [expr {$x_bar - 0.5}] $r1
+        foreach x [list $x_riser $x_bar] { via via2 [expr {$x - 0.5}] $r0 [expr {$x + 0.5}] $r1 }
+        set risers [list $x_riser]
+        set riser_top $r1
+    } else {
+        set riser_top [expr {$c2_bottom - 0.7}]
+    }
+    foreach x $risers {
+        rect m3 [expr {$x - 0.5}] [lindex $buses($net) 2] [expr {$x + 0.5}] $riser_top
+        via via3 [expr {$x - 0.5}] [lindex $buses($net) 2] [expr {$x + 0.5}] [lindex $buses($net) 3]
+        if {$feed eq ""} {
+            via via3 [expr {$x - 0.5}] [expr {$c2_bottom - 1.6}] [expr {$x + 0.5}] $riser_top
+        }
     }
 }
 set c2_top [expr {$c2_y + 28.6}]
@@ -517,6 +544,39 @@ foreach line [split [read $netlist] \n] {
     lappend lines $line
 }
 close $netlist
+
+# ext2spice leaves the body of each metal resistor on a node of its own that only coupling
+# capacitors touch, which has no DC path and makes the operating point singular. Each such node
+# joins the resistor end that it couples to most, so its few femtofarads stay in the netlist.
+set top [lsearch -glob $lines {.subckt pa_core *}]
+set used [lrange [lindex $lines $top] 2 end]
+set ends {}
+foreach line [lrange $lines $top end] {
+    if {[regexp {^[XMR]} $line]} { lappend used {*}[lrange $line 1 end] }
+    if {[regexp {^R\S+ (\S+) (\S+)} $line -> one two]} { lappend ends $one $two }
+}
+array set coupling {}
+foreach line [lrange $lines $top end] {
+    if {![regexp {^C\S+ (\S+) (\S+) ([0-9.e+-]+)f} $line -> one two value]} continue
+    foreach {body other} [list $one $two $two $one] {
+        if {$body ni $used && $other in $ends && $value > [lindex [array get coupling $body] 1 1]} {
+            set coupling($body) [list $other $value]
+        }
+    }
+}
+foreach body [array names coupling] {
+    set end [lindex $coupling($body) 0]
+    set joined {}
+    foreach line $lines {
+        if {[regexp {^C} $line]} {
+            set line [regsub -all "(^| )[string map {# \\#} $body]( |$)" $line "\\1$end\\2"]
+            if {[lindex $line 1] eq [lindex $line 2]} continue
+        }
+        lappend joined $line
+    }
+    set lines $joined
+}
+
 set netlist [open $merged_file w]
 puts -nonewline $netlist [join $lines \n]
 close $netlist

@@ -23,8 +23,11 @@ sheet.res("VG", "GATE", None, 5.5, "gate bias feed, 2.6 kohm, tau under 20 ns", 
 sheet.res("VCAS", "CAS_GATE", None, 0.7, "damps each cascode gate feed", symbol="res_high_po_1p41")
 sheet.res("VCAS_B", "CAS_GATE_B", None, 0.7, symbol="res_high_po_1p41")
 sheet.res("VCAS_REP", "REP_CAS_GATE", None, 0.7, symbol="res_high_po_1p41")
-sheet.mim("CAS_GATE", "VSS", 27, 4, "RF ground for half A's cascode gates, 2 x 2 units, several times their Cgs")
-sheet.mim("CAS_GATE_B", "VSS", 27, 4, "half B's own, so that it can be switched apart")
+sheet.mim("CAS_BYPASS", "VSS", 27, 4, "RF ground for half A's cascode gates, 2 x 2 units, several times their Cgs")
+sheet.mim("CAS_BYPASS_B", "VSS", 27, 4, "half B's own, so that it can be switched apart")
+sheet.metal_res("CAS_GATE", "CAS_BYPASS", "m2", 1, 40,
+                "5 ohm in each half's bypass keeps the bare core's mu above 1 out of band, for 0.6 dB of OP1dB at ss")
+sheet.metal_res("CAS_GATE_B", "CAS_BYPASS_B", "m2", 1, 40)
 sheet.mim("REP_CAS_GATE", "VSS", 27, 2, "replica cascode gates, which carry no RF")
 sheet.mim("PW", "VSS", 26, 6, "p-well RF bypass, 3 x 2 units, part of the buffer load")
 

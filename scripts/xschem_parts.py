@@ -73,6 +73,15 @@ class GridSheet:
         self.label(x - 20, y, "VSS", True)
         self.note(x, y, text)
 
+    def metal_res(self, p, m, layer, w, l, text=""):
+        """A kit metal resistor, such as res_generic_m2, of width w and length l."""
+        name, x, y = self.place("R")
+        self.lines.append(f"C {{sky130_fd_pr/res_generic_{layer}.sym}} {x} {y} 0 0 "
+                          f"{{name={name}\nW={w}\nL={l}\nmodel=res_generic_{layer}\nmult=1}}")
+        self.label(x, y - 30, p)
+        self.label(x, y + 30, m)
+        self.note(x, y, text)
+
     def mos(self, kind, d, g, s, b, size, text=""):
         name, x, y = self.place("M")
         self.lines.append(mos(kind, name, x, y, *size))
