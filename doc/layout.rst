@@ -57,8 +57,8 @@ the split.
 Current density
 ---------------
 
-The absolute maximum input is -6 dBm available at the RF input, 6 dB past the
-input 1 dB point at the fast corner. The straps are sized to the kit's tech
+The absolute maximum input is -6 dBm available at the RF input, about 8 dB
+past the input 1 dB point at ff (-13.9 dBm in the signoff run at 98d0906). The straps are sized to the kit's tech
 LEF limits at Tj = 90 C for the drain currents at that input at ff (1.98 V,
 -40 C): 51.3 mA average and 60.9 mA RMS into OUT, so 2.56 mA and 3.05 mA a
 main unit and 1.71 mA and 2.03 mA a cascode unit. These come from the

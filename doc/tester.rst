@@ -112,8 +112,8 @@ worst phase after it.
 
 DONE reaches its pin 8.7 ns after the edge at tt and 11.6 ns at ss into a 2 pF
 load. A TRIM edge just after a rising edge waits a whole period in the first
-synchroniser flop, and the restart bench measured 23.41, 23.55 and 23.37
-periods from TRIM to DONE at tt, ss and ff (signoff sim at fc30e84).
+synchroniser flop, and the restart bench measured 23.41, 23.55 and 23.36
+periods from TRIM to DONE at tt, ss and ff (signoff run at 98d0906).
 
 Each trial code is applied on a rising edge, and the comparator output is
 captured on the falling edge 3.5 clocks (70 ns) later. The DAC, buffer and

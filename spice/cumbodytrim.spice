@@ -9,6 +9,7 @@ xbias IREF VG VBN VCAS ICMP IBUF ICOMP ILAD VDD VSS bias_mirror
 
 * SIGNAL PATH
 xpre RFIN PRE VBN VDD VSS preamp
+* pa_core's cascode gate feeds of A, B and the replica share VCAS, and its replica sources VSS.
 xpa PRE VG VCAS VCAS VCAS PW RFOUT REP VDD VSS VSS pa_core
 
 * P-WELL JUNCTION

@@ -26,11 +26,11 @@ A trial code is applied at a rising edge, cmp is captured on the falling edge 3.
 | Override fall | 22nd | 21 to 22 |
 | Trim edge | 23rd | 22 to 23 |
 
-DONE reaches its pin 8.7 ns after the edge at tt and 11.6 ns at ss, with the benches' 2 pF load on it. The trim bench measures from the RST_N crossing, about half a clock before the first edge, and printed done_cycles = 21.92 at tt (`signoff sim` at b3539f3). The restart bench raises TRIM 0.5 ns after a clock edge once the power-up trim is done, so the edge waits a whole period, and measures from the TRIM crossing.
+DONE reaches its pin 8.7 ns after the edge at tt and 11.6 ns at ss, with the benches' 2 pF load on it. The trim bench measures from the RST_N crossing, about half a clock before the first edge, and printed done_cycles = 21.92 at tt (signoff run at 98d0906). The restart bench raises TRIM 0.5 ns after a clock edge once the power-up trim is done, so the edge waits a whole period, and measures from the TRIM crossing.
 
-| Restart bench, `signoff sim` at fc30e84 | tt | ss | ff |
+| Restart bench, signoff run at 98d0906 | tt | ss | ff |
 |---|---|---|---|
-| done_cycles | 23.41 | 23.55 | 23.37 |
+| done_cycles | 23.41 | 23.55 | 23.36 |
 | Code after power-up and after restart | 15, 15 | 17, 17 | 9, 9 |
 
 The cmp path from the capture flop to the search is a half-cycle path. flow/constraint.sdc keeps it timed, with cmp itself constrained against the falling edge.
@@ -80,14 +80,13 @@ flow/constraint.sdc has the 20 ns clock, tester input and output delays of 4 ns,
 
 After the flow, flow/slack.tcl loads one corner at a time on the final database, with the kit's maximum RC rules at the slow corner and its minimum ones at the fast corner, and takes the worst slack over every path group, so recovery counts with setup and removal with hold. It stops if no recovery or removal check exists or the capture flop's path is untimed. The route figure is the router's DRC check on the final database plus the antenna count.
 
-| Figure | Signoff run at 11b0ff3 |
+| Figure | Signoff run at 98d0906 |
 |---|---|
-| Cells after synthesis | 72 (21 flops) |
 | Routing violations | 0 |
-| Setup slack, slow and fast | 5.05 ns and 6.41 ns |
-| Hold slack, slow and fast | 0.27 ns and 0.11 ns |
+| Setup slack, slow and fast | 4.99 ns and 6.39 ns |
+| Hold slack, slow and fast | 0.25 ns and 0.11 ns |
 
-The worst setup path at the slow corner is cmp into the falling-edge capture flop, and the half-cycle path from that flop into the search has 7.61 ns. Recovery, at 9.27 ns, is on the reset synchroniser's output into the capture flop. The fast library is characterised at 1.95 V, a little below the 1.98 V maximum, so the fast hold figure is slightly optimistic. The whole flow takes about 90 CPU seconds.
+In the signoff run at 11b0ff3, before DONE moved to the fifth decision, the worst setup path at the slow corner was cmp into the falling-edge capture flop, and the half-cycle path from that flop into the search had 7.61 ns. Recovery, at 9.27 ns, was on the reset synchroniser's output into the capture flop. The fast library is characterised at 1.95 V, a little below the 1.98 V maximum, so the fast hold figure is slightly optimistic. The whole flow takes about 90 CPU seconds.
 
 ## d_cosim check
 
