@@ -80,6 +80,19 @@ proc lift {x0 x1 y0 y1 track strap} {
     }
 }
 
+# Metal 1 on each of a unit's eleven source and drain fingers, joined by via 1 to the unit's own
+# source or drain track on metal 2.
+proc fingers {tracks pitch height width} {
+    upvar #0 $tracks track
+    for {set k 0} {$k <= 10} {incr k} {
+        lassign $track([expr {$k % 2 ? "drain" : "source"}]) t0 t1
+        set x [expr {$pitch * ($k - 5)}]
+        rect m1 [expr {$x - 0.13}] -$height [expr {$x + 0.13}] $height
+        rect via1 [expr {$x - 0.13}] [expr {$t0 + 0.1}] [expr {$x + 0.13}] [expr {$t1 - 0.1}]
+    }
+    foreach side {source drain} { rect m2 -$width [lindex $track($side) 0] $width [lindex $track($side) 1] }
+}
+
 # DEVICE CELLS
 set cs_device [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 10 guard 0]
 set cas_device [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 w 10 l 0.5 nf 10 guard 0]
@@ -112,13 +125,7 @@ proc cs_base {name} {
 proc cs_unit {name drain source gate} {
     global cs_track cs_strap cs_lane
     cs_base $name
-    for {set k 0} {$k <= 10} {incr k} {
-        lassign $cs_track([expr {$k % 2 ? "drain" : "source"}]) t0 t1
-        set x [expr {0.48 * ($k - 5)}]
-        rect m1 [expr {$x - 0.13}] -2.5 [expr {$x + 0.13}] 2.5
-        rect via1 [expr {$x - 0.13}] [expr {$t0 + 0.1}] [expr {$x + 0.13}] [expr {$t1 - 0.1}]
-    }
-    foreach side {source drain} { rect m2 -2.7 [lindex $cs_track($side) 0] 2.7 [lindex $cs_track($side) 1] }
+    fingers cs_track 0.48 2.5 2.7
     foreach {side net} [list source $source drain $drain] {
         lassign $cs_lane($side) x0 x1
         set y0 [expr {min([lindex $cs_track($side) 0], [lindex $cs_strap($net) 0])}]
@@ -165,13 +172,7 @@ proc cas_unit {name drain} {
     cellname create $name
     load $name
     place_flat $cas_device 0 0
-    for {set k 0} {$k <= 10} {incr k} {
-        lassign $cas_track([expr {$k % 2 ? "drain" : "source"}]) t0 t1
-        set x [expr {0.79 * ($k - 5)}]
-        rect m1 [expr {$x - 0.13}] -5.0 [expr {$x + 0.13}] 5.0
-        rect via1 [expr {$x - 0.13}] [expr {$t0 + 0.1}] [expr {$x + 0.13}] [expr {$t1 - 0.1}]
-    }
-    foreach side {drain source} { rect m2 -4.16 [lindex $cas_track($side) 0] 4.16 [lindex $cas_track($side) 1] }
+    fingers cas_track 0.79 5.0 4.16
     lassign $cas_lane($drain) x0 x1
     lift $x0 $x1 {*}$cas_track(drain) $cas_track(drain) [expr {$drain eq "OUT" ? $cas_track(drain) : ""}]
     lassign $cas_lane(source) x0 x1
