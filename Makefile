@@ -37,15 +37,18 @@ $(BUILD)/rtl/trim_sar_cosim.so: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	@test -f $(BUILD)/rtl/verilator/trim_sar_cosim.so || { cat $(BUILD)/rtl/verilator/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
 	cp $(BUILD)/rtl/verilator/trim_sar_cosim.so $@
 
-# The script also writes Magic's extraction with the fingers of each unit merged.
-.PHONY: layout
-layout: $(BUILD)/layout/pa_core.gds
+# Each drawn block has its own script, which writes its GDS (and pa_core's also its merged extraction).
+DRAWN   := pa_core preamp bias_mirror trim_comparator bb_ladder bb_buffer
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard $(DRAWN:%=layout/%.tcl)))
 
-$(BUILD)/layout/pa_core.gds: layout/pa_core.tcl
+.PHONY: layout
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > $(@D)/magic.log 2>&1
-	@grep -q "Generating output for cell pa_core" $(@D)/magic.log && test -s $@ || { tail -20 $(@D)/magic.log; echo "$@: not written"; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > $(@D)/magic_$*.log 2>&1
+	@grep -q "Generating output for cell $*" $(@D)/magic_$*.log && test -s $@ || { tail -20 $(@D)/magic_$*.log; echo "$@: not written"; exit 1; }
 
 test: all
 	python3 -m pytest -q tests

@@ -1,0 +1,62 @@
+# SNAPPING AND SHAPES
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc place {cell x y} { getcell $cell child 0 0 parent [um $x] [um $y] }
+
+# A device flattened into the cell being drawn, so that its straps and its fingers share one cell.
+proc place_flat {cell x y} {
+    select cell [place $cell $x $y]
+    flatten -doinplace
+    select clear
+}
+
+# Port label, numbered in the schematic's port order, which the drawing script keeps in port_order.
+proc tag {name layer x0 y0 x1 y1} {
+    global port_order
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make [expr {[lsearch $port_order $name] + 1}]
+}
+
+# VIAS
+# Metal 1 to metal 4 at one spot, each via inset in its metals.
+proc stack {x y {top 4}} {
+    rect m1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    if {$top == 4} {
+        rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect m4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    }
+}
+
+# A via between two metals over a rectangle, inset in both.
+proc via {cut x0 y0 x1 y1} {
+    rect $cut [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+}
+
+# TAPS
+# Tap strip centred on a line, horizontal (h) or vertical (v), with contacts up to metal 1.
+proc tap {diff contact dir at from to} {
+    foreach {layer half} [list $diff 0.3 $contact 0.15 li 0.25 mcon 0.1 m1 0.2] {
+        if {$dir eq "h"} {
+            rect $layer $from [expr {$at - $half}] $to [expr {$at + $half}]
+        } else {
+            rect $layer [expr {$at - $half}] $from [expr {$at + $half}] $to
+        }
+    }
+}
+
+proc ring {diff contact x0 y0 x1 y1} {
+    tap $diff $contact h $y0 [expr {$x0 - 0.3}] [expr {$x1 + 0.3}]
+    tap $diff $contact h $y1 [expr {$x0 - 0.3}] [expr {$x1 + 0.3}]
+    tap $diff $contact v $x0 $y0 $y1
+    tap $diff $contact v $x1 $y0 $y1
+}
