@@ -187,25 +187,31 @@ for {set i 0} {$i < [llength $cs_rows]} {incr i} {
 }
 
 # Row straps run out to the collectors on both sides, so each carries at most half its row.
-# Collectors, name {x0 x1}, mirrored about the array's centre.
+# Collectors, name {x0 x1}, mirrored about the array's centre, except that VSS and VSS_REP swap
+# places on the right: the main's sources then run as far to their collectors as the replica's,
+# which holds the two source paths within 0.1 mV at 16 mA (doc/layout.rst).
 set cs_centre [expr {3.5 * $cs_pitch}]
 array set collector_left {REP_SOURCE {-16.4 -11.0} VSS_REP {-22.3 -16.9} SOURCE_B {-25.5 -22.8} SOURCE_A {-28.7 -26.0} VSS {-34.6 -29.2}}
+array set collector_twin {REP_SOURCE REP_SOURCE VSS_REP VSS SOURCE_B SOURCE_B SOURCE_A SOURCE_A VSS VSS_REP}
 set collector_top 43.8
 foreach net [array names collector_left] {
     lassign $collector_left($net) x0 x1
-    foreach {c0 c1} [list $x0 $x1 [expr {2 * $cs_centre - $x1}] [expr {2 * $cs_centre - $x0}]] {
+    lassign $collector_left($collector_twin($net)) t0 t1
+    foreach {c0 c1} [list $x0 $x1 [expr {2 * $cs_centre - $t1}] [expr {2 * $cs_centre - $t0}]] {
         lassign $buses($net) b0 b1 bottom bus_top
         rect m3 $c0 [expr {$bottom + 0.2}] $c1 $collector_top
         via via3 $c0 $bottom $c1 $bus_top
         lappend collector_x($net) $c0 $c1
     }
 }
+set strap_x0 [lindex $collector_left(VSS) 0]
+set strap_x1 [expr {2 * $cs_centre - $strap_x0}]
 for {set i 0} {$i < [llength $cs_rows]} {incr i} {
     set y [lindex $cs_rows $i]
     set nets [expr {$i == 0 || $i == 6 ? "VSS" : [array names cs_strap]}]
     foreach net $nets {
         lassign $cs_strap($net) s0 s1
-        rect m4 [lindex $collector_x(VSS) 0] [expr {$y + $s0}] [lindex $collector_x(VSS) 3] [expr {$y + $s1}]
+        rect m4 $strap_x0 [expr {$y + $s0}] $strap_x1 [expr {$y + $s1}]
         foreach {c0 c1} $collector_x($net) { via via3 $c0 [expr {$y + $s0}] $c1 [expr {$y + $s1}] }
     }
 }

@@ -10,7 +10,8 @@ xbias IREF VG VBN VCAS ICMP IBUF ICOMP ILAD VDD VSS bias_mirror
 * SIGNAL PATH
 xpre RFIN PRE VBN VDD VSS preamp
 * pa_core's cascode gate feeds of A, B and the replica share VCAS, and its replica sources VSS.
-xpa PRE VG VCAS VCAS VCAS PW RFOUT REP VDD VSS VSS pa_core
+* Its main sources reach VSS through their metal (below).
+xpa PRE VG VCAS VCAS VCAS PW RFOUT REP VDD PA_VSS VSS pa_core
 
 * P-WELL JUNCTION
 * Magic does not extract the drawn p-well to deep n-well junction, so it sits here with the drawn area.
@@ -24,6 +25,14 @@ xbuf BBIN PW PW IBUF VDD VSS bb_buffer
 xcmp REP_CMP ICMP ICOMP CMP VDD VSS trim_comparator
 * The replica's 16 mA shifts its drain by 16 mV an ohm of route, so the route is wide.
 rw_rep REP REP_CMP 1.4
+
+* METAL RESISTANCE OF THE TRIM PATHS
+* Capacitance-only extraction shows no metal resistance. Counted in squares (doc/layout.rst), the
+* main units' sources sit 7.94 mV above pa_core's VSS port on average and the replica's 7.85 mV
+* above VSS_REP. The common part moves both alike and the trim absorbs it, and a lumped copy of it
+* here would also sit under the bypasses, which the layout does not do, so only the main's excess
+* of 0.09 mV at 16 mA is carried.
+rm_vss PA_VSS VSS 0.0057
 
 * WIRE LOAD ESTIMATES
 * Routes of 200 to 1000 um at about 0.1 fF/um, held until the top level is drawn and extracted.
