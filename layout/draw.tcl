@@ -60,3 +60,46 @@ proc ring {diff contact x0 y0 x1 y1} {
     tap $diff $contact v $x0 $y0 $y1
     tap $diff $contact v $x1 $y0 $y1
 }
+
+# MERGED EXTRACTION
+# Magic writes parallel fingers as one finger with M copies, which would give a whole device a
+# single finger's mismatch. Each becomes one device of M fingers with its total width and
+# junctions. Where drain and source are one node (a dummy), Magic already gives every copy the
+# whole area. With hierarchy off, the cells' devices merge across the whole block. The lines come
+# back for the caller to finish and write.
+proc merged_netlist {file folder {hierarchy on}} {
+    file mkdir $folder
+    extract path $folder
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy $hierarchy
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+    ext2spice merge conservative
+    ext2spice -p $folder -o $file
+
+    set netlist [open $file]
+    set lines {}
+    foreach line [split [read $netlist] \n] {
+        if {[regexp {^(X\S+ (\S+) \S+ (\S+) .* sky130_fd_pr__\S*fet\S*) (.*) M=([0-9]+)$} $line -> device drain source sizes copies]} {
+            set fields {}
+            foreach field $sizes {
+                lassign [split $field =] key value
+                if {$key eq "w" || ($key in {ad as pd ps} && $drain ne $source)} {
+                    set value [format %g [expr {$value * $copies}]]
+                }
+                lappend fields $key=$value
+            }
+            set line "$device [join $fields] nf=$copies"
+        }
+        lappend lines $line
+    }
+    close $netlist
+    return $lines
+}
+
+proc write_netlist {file lines} {
+    set netlist [open $file w]
+    puts -nonewline $netlist [join $lines \n]
+    close $netlist
+}

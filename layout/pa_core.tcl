@@ -457,43 +457,17 @@ foreach name {GATE SOURCE_A SOURCE_B REP_SOURCE CAS_GATE CAS_GATE_B REP_CAS_GATE
 
 # MERGED EXTRACTION
 # The hierarchy is extracted before flattening, so parallel fingers merge within each unit only.
-file mkdir $ext_dir
-extract path $ext_dir
-extract all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice merge conservative
-ext2spice -p $ext_dir -o $merged_file
-
 # ext2spice leaves two substrate nodes unconnected. The top cell's, named after a CS unit,
 # is VSS. The one inside each CS unit is tied to the unit's p-well, which moves its deep
 # n-well bottom capacitance (4 fF a unit) from VSS to PW.
-set netlist [open $merged_file]
 set lines {}
 set well ""
-foreach line [split [read $netlist] \n] {
+foreach line [merged_netlist $merged_file $ext_dir] {
     regexp {^\.subckt cs_\S+.* (w_\S+)} $line -> well
     if {$well ne ""} { set line [regsub -all {\mVSUBS\M} $line $well] }
     if {[string match .ends* $line]} { set well "" }
-    set line [regsub -all {cs_[a-z_]+_[0-9]+/VSUBS} $line VSS]
-
-    # Magic writes a unit as one finger with M copies, which would give the whole unit a single
-    # finger's mismatch. Each unit becomes one device of M fingers, with its total width and junctions.
-    # A dummy's drain and source are one node, whose whole area Magic already gives every copy.
-    if {[regexp {^(X\S+ (\S+) \S+ (\S+) .* sky130_fd_pr__\S*fet\S*) (.*) M=([0-9]+)$} $line -> device drain source sizes copies]} {
-        set fields {}
-        foreach field $sizes {
-            lassign [split $field =] key value
-            if {$key eq "w" || ($key in {ad as pd ps} && $drain ne $source)} {
-                set value [format %g [expr {$value * $copies}]]
-            }
-            lappend fields $key=$value
-        }
-        set line "$device [join $fields] nf=$copies"
-    }
-    lappend lines $line
+    lappend lines [regsub -all {cs_[a-z_]+_[0-9]+/VSUBS} $line VSS]
 }
-close $netlist
 
 # ext2spice leaves the body of each metal resistor on a node of its own that only coupling
 # capacitors touch, which has no DC path and makes the operating point singular. Each such node
@@ -527,9 +501,7 @@ foreach body [array names coupling] {
     set lines $joined
 }
 
-set netlist [open $merged_file w]
-puts -nonewline $netlist [join $lines \n]
-close $netlist
+write_netlist $merged_file $lines
 
 # OUTPUT
 cellname rename pa_core pa_core_units

@@ -6,10 +6,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from xschem_parts import GridSheet  # noqa: E402
 P = dict(
-    unit_w=5, unit_l=7.3,
-    load_w=1, load_l=156,
+    unit_l=8.55,
+    load_l=107.3,
     bias=(20, 1, 2), tail1=(20, 1, 2), tail2=(20, 1, 2),
-    pair1=(20, 2, 2), pair2=(4, 0.5, 1),
+    pair1=(10, 2, 1), pair2=(4, 0.5, 1),
     pdiode=(4, 1, 1), ndiode=(2, 2, 1),
     invn=(1, 0.15, 1), invp=(2, 0.15, 1),
 )
@@ -18,14 +18,14 @@ pins = [("ipin", "REP"), ("ipin", "ICMP"), ("ipin", "ICOMP"), ("opin", "OUT"), (
 sheet = GridSheet("gen_trim_comparator.py", pins, columns=6)
 
 # sense resistors, one unit, R_ref / R_rep = 162
-uw, ul = P["unit_w"], P["unit_l"]
+unit = dict(w=None, l=P["unit_l"], symbol="res_high_po_5p73")
 nodes = ["VDD"] + [f"REF{i}" for i in range(1, 9)] + ["ICMP"]
 for i in range(9):
-    text = "unit: 5 um wide for 0.45 mA a string" if i == 0 else "R_ref, nine units in series"
-    sheet.res(nodes[i], nodes[i + 1], uw, ul, text)
+    text = "unit: 5.73 um for 0.45 mA a string, 557 ohm at tt" if i == 0 else "R_ref, nine units in series"
+    sheet.res(nodes[i], nodes[i + 1], text=text, **unit)
 for i in range(1, 37):
-    sheet.res("VDD", f"REP{i}", uw, ul, "R_rep, 36 strings of two units")
-    sheet.res(f"REP{i}", "REP", uw, ul, "R_rep, 36 strings of two units")
+    sheet.res("VDD", f"REP{i}", text="R_rep, 36 strings of two units", **unit)
+    sheet.res(f"REP{i}", "REP", text="R_rep, 36 strings of two units", **unit)
 
 # bias
 sheet.mos("nfet_01v8", "ICOMP", "ICOMP", "VSS", "VSS", P["bias"], "takes the 20 uA ICOMP bias, low VGS")
@@ -33,10 +33,11 @@ sheet.mos("nfet_01v8", "TAIL1", "ICOMP", "VSS", "VSS", P["tail1"], "first tail: 
 sheet.mos("nfet_01v8", "TAIL2", "ICOMP", "VSS", "VSS", P["tail2"], "second tail, same 20 uA copy")
 
 # first stage, resistor loads
-sheet.mos("nfet_01v8", "FIRSTA", "REP", "TAIL1", "VSS", P["pair1"], "input pair: area sets the offset")
-sheet.mos("nfet_01v8", "FIRSTB", "ICMP", "TAIL1", "VSS", P["pair1"], "input pair: area sets the offset")
-sheet.res("VDD", "FIRSTA", P["load_w"], P["load_l"], "0.5 V drop, first stage gain near 9")
-sheet.res("VDD", "FIRSTB", P["load_w"], P["load_l"], "0.5 V drop, first stage gain near 9")
+for gate, drain in [("REP", "FIRSTA"), ("REP", "FIRSTA"), ("ICMP", "FIRSTB"), ("ICMP", "FIRSTB")]:
+    sheet.mos("nfet_01v8", drain, gate, "TAIL1", "VSS", P["pair1"], "input pair: two units a side, drawn ABBA")
+load = dict(w=None, l=P["load_l"], symbol="res_high_po_0p69")
+sheet.res("VDD", "FIRSTA", text="0.69 um kit width, 51 kohm: 0.5 V drop, first stage gain near 9", **load)
+sheet.res("VDD", "FIRSTB", text="0.69 um kit width, 51 kohm: 0.5 V drop, first stage gain near 9", **load)
 
 # second stage, mirrors to one output
 sheet.mos("nfet_01v8", "MIRA", "FIRSTA", "TAIL2", "VSS", P["pair2"], "small: first stage divides its offset")

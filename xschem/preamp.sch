@@ -9,34 +9,32 @@ C {devices/opin.sym} -200 -360 0 0 {name=p2 lab=OUT}
 C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=VBN}
 C {devices/iopin.sym} -200 -280 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -200 -240 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=RFIN}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=GATE_N}
-T {input coupling to the NMOS gate} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {input coupling to the NMOS gate, four 20 um units for the area of one 40 um plate, which is over the kit's 30 um limit} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l3 lab=RFIN}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l4 lab=GATE_P}
-T {input coupling to the PMOS gate} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=R1
-W=1
-L=10
-model=res_high_po
+T {input coupling to the PMOS gate, as C1} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 0 0 0 {name=R1
+L=6.42
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l5 lab=VBN}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l6 lab=GATE_N}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l7 lab=VSS}
-T {NMOS gate bias, tau under 20 ns} 1040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=R2
-W=2
-L=0.6
-model=res_high_po
+T {NMOS gate bias, tau under 20 ns; the fixed-width kit device at the L that gives 3.55 kohm at tt} 1040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1400 0 0 0 {name=R2
+L=1.39
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l8 lab=OUT}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l9 lab=GATE_P}
 C {devices/lab_pin.sym} 1380 0 0 1 {name=l10 lab=VSS}
-T {shunt feedback sets the input resistance} 1440 40 0 0 0.2 0.2 {}
+T {shunt feedback sets the input resistance; the fixed-width kit device at the L that gives 295 ohm at tt} 1440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M1
 W=260
 L=0.15
