@@ -103,3 +103,13 @@ proc write_netlist {file lines} {
     puts -nonewline $netlist [join $lines \n]
     close $netlist
 }
+
+# A drawn block read back from its GDS and extracted flat, so that the fingers of each transistor
+# merge into one device. Magic does not recognise the kit's resistor cells as devices until they
+# come back from GDS.
+proc merged_from_gds {cell gds file folder} {
+    cellname rename $cell ${cell}_drawn
+    gds read $gds
+    load $cell
+    write_netlist $file [merged_netlist $file $folder off]
+}

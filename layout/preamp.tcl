@@ -164,10 +164,5 @@ tag VSS m5 [expr {$xd - 2.0}] [lindex $vss_strap 1] [expr {$xd + 0.1}] [lindex $
 gds write build/layout/preamp.gds
 
 # MERGED EXTRACTION
-# Read back from the GDS, since the resistor cells are not recognised as devices in memory,
-# and written flat, so that the fingers of each transistor merge into one device.
-cellname rename preamp preamp_drawn
-gds read build/layout/preamp.gds
-load preamp
-write_netlist build/layout/preamp_merged.spice [merged_netlist build/layout/preamp_merged.spice build/layout/ext_preamp off]
+merged_from_gds preamp build/layout/preamp.gds build/layout/preamp_merged.spice build/layout/ext_preamp
 quit -noprompt

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from xschem_parts import mos as mos_text, res_high_po  # noqa: E402
+from xschem_parts import mos as mos_text, res_fixed  # noqa: E402
 
 pins = [("ipin", "INP"), ("ipin", "INN"), ("opin", "OUT"), ("iopin", "IBUF"),
         ("iopin", "VDD"), ("iopin", "VSS")]
@@ -14,10 +14,14 @@ mos = [
      "bias diode for the 20 uA sunk at IBUF"),
     ("M2", "pfet_01v8_lvt", 600, 0, 192, 1, 24, "TAIL", "IBUF", "VDD", "VDD",
      "tail: three diode units, 60 uA"),
-    ("M3", "pfet_01v8", 1000, 0, 40, 0.5, 4, "MIRROR", "INN", "TAIL", "TAIL",
-     "input, regular Vt lets FIRST rise at code 1"),
-    ("M4", "pfet_01v8", 1400, 0, 40, 0.5, 4, "FIRST", "INP", "TAIL", "TAIL",
-     "input, same as M3"),
+    ("M3A", "pfet_01v8", 1000, 0, 20, 0.5, 2, "MIRROR", "INN", "TAIL", "TAIL",
+     "input, regular Vt lets FIRST rise at code 1; each side is two halves, drawn A B B A"),
+    ("M3B", "pfet_01v8", 1800, 200, 20, 0.5, 2, "MIRROR", "INN", "TAIL", "TAIL",
+     "second half of the INN side"),
+    ("M4A", "pfet_01v8", 1400, 0, 20, 0.5, 2, "FIRST", "INP", "TAIL", "TAIL",
+     "input, same as M3A"),
+    ("M4B", "pfet_01v8", 2200, 200, 20, 0.5, 2, "FIRST", "INP", "TAIL", "TAIL",
+     "second half of the INP side"),
     ("M5", "nfet_01v8_lvt", 1800, 0, 8, 0.5, 1, "MIRROR", "MIRROR", "VSS", "VSS",
      "mirror load, low Vt keeps the pair saturated"),
     ("M6", "nfet_01v8_lvt", 2200, 0, 8, 0.5, 1, "FIRST", "MIRROR", "VSS", "VSS",
@@ -47,9 +51,9 @@ out.append("C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C1 model=cap_mi
 lab(1000, 170, "FIRST")
 lab(1000, 230, "ZERO")
 out.append("T {Miller cap, about 1.2 pF, crossover near 40 MHz} 1040 240 0 0 0.2 0.2 {}")
-out.append(res_high_po("R1", 1400, 200, 1, 2.5))
+out.append(res_fixed("res_high_po_1p41", "R1", 1400, 200, 3.85))
 lab(1400, 170, "ZERO")
 lab(1400, 230, "OUT")
 lab(1380, 200, "VSS", flip=True)
-out.append("T {nulling resistor, zero above the output pole} 1440 240 0 0 0.2 0.2 {}")
+out.append("T {nulling resistor, zero above the output pole; 1.17 kohm at tt} 1440 240 0 0 0.2 0.2 {}")
 (Path(__file__).resolve().parent.parent / "xschem" / "bb_buffer.sch").write_text("\n".join(out) + "\n")
