@@ -4,12 +4,12 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from xschem_parts import mos, res_high_po  # noqa: E402
+from xschem_parts import mos, res_fixed  # noqa: E402
 
 BITS = 5
 TAPS = 2 ** BITS
-UNIT_L = 2.30  # um at W = 2 um, about 570 ohm: code 31 stays under 0.4 V with fast transistors and high R
-UNIT_W = 2
+UNIT = "res_high_po_2p85"
+UNIT_L = 3.50  # 542 ohm at tt: code 31 stays under 0.4 V at ss even with the full 20 uA
 SWITCH_W = 1
 PITCH = 400
 class Sheet:
@@ -28,7 +28,7 @@ class Sheet:
         self.lines.append(f"C {{devices/{kind}.sym}} -200 {y} 0 0 {{name=p{index} lab={net}}}")
 
     def resistor(self, name, x, y, top, bottom, body):
-        self.lines.append(res_high_po(name, x, y, UNIT_W, UNIT_L))
+        self.lines.append(res_fixed(UNIT, name, x, y, UNIT_L))
         self.label(x, y - 30, top)
         self.label(x, y + 30, bottom)
         self.label(x - 20, y, body, flip=True)
@@ -57,7 +57,8 @@ def build():
     # RESISTOR STRING
     for k in range(TAPS):
         sheet.resistor(f"R{k}", PITCH * k, 0, tap(k + 1), tap(k), "VSS")
-    sheet.text(0, 60, "string: 32 equal units from the ILAD current, 11.6 mV a code at tt")
+    sheet.text(0, 60, "string: 32 equal units from the ILAD current, 10.8 mV a code at tt")
+    sheet.text(0, 100, "unit 2.85 um wide, a kit fixed width; L = 3.5 um, 542 ohm at tt and 0.39 V full scale at ss with 20 uA")
 
     # BIT INVERTERS
     for b in range(BITS):
