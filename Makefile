@@ -54,7 +54,7 @@ test: all
 	python3 -m pytest -q tests
 
 signoff: all
-	signoff run signoff/pa_core.toml
+	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run signoff/cumbodytrim.toml
 
 trimtone: all
