@@ -3,28 +3,30 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
 CELLS    := bias_mirror preamp pa_core bb_ladder bb_buffer trim_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+space    := $(subst ,, )
 VLNGGEN  ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
 .PHONY: all netlists rtl test signoff trimtone model logic flow plots crossings clean
 
 all: netlists rtl layout
 
-netlists: $(NETLISTS) $(BUILD)/xschem/pa_core_schematic.spice $(BUILD)/spice/cumbodytrim_schematic.spice
+netlists: $(NETLISTS) $(CELLS:%=$(BUILD)/xschem/%_schematic.spice) $(BUILD)/spice/cumbodytrim_schematic.spice
 
 # Each cell is netlisted on its own, so several xschem runs never share undo files.
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
-	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
-# The schematic mu row keeps pa_core's schematic under another name, since pa_core itself runs extracted.
-$(BUILD)/xschem/pa_core_schematic.spice: $(BUILD)/xschem/pa_core.spice
-	sed 's/^\*\*\.subckt pa_core /**.subckt pa_core_schematic /' $< > $@
+# The schematic mu row keeps every block's schematic under another name, since the blocks
+# themselves run extracted.
+$(BUILD)/xschem/%_schematic.spice: $(BUILD)/xschem/%.spice
+	sed 's/^\*\*\.subckt $* /**.subckt $*_schematic /' $< > $@
 
 $(BUILD)/spice/cumbodytrim_schematic.spice: spice/cumbodytrim.spice
 	@mkdir -p $(@D)
-	sed 's/ pa_core$$/ pa_core_schematic/' $< > $@
-	@grep -q ' pa_core_schematic$$' $@ || { echo "$@: no pa_core instance"; rm -f $@; exit 1; }
+	sed -E 's/ ($(subst $(space),|,$(CELLS)))$$/ \1_schematic/' $< > $@
+	@test $$(grep -cE ' ($(subst $(space),|,$(CELLS)))_schematic$$' $@) -eq $(words $(CELLS)) || { echo "$@: not every block renamed"; rm -f $@; exit 1; }
 
 rtl: $(BUILD)/rtl/trim_sar_cosim.so
 

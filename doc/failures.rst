@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures name the run that gave them, and every run here is on schematics with estimated wire loads.
+Each entry gives what failed, its cause and the fix. Figures name the run that gave them. Entries up to the output stage's layout are on schematics with estimated wire loads, and later ones say which blocks were extracted.
 
 Touchstone export wrote no file
 -------------------------------
@@ -172,3 +172,54 @@ Floating resistor body in the merged extraction
 -----------------------------------------------
 
 The first sparam run with the metal resistors (tt, on a copy of the layout before this fix) gave S21 of -48 dB: the operating point was singular at one node a resistor. ext2spice writes a metal resistor's body as a node of its own that only coupling capacitors touch, so it has no DC path. The layout script's post-processing now joins each such node to the resistor end that it couples to most, so its few femtofarads stay in the netlist and every node has a DC path.
+
+Kit resistors of other widths than the schematics'
+--------------------------------------------------
+
+The schematics of the preamp, the mirror, the comparator, the ladder and the buffer used res_high_po at widths of 1, 2 and 5 um, for which Magic has no generator: the kit draws only 0.35, 0.69, 1.41, 2.85 and 5.73 um. Every such resistor moved to a fixed-width device with its length fitted for the same resistance at tt. The first fits used the kit's combined library, whose fixed-width models differ from the set that signoff simulates (the comparator's unit came out 0.9% low and its loads 6% low, the ladder's unit 4% low). The lengths were fitted again under signoff's own model header, by an ngspice operating point at each resistor's own voltage. The 40 um MIM plates of the preamp and the mirror were over the kit's 30 um limit and became four 20 um units each.
+
+Replica's source path shorter than the main's
+---------------------------------------------
+
+Carrying pa_core's source metal in the top cell read the trimmed current 1.15% lower at tt (a trim run on a working copy of aa8e738, with 0.053 ohm for the difference). Solved as a network of squares, the main units' sources sat 8.35 mV above their port and the replica's 7.49 mV, because the VSS_REP collectors stand 12 um nearer the array than the VSS ones and the replica's row straps reach them sooner. The replica then read high and the trim left the main low. VSS and VSS_REP now swap collector places on the right side of the array, so each has one near and one far collector, and the paths differ by 0.09 mV. The same trim run then gave -1.01% at code 15. DRC and LVS of pa_core pass on the change.
+
+Lumped source metal under the bypasses
+--------------------------------------
+
+The first top-cell copy of that metal put 0.453 ohm in series with pa_core's VSS port and 0.394 ohm with VSS_REP. A sparam run at ss on a working copy of aa8e738 then gave the bare core a mu of 0.989 at 2.3 GHz, against 1.013 without them, because the VSS port also carries the cascode gate and p-well bypasses, which the lumped resistor put behind the same impedance as the sources. The layout takes the bypass grounds to the buses elsewhere. The common part moves main and replica alike and the trim absorbs it, so only the difference is carried (0.0057 ohm after the collector swap), and the same run gave 1.0128.
+
+Preamp gain short into the drawn CS gate
+----------------------------------------
+
+The preamp's own bench, with a load of kit devices equal to the CS gate and its extracted wiring (0.26 pF to quiet nets and 0.19 pF across the coupling capacitor, from pa_core's merged extraction), gave 5.88 dB at 2.7 GHz at ss against the 6 dB budget, with the drawn preamp at 6.8 mA. Magic's extraction of pa_core's gate lanes, which run beside the VG lanes down every column, adds that wiring. The VBN copy of the mirror went from 100 to 130 uA (M17 and M18 of 26 and 13 fingers), and the preamp's current with it. The bench, which feeds the VBN diode the ss value of that copy (122.6 uA, since the mirror's PMOS copies run 5.7% low at ss), then gave 6.67 dB at ss. In a scratch run at ss with the preamp drawn, a VBN copy of 125 uA took S21 from 20.14 to 20.81 dB, S11 from -9.25 to -10.14 dB and OP1dB from 7.77 to 7.85 dBm, and the bare core's mu from 1.0127 to 1.0119.
+
+Resistor cells not extracted in the cell that drew them
+-------------------------------------------------------
+
+The first merged extraction of the preamp, made in the same Magic session that drew it, had no resistors: the .ext file of each res_high_po cell held its body node but no device line, so GATE_N and GATE_P floated. The same cells read back from the block's own GDS extract as devices. The scripts of the preamp, the mirror and the buffer therefore read their GDS back before the merged extraction, which then matches signoff's extraction device for device (the preamp holds 662 fF of its 704 fF).
+
+Floating finger in the mirror
+-----------------------------
+
+The first LVS of the mirror found eleven NMOS against ten, with a metal 1 minimum-area error beside them. The script halved a width of 5 with ``$w / 2``, which Tcl computes as an integer, so one finger's gate contact missed its strap. Every such division now divides by 2.0. The unused gate contacts of single-finger devices in the mirror and the comparator also fell under metal 1's minimum area, and each got a small extension.
+
+Ladder full scale over 0.4 V with its own feed
+----------------------------------------------
+
+With the unit fitted exactly to its old resistance (574 ohm) and ILAD fed by a cascoded PMOS copy of the mirror's sizes from an ideal 20 uA, the ladder's own bench read 0.414 V at code 31 at ss. In the whole driver the same string had read 0.386 V only because the mirror's PMOS copies run 6% low at ss, where the NMOS sink that feeds the PMOS reference is in triode. The unit is now 542 ohm (res_high_po_2p85, L = 3.5 um), and the bench gives 0.390 V at ss. The LSB is 5.5% smaller, and in an outside-CI DAC transfer on the committed mirror, buffer and pa_core netlists 16 mA stays within reach at every corner (code 31 gives 21.96 mA at ss).
+
+Ladder string lost its ends when its length changed
+---------------------------------------------------
+
+After the unit's length changed to 3.5 um, LVS of the ladder found 17 resistors against 32. The generator places its end contacts differently for each length, and the script's straps, placed for the old length, shorted some ends together. The straps now keep to the middle 1.8 um of each end.
+
+Buffer output device stacked into rows
+--------------------------------------
+
+M8 of the buffer (200 fingers of 8 um) drawn by the generator in several rows failed Magic's latch-up rule LU.3 in the inner rows, whose diffusion lay too far from any tap. It is drawn as one row, which makes the buffer 306.8 um long.
+
+Buffer settling read noise from the junction models
+---------------------------------------------------
+
+The buffer's own bench first read 97 ns of settling at ss, with PW wandering by 2 mV at about 55 MHz with no input step. The kit's diode models, as signoff includes them, have a series resistance below a picoohm, and ngspice's round-off across it made current steps of about 0.1 mA on PW. In that bench the n+ junction diodes set rs_int=0, as the kit's own files pass it, and the p-well to deep n-well diode sits behind 20 ohm of kit poly resistor for the well's spreading resistance. Settling then read 21 ns at ss on the schematic, with the loop gain unchanged. The top cell still has that diode directly on PW.
+

@@ -92,6 +92,10 @@ proc merged_netlist {file folder {hierarchy on}} {
             }
             set line "$device [join $fields] nf=$copies"
         }
+
+        # A dummy with every terminal on one net carries nothing, and LVS drops it too.
+        set model [lsearch -glob $line sky130_fd_pr__*]
+        if {[string match X* $line] && $model > 1 && [llength [lsort -unique [lrange $line 1 [expr {$model - 1}]]]] == 1} continue
         lappend lines $line
     }
     close $netlist

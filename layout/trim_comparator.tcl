@@ -371,5 +371,9 @@ rect m1 43.9 -25.76 44.3 21.5
 rect m1 43.9 20.0 45.15 21.5
 tag VSS m1 -36.2 0 -35.8 1
 
+# OUTPUT
 gds write build/layout/trim_comparator.gds
+
+# MERGED EXTRACTION
+merged_from_gds trim_comparator build/layout/trim_comparator.gds build/layout/trim_comparator_merged.spice build/layout/ext_trim_comparator
 quit -noprompt

@@ -106,10 +106,15 @@ def write_config(path):
         corner["name"] = name
         lines += corner_lines(corner)
 
-    # Library and spice settings are copied from the project's configuration, without its limits.
+    # Library, cell and spice settings are copied from the project's configuration, without its
+    # limits, so that the drawn blocks run their extractions here too.
     for table in ("library", "spice"):
         lines.append(f"[{table}]")
         lines += [f"{key} = {toml_value(value)}" for key, value in project[table].items()]
+        lines.append("")
+    for cell in project.get("cell", []):
+        lines.append("[[cell]]")
+        lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
         lines.append("")
     for bench, deck in SIGNOFF_BENCHES.items():
         lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{deck}"', ""]
