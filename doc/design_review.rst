@@ -221,9 +221,10 @@ the fix, and the test or bench that now shows it.
      - serious
      - Main and replica sources drawn on their own straps, collectors and
        buses to separate ports, VSS and VSS_REP, of equal width for equal
-       current (doc/layout.rst). The star point, the Kelvin lines of the VG
-       reference and the ladder, and the metal carried in simulation are
-       not built yet.
+       current (doc/layout.rst), the VSS and VSS_REP collectors swapped on
+       one side so that both paths are as long, and the remaining 0.09 mV
+       carried in the top cell. The star point and the Kelvin lines of the
+       VG reference and the ladder are not built yet.
      - doc/layout.rst; the trim bench's figure before and after DONE is not
        built yet
    * - DR22
@@ -251,8 +252,12 @@ the fix, and the test or bench that now shows it.
      - R_rep carries 16 mA at 30 ohm, so 0.1 ohm of metal in series moves
        the trip by 0.33%.
      - serious
-     - Not built yet; it is part of the comparator's layout.
-     - not built yet
+     - R_rep and R_ref from one array of equal units under wide metal 3 and
+       metal 4 plates, the REP sense and R_ref's VDD end taken by Kelvin
+       lines. By square count about 0.009 ohm of metal stays in series with
+       R_rep, which moves the trip by 0.03% (doc/layout.rst).
+     - comparator_offset row of the drawn comparator; iq_trimmed rows on its
+       extraction
    * - DR26
      - Half A against the whole replica has a ratio sigma of 0.64%, and only
        outer columns keep both centroids with whole columns.
@@ -264,8 +269,11 @@ the fix, and the test or bench that now shows it.
      - Drawing the preamp and the buffer doubles the MOS count of every
        whole-driver deck, about 270 CPU minutes of CI.
      - moderate
-     - Not built yet; the timing comes with those layouts.
-     - not built yet
+     - Magic's extraction with the fingers of each transistor merged stands
+       in for signoff's own for every drawn block but the ladder, the
+       dummies left out, and the benches start longest first
+       (doc/layout.rst, README).
+     - CI time and bench times recorded in the README
    * - DR28
      - Between 50 ohm ports the extracted core has mu of 0.975 to 0.987,
        with |S22| above 1 from 3.9 to 10 GHz. Only the board's loss keeps
@@ -281,8 +289,10 @@ the fix, and the test or bench that now shows it.
      - Only pa_core of the six analog blocks is drawn, so signoff notes every
        whole-driver figure as a schematic one.
      - serious
-     - Not built yet.
-     - not built yet
+     - Every analog block drawn, with its own configuration of kind analog,
+       and the kit's logic cells on their own extracted layouts. Only the
+       schematic mu row's bench holds schematics, on purpose.
+     - the seven configurations; signoff's notes
    * - DR30
      - At the compression sweep's top each CS column stripe carried about
        11 mA/um of metal 3, against 6.8 mA/um, and the datasheet stated no
@@ -318,10 +328,10 @@ the fix, and the test or bench that now shows it.
        with R_ref but not with the input pair moves the trip point by 3.2%
        at tt (3.9% at 0.417 V of drop).
      - moderate
-     - When trim_comparator is drawn, R_ref's top and every R_rep string
-       top sit on one node fed by one strap, and the input pair reads REP at
-       the centre of its strap, away from where the current leaves.
-     - not built yet (the comparator stays schematic)
+     - R_ref's top and every R_rep string top sit on one metal 4 plate, and
+       the input pair reads REP on a Kelvin line from the metal 3 plate, away
+       from where the current leaves.
+     - comparator_offset and iq_trimmed rows on the drawn comparator
    * - R6
      - The REP route carries 16 mA, and each ohm lowers the replica drain by
        16 mV (-2.5%/V at tt, up to -5.9%/V at ff, 1.62 V, 85 C).
