@@ -15,9 +15,9 @@ xbin rf_p rfin board_in
 xpre rfin pre vbn vdd_pre 0 preamp
 
 * VBN DIODE AND BYPASS
-* The mirror's VBN copy is 130 uA, and its PMOS copies run 5.7% low at ss (within 1% at tt and ff),
+* The mirror's VBN copy is 150 uA, and its PMOS copies run 5.7% low at ss (within 1% at tt and ff),
 * so the diode is fed the ss value at every corner, which reads the gain a little low elsewhere.
-ibn 0 vbn 122.6u
+ibn 0 vbn 141.5u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806
 xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1
 

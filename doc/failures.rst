@@ -191,7 +191,7 @@ The first top-cell copy of that metal put 0.453 ohm in series with pa_core's VSS
 Preamp gain short into the drawn CS gate
 ----------------------------------------
 
-The preamp's own bench, with a load of kit devices equal to the CS gate and its extracted wiring (0.26 pF to quiet nets and 0.19 pF across the coupling capacitor, from pa_core's merged extraction), gave 5.88 dB at 2.7 GHz at ss against the 6 dB budget, with the drawn preamp at 6.8 mA. Magic's extraction of pa_core's gate lanes, which run beside the VG lanes down every column, adds that wiring. The VBN copy of the mirror went from 100 to 130 uA (M17 and M18 of 26 and 13 fingers), and the preamp's current with it. The bench, which feeds the VBN diode the ss value of that copy (122.6 uA, since the mirror's PMOS copies run 5.7% low at ss), then gave 6.67 dB at ss. In a scratch run at ss with the preamp drawn, a VBN copy of 125 uA took S21 from 20.14 to 20.81 dB, S11 from -9.25 to -10.14 dB and OP1dB from 7.77 to 7.85 dBm, and the bare core's mu from 1.0127 to 1.0119.
+The preamp's own bench, with a load of kit devices equal to the CS gate and its extracted wiring (0.26 pF to quiet nets and 0.19 pF across the coupling capacitor, from pa_core's merged extraction), gave 5.88 dB at 2.7 GHz at ss against the 6 dB budget, with the drawn preamp at 6.8 mA. Magic's extraction of pa_core's gate lanes, which run beside the VG lanes down every column, adds that wiring. The VBN copy of the mirror went from 100 to 130 uA (M17 and M18 of 26 and 13 fingers), and the preamp's current with it. The bench, which feeds the VBN diode the ss value of that copy (122.6 uA, since the mirror's PMOS copies run 5.7% low at ss), then gave 6.67 dB at ss. The whole driver's own figure, the preamp_ac deck of the crossings on every block's extraction at c81096d, still gave 5.87 dB at ss: the kit-device load leaves out part of pa_core's extracted input (its drain and cascode-source wiring), and reads about 0.8 dB light. The VBN copy is now 150 uA (30 and 15 fingers), which gives 6.34 dB at ss in that deck and 7.15 dB on the block's bench, with S21 at ss 21.19 dB, S11 -10.71 dB, the bare core's mu 1.0117, OP1dB 7.92 dBm and DC power at tt 78.2 mW (scratch runs on the working copy of 8b9afb6). In a scratch run at ss with the preamp drawn, a VBN copy of 125 uA took S21 from 20.14 to 20.81 dB, S11 from -9.25 to -10.14 dB and OP1dB from 7.77 to 7.85 dBm, and the bare core's mu from 1.0127 to 1.0119.
 
 Resistor cells not extracted in the cell that drew them
 -------------------------------------------------------

@@ -33,8 +33,8 @@ array set device {
 }
 
 # VBN branch: M17 and M18 feed the VBN diode M20
-set device(M17) {pfet 10 1 26}
-set device(M18) {pfet 10 0.5 13}
+set device(M17) {pfet 10 1 30}
+set device(M18) {pfet 10 0.5 15}
 set device(M20) {nfet 3.6 0.15 1}
 
 foreach name [array names device] {

@@ -337,9 +337,9 @@ C {devices/lab_pin.sym} 2220 370 0 0 {name=l69 lab=PSRC3}
 C {devices/lab_pin.sym} 2220 400 0 0 {name=l70 lab=VDD}
 T {VG feed cascode, ten 11.5 um fingers} 2240 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M17
-W=260
+W=300
 L=1
-nf=26
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -354,11 +354,11 @@ C {devices/lab_pin.sym} 220 630 0 0 {name=l71 lab=PSRC4}
 C {devices/lab_pin.sym} 180 600 0 1 {name=l72 lab=PGATE}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l74 lab=VDD}
-T {VBN feed, 130 uA, 26 fingers: the preamp then holds 6 dB into the drawn CS gate at ss} 240 640 0 0 0.2 0.2 {}
+T {VBN feed, 150 uA, 30 fingers: the preamp then holds 6 dB into the drawn CS gate at ss} 240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M18
-W=130
+W=150
 L=0.5
-nf=13
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -373,7 +373,7 @@ C {devices/lab_pin.sym} 620 630 0 0 {name=l75 lab=VBN}
 C {devices/lab_pin.sym} 580 600 0 1 {name=l76 lab=PCAS}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l77 lab=PSRC4}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l78 lab=VDD}
-T {VBN feed cascode, 13 fingers} 640 640 0 0 0.2 0.2 {}
+T {VBN feed cascode, 15 fingers} 640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M19
 W=10
 L=0.15

@@ -18,47 +18,66 @@ cumbodytrim is a two-stage class AB PA driver hard macro in SKY130 for 2.3 to 2.
 
 The leaf cells are xschem schematics in xschem/, the top cell is hand-written SPICE in spice/cumbodytrim.spice, and the trim search is SystemVerilog in rtl/. The off-chip matches and the drain feed are lumped models in benches/board.inc, each element with Q = 10 at 2.5 GHz.
 
-## Output stage layout
+## Layout
 
-pa_core, the output stage with its replica, is drawn by one Magic script, layout/pa_core.tcl, from the kit's own device generators. The 20 main and 20 replica CS units (50 um in ten 5 um fingers, each on its own diffusion) form one array in one p-well inside one deep n-well. Its rows alternate M R R M and R M M R, the main units are two halves A and B that alternate by row within each column, and A, B and the replica each keep the array's centroid. Each unit's drain and source go to metal 4 straps along its row, which leave the array on both sides. The 68 thick-oxide cascode units (15 for A, 15 for B, 38 for the replica) are columns of one kind in the substrate p-well, with OUT leaving upward on metal 4 and the sources downward on metal 3. Each half's cascode gates reach their own MIM bypass through a 5 ohm metal 2 resistor, which keeps the bare core stable between 50 ohm ports. The cell is 283.6 x 260.1 um.
+Every analog block is drawn by its own short Magic script in layout/, from the kit's device generators with straight straps, and layout/draw.tcl holds the few helpers that the scripts share. The top cell is still hand SPICE, so the routes between blocks keep their estimates there.
 
-![pa_core layout](doc/plots/pa_core_layout.png)
+![The six drawn blocks](doc/plots/layout.png)
 
-The picture is drawn from the built GDS by scripts/plot_layout.py. doc/layout.rst gives the matching, the current density of every strap at the absolute maximum input (-6 dBm available) and the metal resistance of the source and drain paths. pa_core has separate ports for A's, B's and the replica's cascode gate feeds (VCAS, VCAS_B, VCAS_REP) and for the replica's sources (VSS_REP), which the top cell ties to VCAS and VSS. The p-well to deep n-well junction (2536 um2, 203 um), which Magic does not extract, sits beside the instance in the top cell.
+| Block | Size (um) | Matching as drawn | Its own rows (signoff/CELL.toml) |
+|---|---|---|---|
+| pa_core | 283.6 x 260.1 | 20 main and 20 replica CS units in one deep n-well, rows M R R M and R M M R, halves A and B alternating by row, A, B and the replica on the array's centroid; 68 thick-oxide cascode units in columns of one kind | replica ratio, 3 sigma of 30 samples |
+| preamp | 60.5 x 89.7 | guard rings on both transistors, RF on metal 4 and 5 | gain into a load of kit devices equal to the drawn CS gate, 2.7 GHz |
+| bias_mirror | 117.5 x 132.5 | reference and ICMP copy ABBA with end dummies in one long-L row | ICMP copy error, nominal and 3 sigma of 30 samples |
+| trim_comparator | 111.5 x 167.0 | R_rep and R_ref from one 11 x 11 array of equal units with a dummy ring, Kelvin sense lines, input pair ABBA | offset (locked), decision delay |
+| bb_ladder | 117.6 x 27.5 | string as one row of equal units with end dummies | full scale and monotonicity |
+| bb_buffer | 306.8 x 35.2 | input pair ABBA with dummies in its own n-well | phase margin on the p-well load (locked), half-scale settling |
 
-`signoff run signoff/pa_core.toml` (kind analog) checks the drawn block alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, the replica ratio row on signoff's own extraction (a device a finger), and a planted LVS fault. The whole-driver configuration runs pa_core from Magic's extraction with the fingers of each unit merged into one device of ten fingers, because signoff's extraction made one trim run six times slower (doc/failures.rst).
+Each block's configuration runs DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction and the block's rows on signoff's own extraction, with a bench that holds that block and kit devices only. pa_core's also plants a layout fault (a replica gate strapped to GATE). doc/layout.rst gives the matching, the current density of pa_core's straps at the absolute maximum input (-6 dBm available) and the metal resistance of every path that sets the trimmed current.
 
-The other five analog blocks are not drawn yet. Their locked limits files are copied into signoff/, and signoff/pending lists each of them.
+The whole driver runs every block's extraction and the kit's logic cells on their own extracted layouts. signoff's own extraction writes a device a finger, which made a trim run six times slower with pa_core, so for every block but the ladder the whole driver takes Magic's extraction with the fingers of each unit (pa_core) or of each transistor (the others) merged, written by the block's own script, through signoff's `extracted` key. The ladder, whose devices have one finger each, runs signoff's own. Capacitance-only extraction shows no metal resistance. The one difference in metal between the main stage's source path and the replica's (0.09 mV at 16 mA, after the collectors were drawn to equal lengths) is carried as a resistor in the top cell, and doc/layout.rst gives the paths inside the blocks, which a top-cell resistor can't reach, with their estimated effect. The p-well to deep n-well junction, which Magic does not extract, sits beside pa_core in the top cell.
 
 ## Results
 
-A whole `.ci/run` in a clean clone at commit 98d0906 ran `signoff run signoff/cumbodytrim.toml`, which ended SIGNOFF PASS with pa_core on its extracted layout and every other block on its schematic, and `signoff run signoff/pa_core.toml`, which ended SIGNOFF PASS on the drawn block alone. signoff notes a bench that holds any undrawn block as a schematic figure, so every whole-driver figure below is a schematic one with pa_core extracted inside it. doc/datasheet.rst has every figure of those runs with its source, and the plots drawn from them by scripts/plot_datasheet.py. The main figures:
+A whole `.ci/run` in a clean clone at commit c81096d, with an empty HOME, ended with exit status 0 in 1722 s (28.7 minutes) on 8 cores: the build, 82 pytest tests, `signoff run signoff/cumbodytrim.toml` (SIGNOFF PASS, 27 of 27 rows, 3 of 3 planted faults) and the six block configurations (each SIGNOFF PASS). Every whole-driver row there is on the extracted blocks, and signoff notes no bench as simulated without a layout except sparam_schematic, the bench of the specification's schematic mu row, which holds renamed copies of every block's schematic on purpose. doc/datasheet.rst has every figure of that run with the plots drawn from it by scripts/plot_datasheet.py. The main figures:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| OP1dB at 2.5 GHz | at least 7 dBm | 7.76 dBm | ss | schematic, pa_core extracted |
-| S21, 2.3 to 2.7 GHz | at least 13 dB | 21.11 dB | ss | schematic, pa_core extracted |
-| S11, 2.3 to 2.7 GHz | at most -8 dB | -11.29 dB | ss | schematic, pa_core extracted |
-| mu at the board ports, 0.1 to 10 GHz | at least 1 | 1.0001 | every corner | schematic, pa_core extracted and its schematic |
-| mu of the bare core between 50 ohm ports, 0.1 to 10 GHz | at least 1 | 1.0130 | ss | schematic, pa_core extracted |
-| Iq error after trim, 30 mismatch samples a corner | at most 6% | 3.19% | ff | schematic, pa_core extracted |
-| Clock cycles from a TRIM edge at the worst phase to DONE | at most 24 | 23.55 | ss | schematic, pa_core extracted |
-| DC power without drive | at most 85 mW | 71.87 mW | tt | schematic, pa_core extracted |
-| Replica ratio error, 3 sigma of 30 samples, pa_core alone | within 3% | -1.71 to +2.05% | tt | extracted |
-| ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.63 dBc | ss | model |
-| Model OP1dB against the transistors | within 1 dB | 0.070 dB | tt | model |
+| OP1dB at 2.5 GHz | at least 7 dBm | 7.85 dBm | ss | extracted |
+| S21, 2.3 to 2.7 GHz | at least 13 dB | 20.88 dB | ss | extracted |
+| S11, 2.3 to 2.7 GHz | at most -8 dB | -10.23 dB | ss | extracted |
+| mu at the board ports, 0.1 to 10 GHz | at least 1 | 1.0001 | every corner | extracted, and every block's schematic |
+| mu of the bare core between 50 ohm ports, 0.1 to 10 GHz | at least 1 | 1.0121 | ss | extracted |
+| Iq error after trim, 30 mismatch samples a corner | at most 6% | 2.38% | tt | extracted |
+| Clock cycles from a TRIM edge at the worst phase to DONE | at most 24 | 23.56 | ss | extracted |
+| DC power without drive | at most 85 mW | 75.91 mW | tt | extracted |
+| ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.62 dBc | ss | model |
+| Model OP1dB against the transistors | within 1 dB | 0.069 dB | tt | model |
 | Trim logic bench failures, unknowns after reset | 0 | 0, 0 | | RTL in Icarus |
 | Trim logic routing violations, worst setup and hold slack | 0, at least 0 | 0, 4.99 ns, 0.11 ns | slow and fast | routed netlist |
 
-The redraw of the output stage raised OP1dB at ss from 7.76 to 8.52 dBm (a sparam and compression run on a copy of 04e5d2f), and the 5 ohm damping in each half's cascode gate bypass, which takes the bare core's mu from 0.986 to 1.013 at ss, took it back to 7.76 dBm. doc/failures.rst has the steps.
+The blocks' own rows in the same CI run, each on signoff's extraction of that block alone:
 
-All four planted faults were caught in those runs: a short R_ref string in the comparator (iq_trimmed, 11.5% at ss), a VCAS divider resistor missing a zero (model_op1db_slow, 4.61 dBm), the comparator captured on the rising edge (logic_bench, 318 failures) and a replica gate strapped to GATE in the layout (lvs of pa_core).
+| Block | Row | Limit | Worst | Corner |
+|---|---|---|---|---|
+| pa_core | replica ratio error, 3 sigma of 30 samples | within 3% | -1.71 to +2.05% | tt |
+| preamp | gain into the drawn CS gate's load at 2.7 GHz | at least 6 dB | 6.67 dB | ss |
+| bias_mirror | ICMP copy error, 3 sigma of 30 samples | within 1% | -0.45 to +0.43% | tt |
+| trim_comparator | offset, 3 sigma of 30 samples | within 2% | -0.40 to +0.50% | tt |
+| trim_comparator | decision delay at 3 mV of overdrive | at most 25 ns | 16.81 ns | ss |
+| bb_ladder | full scale, monotonic | at most 0.4 V, 1 | 0.390 V, 1 | ss |
+| bb_buffer | phase margin on the p-well load | at least 45 deg | 70.84 deg | tt |
+| bb_buffer | half-scale settling to 1/8 LSB | at most 35 ns | 24.59 ns | ss |
+
+With every block drawn, OP1dB at ss is 7.85 dBm, against 7.76 dBm with only pa_core drawn (CI run at 98d0906). The drawn preamp alone took S21 at ss from 21.14 to 20.14 dB and S11 from -11.10 to -9.25 dB, and the preamp's VBN bias, raised from 100 to 130 uA so that it holds its 6 dB budget into the drawn CS gate, brought them back to 20.88 and -10.23 dB. doc/failures.rst has the steps.
+
+All four planted faults were caught in those runs: R_ref one unit short in the comparator's schematic and layout alike (iq_trimmed, 11.7% at ff), the VCAS divider's lower resistor a tenth of its length in the mirror's schematic and layout alike (model_op1db_slow, 4.80 dBm), the comparator captured on the rising edge (logic_bench, 318 failures) and a replica gate strapped to GATE in pa_core's layout (its LVS).
 
 ![Compression at 2.5 GHz](doc/plots/compression.png)
 
 The real-number model (rtl/pa_model.sv) is a complex-baseband AM-AM and AM-PM table model. The model bench fits it to a stepped tone on the trimmed transistors at the same corner, runs its own tone sweep and the OFDM signal through it in Icarus, and prints the ACPR. doc/tester.rst gives the tester procedure for the trim, and doc/notes_rtl.md the trim logic, its bench and its flow.
 
-signoff/pending lists what is still open: the five analog blocks that are not drawn yet, and the replica's systematic share at two crossings outside CI, with the attempts made, from the output stage as drawn before its redraw. doc/failures.rst has the design failures met on the way, and doc/design_review.rst the review findings and what covers each.
+signoff/pending lists what is still open. doc/failures.rst has the design failures met on the way, and doc/design_review.rst the review findings and what covers each.
 
 ## Crossings
 
@@ -69,38 +88,35 @@ signoff/pending lists what is still open: the five analog blocks that are not dr
 The project needs `signoff`, the sign-off command installed on this machine, together with xschem, Magic, ngspice 45 with its vlnggen script, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Yosys, KLayout and the SKY130 kit under $PDK_ROOT. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
 
 ```
-make layout      # pa_core's GDS and its merged extraction, in build/layout
+make layout      # every drawn block's GDS and the merged extractions, in build/layout
 make trimtone    # the power-up trim, then a 2.5 GHz tone through the trimmed driver, at tt
 make model       # the model bench at ss: tone sweep on the transistors, the model fitted, OFDM through it
 make logic       # the trim logic's self-checking bench and reset test in Icarus
 make flow        # the trim logic through the OpenROAD flow, with slack at the slow and fast corners
 make test        # pytest: measurements, the model, the logic bench, generated schematics
-make plots RUN=… # the datasheet plots from the last whole signoff run
+make plots RUN=… # the datasheet plots from the last whole signoff run, and the layout picture
 make crossings   # the shortest bench of each block at the crossings, a record outside CI
 ```
 
-`make signoff` runs both configurations at every corner, and `.ci/run` does the whole CI job from a clean tree.
+`make signoff` runs the six block configurations and the whole driver at every corner, and `.ci/run` does the whole CI job from a clean tree, with the block configurations on one core each beside the whole driver.
 
 ## Bench run times
 
-CPU time (user and system) of one run on this machine at commit 98d0906, measured with `/usr/bin/time` around `signoff sim` at tt (pwell at ff), with one ngspice thread, pa_core extracted and eleven runs at once on 8 cores; model, logic, flow and pa_core's replica ran after them, four at a time at most.
+Elapsed time of one run of each whole-driver bench inside the CI run at c81096d, from the file times of its run folder, with eight runs at once on 8 cores and the block configurations beside them at first. Every run holds every block extracted and has one ngspice thread. The figures move with the load: one trim run at tt alone took 113 to 160 s of CPU on different occasions on this machine, so they are a guide to where CI spends its time, not a benchmark.
 
-| Bench | CPU time | Runs in a whole signoff run |
+| Bench | Elapsed a run | Runs in a whole signoff run |
 |---|---|---|
-| trim | 59 s | 3 nominal and 90 mismatch |
-| restart | 75 s | 3 |
-| trimtone | 71 s | 3 |
-| sparam, sparam_schematic | 61 s and 52 s | 3 each |
-| compression | 238 s | 3 |
-| model | 238 s | 2 (tt and ss), and once more for its planted fault |
-| idle | 61 s | 1 |
-| buffer_loop | 15 s | 3 |
-| replica, comparator | 11.6 s and 2.5 s | 30 mismatch samples each |
-| pwell | 11.4 s | 1 (ff at 85 C) |
-| logic | 1.1 s | 1 |
-| flow | 81 s | 1 |
-| replica of pa_core alone | 12.7 s | 30 mismatch samples |
+| trim | 60 s | 3 nominal and 90 mismatch |
+| compression | 352 s | 3 |
+| model | 368 s | 2 (tt and ss), and once more for its planted fault |
+| restart | 98 s | 3 |
+| trimtone | 93 s | 3 |
+| sparam, sparam_schematic | 89 s and 75 s | 3 each |
+| idle | 67 s | 1 |
+| flow | 82 s | 1 |
+| buffer_loop | 5.2 s | 3 |
+| comparator, replica | 1.8 s and 0.6 s | 30 mismatch samples each |
+| pwell | 0.9 s | 1 (ff at 85 C) |
+| logic | 0.3 s | 1 |
 
-Every bench that holds the co-simulated search runs with `set xtrtol=7`. ngspice otherwise lowers its truncation-error tolerance to 1 whenever an XSPICE device is present, which made a trim run 2.5 times slower for a change of 0.003% in the trimmed current (doc/failures.rst). The whole `signoff run signoff/cumbodytrim.toml` at 1466ab8 took 21.8 minutes on 8 cores, 16.7 of them for the benches and 5.1 for the three planted faults, of which the model fault's tone run at ss is the longest. signoff's own extraction of pa_core, a device a finger, took 431 s for one trim run at 7543b04 (before xtrtol), which is why the whole driver runs the merged extraction.
-
-A whole `.ci/run` in a fresh clone of 98d0906 beside the project folder, with an empty HOME on an otherwise idle machine of 8 cores, took 20.5 minutes (1232 s) and ended with exit status 0: the build, 82 pytest tests, `signoff run signoff/cumbodytrim.toml` (SIGNOFF PASS; benches 925 s, three planted faults 244 s) and `signoff run signoff/pa_core.toml` (SIGNOFF PASS).
+In that run the whole driver's benches took 1299 s and its planted faults 379 s, and the block configurations ran beside them (pa_core's the longest, with DRC, LVS, its replica row and its layout fault). The benches start longest first, so that the tone runs do not trail the trim runs. Every bench that holds the co-simulated search runs with `set xtrtol=7`. ngspice otherwise lowers its truncation-error tolerance to 1 whenever an XSPICE device is present, which made a trim run 2.5 times slower for a change of 0.003% in the trimmed current (doc/failures.rst). In single trim runs at tt on working copies, signoff's own extraction of the preamp took 85 s of CPU against 63 s with its merged one, the mirror's 87 against 67 s, and the merged comparator with its dummy units left out 75 against 84 s.
