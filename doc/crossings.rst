@@ -34,9 +34,9 @@ The mirror, preamp_ac and dac_transfer decks serve only this record and sit in n
 How it runs
 -----------
 
-``make crossings`` netlists the schematics and runs ``scripts/crossings.py -j 3``.
+``make crossings`` netlists the schematics and runs ``scripts/crossings.py -j 3`` (``-j 6`` for the run below); the layouts must be built first (``make layout``).
 
-- The script writes a scratch configuration, build/work/crossings/crossings.toml. Its [library] and [spice] tables are copied from the project's configuration, and its corners are tt, ss and ff from the specification's limits plus the four crossings made from them. It does not include the limits file, so signoff judges no row and none of these runs counts toward sign-off.
+- The script writes a scratch configuration, build/work/crossings/crossings.toml. Its [library], [[cell]] and [spice] tables are copied from the project's configuration, so the drawn blocks run their extractions, and its corners are tt, ss and ff from the specification's limits plus the four crossings made from them. It does not include the limits file, so signoff judges no row and none of these runs counts toward sign-off.
 - ``signoff sim`` runs the six benches at all seven corners, one ngspice thread a run, in build/work/crossings/sim. A corner written in a configuration sets its own R and C extreme, so the third crossing needs no hand-edited model deck.
 - dac_transfer runs in ngspice directly. The script takes the model header and cells netlist of the pwell deck that signoff wrote at the same corner, and signoff's ngspice settings file. That file must be copied, because without its HSPICE compatibility mode the kit's models gave other figures in a trial.
 - The figures, the verdicts and the state of the tree go to build/crossings/ (results.csv, results.md, run.txt, and dac_transfer.csv with PW at every code). The script exits non-zero when any run gives no figure. A missed budget is recorded but does not stop it, since this is a record and not a gate.
@@ -44,7 +44,7 @@ How it runs
 Run
 ---
 
-Every figure below comes from one run of ``make crossings`` at commit 11b0ff3 with no uncommitted changes, on the schematics with the estimated wire loads and without mismatch. pa_core is the 1:1 replica, trim_comparator has R_rep in 36 strings, the replica bench is loaded by the comparator itself, the buffer's output source carries 500 uA, and the preamp NMOS is 260 um (7 mA at tt). All 95 figures came out.
+Every figure below comes from one run of ``scripts/crossings.py -j 6`` at commit a72ebb8 with no uncommitted changes, with every analog block on the extraction that the whole driver runs (Magic's merged extraction for all but the ladder, signoff's own for the ladder) and without mismatch. The benches that hold other blocks than the one judged hold their extractions too. The tables were written from build/crossings/results.csv. All 95 figures came out.
 
 Slow process, cold (ss_cold)
 ----------------------------
@@ -53,38 +53,38 @@ Slow process, cold (ss_cold)
    :header: "Block", "Bench", "Figure", "Result", "ss", "Judged against", "Verdict"
    :widths: 14 12 16 8 8 30 10
 
-   "bias_mirror", "mirror", "icmp_error_pct", "0.00598", "0.012", "reference copy budget, within 1%", "met"
-   "bias_mirror", "mirror", "ibuf_error_pct", "-1.51", "-1.35", "no budget", "printed"
-   "bias_mirror", "mirror", "icomp_error_pct", "-9.79", "-6.21", "no budget", "printed"
-   "bias_mirror", "mirror", "ilad_error_pct", "-9.63", "-6.04", "no budget", "printed"
-   "bias_mirror", "mirror", "vg_v", "0.828", "0.782", "no budget", "printed"
-   "bias_mirror", "mirror", "vbn_v", "0.898", "0.861", "no budget", "printed"
-   "bias_mirror", "mirror", "vcas_v", "1.59", "1.59", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "8.6", "7.69", "preamp budget, at least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "gain_low_db", "9.81", "8.91", "no budget", "printed"
-   "preamp", "preamp_ac", "idd_ma", "5.75", "6.36", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.1", "0.125", "systematic share of the replica budget, 0.4%", "met"
-   "pa_core", "replica", "i_main_ma", "14.54", "14.72", "no budget", "printed"
-   "trim_comparator", "comparator", "offset_pct", "0.0243", "0.00664", "comparator_offset row, within 2%", "met"
-   "trim_comparator", "comparator", "delay_ns", "9.81", "10.94", "decision budget, 25 ns", "met"
-   "trim_comparator", "comparator", "trip_ma", "16.20", "16.20", "no budget", "printed"
-   "trim_comparator", "comparator", "hysteresis_mv", "0.411", "0.466", "no budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "82.61", "75.96", "buffer_phase_margin row, at least 45 deg", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "19.56", "23.75", "settling budget, 35 ns", "met"
-   "bb_buffer", "buffer_loop", "dc_error_mv", "0.819", "0.207", "no budget", "printed"
-   "bb_ladder", "pwell", "pw_v", "0.356", "0.386", "ladder budget, full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "-0.000857", "5.82", "no budget", "printed"
-   "bb_ladder", "dac_transfer", "codes", "32.00", "32.00", "every code has an operating point", "met"
+   "bias_mirror", "mirror", "icmp_error_pct", "0.006029", "0.01226", "reference copy budget, within 1%", "met"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-1.197", "-1.059", "no budget", "printed"
+   "bias_mirror", "mirror", "icomp_error_pct", "-9.08", "-5.737", "no budget", "printed"
+   "bias_mirror", "mirror", "ilad_error_pct", "-8.922", "-5.558", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.8282", "0.7822", "no budget", "printed"
+   "bias_mirror", "mirror", "vbn_v", "0.9375", "0.9098", "no budget", "printed"
+   "bias_mirror", "mirror", "vcas_v", "1.591", "1.592", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "7.171", "6.34", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "8.417", "7.58", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "8.606", "9.525", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "0.08357", "0.1105", "systematic share of the replica budget, 0.4%", "met"
+   "pa_core", "replica", "i_main_ma", "14.93", "14.99", "no budget", "printed"
+   "trim_comparator", "comparator", "offset_pct", "0.02445", "0.006368", "comparator_offset row, within 2%", "met"
+   "trim_comparator", "comparator", "delay_ns", "15.7", "17.41", "decision budget, 25 ns", "met"
+   "trim_comparator", "comparator", "trip_ma", "16.2", "16.2", "no budget", "printed"
+   "trim_comparator", "comparator", "hysteresis_mv", "0.7111", "0.8011", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "78.47", "71.89", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "25.44", "28.27", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "0.7638", "0.0943", "no budget", "printed"
+   "bb_ladder", "pwell", "pw_v", "0.3391", "0.3683", "ladder budget, full scale at most 0.4 V", "met"
+   "pa_core", "pwell", "diode_ua", "-0.000846", "17.53", "no budget", "printed"
+   "bb_ladder", "dac_transfer", "codes", "32", "32", "every code has an operating point", "met"
    "bb_ladder", "dac_transfer", "monotonic", "1", "1", "ladder budget, monotonic", "met"
-   "bb_ladder", "dac_transfer", "full_scale_v", "0.356", "0.386", "ladder budget, full scale at most 0.4 V", "met"
-   "bb_ladder", "dac_transfer", "pw_code0_v", "0.00503", "0.00885", "no budget", "printed"
-   "bb_ladder", "dac_transfer", "pw_code31_v", "0.356", "0.386", "no budget", "printed"
-   "bb_ladder", "dac_transfer", "lsb_mv", "11.32", "12.17", "no budget", "printed"
-   "bb_ladder", "dac_transfer", "min_step_mv", "8.83", "7.5", "ladder budget, monotonic", "met"
-   "bb_ladder", "dac_transfer", "max_step_mv", "11.48", "12.45", "no budget", "printed"
-   "bb_buffer", "dac_transfer", "buffer_error_mv", "5.03", "8.85", "no budget", "printed"
-   "pa_core", "dac_transfer", "iq_code0_ma", "8.41", "9.91", "trim reach, 16 mA at or above code 0", "met"
-   "pa_core", "dac_transfer", "iq_code31_ma", "23.60", "22.52", "trim reach, 16 mA at or below code 31", "met"
+   "bb_ladder", "dac_transfer", "full_scale_v", "0.3389", "0.3679", "ladder budget, full scale at most 0.4 V", "met"
+   "bb_ladder", "dac_transfer", "pw_code0_v", "0.00491", "0.008658", "no budget", "printed"
+   "bb_ladder", "dac_transfer", "pw_code31_v", "0.3389", "0.3679", "no budget", "printed"
+   "bb_ladder", "dac_transfer", "lsb_mv", "10.77", "11.59", "no budget", "printed"
+   "bb_ladder", "dac_transfer", "min_step_mv", "8.425", "7.16", "ladder budget, monotonic", "met"
+   "bb_ladder", "dac_transfer", "max_step_mv", "10.92", "11.86", "no budget", "printed"
+   "bb_buffer", "dac_transfer", "buffer_error_mv", "4.91", "8.658", "no budget", "printed"
+   "pa_core", "dac_transfer", "iq_code0_ma", "8.6", "10.06", "trim reach, 16 mA at or above code 0", "met"
+   "pa_core", "dac_transfer", "iq_code31_ma", "23.19", "22.18", "trim reach, 16 mA at or below code 31", "met"
 
 Fast process, hot, low supply (ff_hot_low)
 ------------------------------------------
@@ -93,27 +93,27 @@ Fast process, hot, low supply (ff_hot_low)
    :header: "Block", "Bench", "Figure", "Result", "ff", "Judged against", "Verdict"
    :widths: 14 12 16 8 8 30 10
 
-   "bias_mirror", "mirror", "icmp_error_pct", "0.0375", "0.0389", "reference copy budget, within 1%", "met"
-   "bias_mirror", "mirror", "ibuf_error_pct", "-0.154", "-0.143", "no budget", "printed"
-   "bias_mirror", "mirror", "icomp_error_pct", "-3.01", "-0.191", "no budget", "printed"
-   "bias_mirror", "mirror", "ilad_error_pct", "-2.74", "0.0121", "no budget", "printed"
-   "bias_mirror", "mirror", "vg_v", "0.705", "0.731", "no budget", "printed"
-   "bias_mirror", "mirror", "vbn_v", "0.786", "0.821", "no budget", "printed"
-   "bias_mirror", "mirror", "vcas_v", "1.59", "1.94", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "6.39", "9.18", "preamp budget, at least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "gain_low_db", "7.27", "9.85", "no budget", "printed"
-   "preamp", "preamp_ac", "idd_ma", "7.01", "10.75", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.523", "-0.0537", "systematic share of the replica budget, 0.4%", "missed"
-   "pa_core", "replica", "i_main_ma", "13.84", "20.02", "no budget", "printed"
-   "trim_comparator", "comparator", "offset_pct", "-0.00786", "-0.0122", "comparator_offset row, within 2%", "met"
-   "trim_comparator", "comparator", "delay_ns", "9.01", "7.62", "decision budget, 25 ns", "met"
+   "bias_mirror", "mirror", "icmp_error_pct", "0.03669", "0.0377", "reference copy budget, within 1%", "met"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-0.08524", "-0.04519", "no budget", "printed"
+   "bias_mirror", "mirror", "icomp_error_pct", "-2.787", "-0.08721", "no budget", "printed"
+   "bias_mirror", "mirror", "ilad_error_pct", "-2.52", "0.118", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.7051", "0.7313", "no budget", "printed"
+   "bias_mirror", "mirror", "vbn_v", "0.8301", "0.858", "no budget", "printed"
+   "bias_mirror", "mirror", "vcas_v", "1.592", "1.945", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "4.93", "7.352", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
+   "preamp", "preamp_ac", "gain_low_db", "5.855", "8.074", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "9.743", "14.75", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "0.5057", "-0.0938", "systematic share of the replica budget, 0.4%", "missed"
+   "pa_core", "replica", "i_main_ma", "14.07", "20.55", "no budget", "printed"
+   "trim_comparator", "comparator", "offset_pct", "-0.008662", "-0.01227", "comparator_offset row, within 2%", "met"
+   "trim_comparator", "comparator", "delay_ns", "14.4", "12.3", "decision budget, 25 ns", "met"
    "trim_comparator", "comparator", "trip_ma", "16.21", "16.21", "no budget", "printed"
-   "trim_comparator", "comparator", "hysteresis_mv", "0.302", "0.254", "no budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "71.49", "75.52", "buffer_phase_margin row, at least 45 deg", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "17.70", "13.60", "settling budget, 35 ns", "met"
-   "bb_buffer", "buffer_loop", "dc_error_mv", "-0.914", "-0.13", "no budget", "printed"
-   "bb_ladder", "pwell", "pw_v", "0.305", "0.3", "ladder budget, full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "0.767", "-0.00136", "no budget", "printed"
+   "trim_comparator", "comparator", "hysteresis_mv", "0.5866", "0.5058", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "66.57", "72.42", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "22.52", "18.23", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "-1.075", "-0.1973", "no budget", "printed"
+   "bb_ladder", "pwell", "pw_v", "0.2878", "0.2825", "ladder budget, full scale at most 0.4 V", "met"
+   "pa_core", "pwell", "diode_ua", "2.34", "-0.001374", "no budget", "printed"
 
 Slow transistors, low R and C (ss_rc_low)
 -----------------------------------------
@@ -122,27 +122,27 @@ Slow transistors, low R and C (ss_rc_low)
    :header: "Block", "Bench", "Figure", "Result", "ss", "Judged against", "Verdict"
    :widths: 14 12 16 8 8 30 10
 
-   "bias_mirror", "mirror", "icmp_error_pct", "0.0334", "0.012", "reference copy budget, within 1%", "met"
-   "bias_mirror", "mirror", "ibuf_error_pct", "-1.44", "-1.35", "no budget", "printed"
-   "bias_mirror", "mirror", "icomp_error_pct", "-5.26", "-6.21", "no budget", "printed"
-   "bias_mirror", "mirror", "ilad_error_pct", "-4.92", "-6.04", "no budget", "printed"
-   "bias_mirror", "mirror", "vg_v", "0.782", "0.782", "no budget", "printed"
-   "bias_mirror", "mirror", "vbn_v", "0.862", "0.861", "no budget", "printed"
-   "bias_mirror", "mirror", "vcas_v", "1.59", "1.59", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "7.25", "7.69", "preamp budget, at least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "gain_low_db", "8.46", "8.91", "no budget", "printed"
-   "preamp", "preamp_ac", "idd_ma", "6.41", "6.36", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.333", "0.125", "systematic share of the replica budget, 0.4%", "met"
-   "pa_core", "replica", "i_main_ma", "14.83", "14.72", "no budget", "printed"
-   "trim_comparator", "comparator", "offset_pct", "0.0108", "0.00664", "comparator_offset row, within 2%", "met"
-   "trim_comparator", "comparator", "delay_ns", "9.3", "10.94", "decision budget, 25 ns", "met"
-   "trim_comparator", "comparator", "trip_ma", "16.20", "16.20", "no budget", "printed"
-   "trim_comparator", "comparator", "hysteresis_mv", "0.344", "0.466", "no budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "67.92", "75.96", "buffer_phase_margin row, at least 45 deg", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "19.85", "23.75", "settling budget, 35 ns", "met"
-   "bb_buffer", "buffer_loop", "dc_error_mv", "0.229", "0.207", "no budget", "printed"
-   "bb_ladder", "pwell", "pw_v", "0.296", "0.386", "ladder budget, full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "0.613", "5.82", "no budget", "printed"
+   "bias_mirror", "mirror", "icmp_error_pct", "0.03376", "0.01226", "reference copy budget, within 1%", "met"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-1.145", "-1.059", "no budget", "printed"
+   "bias_mirror", "mirror", "icomp_error_pct", "-4.822", "-5.737", "no budget", "printed"
+   "bias_mirror", "mirror", "ilad_error_pct", "-4.465", "-5.558", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.7828", "0.7822", "no budget", "printed"
+   "bias_mirror", "mirror", "vbn_v", "0.9109", "0.9098", "no budget", "printed"
+   "bias_mirror", "mirror", "vcas_v", "1.591", "1.592", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "5.922", "6.34", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
+   "preamp", "preamp_ac", "gain_low_db", "7.137", "7.58", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "9.6", "9.525", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "0.3277", "0.1105", "systematic share of the replica budget, 0.4%", "met"
+   "pa_core", "replica", "i_main_ma", "15.1", "14.99", "no budget", "printed"
+   "trim_comparator", "comparator", "offset_pct", "0.01066", "0.006368", "comparator_offset row, within 2%", "met"
+   "trim_comparator", "comparator", "delay_ns", "15.02", "17.41", "decision budget, 25 ns", "met"
+   "trim_comparator", "comparator", "trip_ma", "16.2", "16.2", "no budget", "printed"
+   "trim_comparator", "comparator", "hysteresis_mv", "0.6377", "0.8011", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "62.36", "71.89", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "22.41", "28.27", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "0.07274", "0.0943", "no budget", "printed"
+   "bb_ladder", "pwell", "pw_v", "0.2812", "0.3683", "ladder budget, full scale at most 0.4 V", "met"
+   "pa_core", "pwell", "diode_ua", "1.983", "17.53", "no budget", "printed"
 
 Fast transistors, high R and C (ff_rc_high)
 -------------------------------------------
@@ -151,39 +151,39 @@ Fast transistors, high R and C (ff_rc_high)
    :header: "Block", "Bench", "Figure", "Result", "ff", "Judged against", "Verdict"
    :widths: 14 12 16 8 8 30 10
 
-   "bias_mirror", "mirror", "icmp_error_pct", "0.0154", "0.0389", "reference copy budget, within 1%", "met"
-   "bias_mirror", "mirror", "ibuf_error_pct", "-0.149", "-0.143", "no budget", "printed"
-   "bias_mirror", "mirror", "icomp_error_pct", "-0.182", "-0.191", "no budget", "printed"
-   "bias_mirror", "mirror", "ilad_error_pct", "-0.0948", "0.0121", "no budget", "printed"
-   "bias_mirror", "mirror", "vg_v", "0.731", "0.731", "no budget", "printed"
-   "bias_mirror", "mirror", "vbn_v", "0.821", "0.821", "no budget", "printed"
-   "bias_mirror", "mirror", "vcas_v", "1.95", "1.94", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "9.91", "9.18", "preamp budget, at least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "gain_low_db", "10.66", "9.85", "no budget", "printed"
-   "preamp", "preamp_ac", "idd_ma", "10.76", "10.75", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "-0.671", "-0.0537", "systematic share of the replica budget, 0.4%", "missed"
-   "pa_core", "replica", "i_main_ma", "20.04", "20.02", "no budget", "printed"
-   "trim_comparator", "comparator", "offset_pct", "-0.00985", "-0.0122", "comparator_offset row, within 2%", "met"
-   "trim_comparator", "comparator", "delay_ns", "9.25", "7.62", "decision budget, 25 ns", "met"
-   "trim_comparator", "comparator", "trip_ma", "16.20", "16.21", "no budget", "printed"
-   "trim_comparator", "comparator", "hysteresis_mv", "0.353", "0.254", "no budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "84.10", "75.52", "buffer_phase_margin row, at least 45 deg", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "18.16", "13.60", "settling budget, 35 ns", "met"
-   "bb_buffer", "buffer_loop", "dc_error_mv", "-0.214", "-0.13", "no budget", "printed"
-   "bb_ladder", "pwell", "pw_v", "0.397", "0.3", "ladder budget, full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "-0.00108", "-0.00136", "no budget", "printed"
+   "bias_mirror", "mirror", "icmp_error_pct", "0.01517", "0.0377", "reference copy budget, within 1%", "met"
+   "bias_mirror", "mirror", "ibuf_error_pct", "-0.05217", "-0.04519", "no budget", "printed"
+   "bias_mirror", "mirror", "icomp_error_pct", "-0.08169", "-0.08721", "no budget", "printed"
+   "bias_mirror", "mirror", "ilad_error_pct", "0.005792", "0.118", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.7313", "0.7313", "no budget", "printed"
+   "bias_mirror", "mirror", "vbn_v", "0.858", "0.858", "no budget", "printed"
+   "bias_mirror", "mirror", "vcas_v", "1.945", "1.945", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "8.095", "7.352", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "8.906", "8.074", "no budget", "printed"
+   "preamp", "preamp_ac", "idd_ma", "14.76", "14.75", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "-0.7524", "-0.0938", "systematic share of the replica budget, 0.4%", "missed"
+   "pa_core", "replica", "i_main_ma", "20.57", "20.55", "no budget", "printed"
+   "trim_comparator", "comparator", "offset_pct", "-0.009752", "-0.01227", "comparator_offset row, within 2%", "met"
+   "trim_comparator", "comparator", "delay_ns", "14.59", "12.3", "decision budget, 25 ns", "met"
+   "trim_comparator", "comparator", "trip_ma", "16.2", "16.21", "no budget", "printed"
+   "trim_comparator", "comparator", "hysteresis_mv", "0.6347", "0.5058", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "82.45", "72.42", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "22.56", "18.23", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "-0.2572", "-0.1973", "no budget", "printed"
+   "bb_ladder", "pwell", "pw_v", "0.3738", "0.2825", "ladder budget, full scale at most 0.4 V", "met"
+   "pa_core", "pwell", "diode_ua", "-0.001015", "-0.001374", "no budget", "printed"
 
 Results against budgets
 -----------------------
 
-Two figures miss their budget, both the replica's systematic share. They are listed as open in signoff/pending.
+Four figures miss their budget at two crossings each, the replica's systematic share and the preamp's gain. They are listed as open in signoff/pending.
 
-- **Replica systematic error, ff_hot_low (+0.52%) and ff_rc_high (-0.67%), budget 0.4%.** The replica drain sits at its real sense drop, 100 uA times R_ref, which follows the resistor corner. Low resistors raise the replica drain and high ones lower it, and the fast transistors' short-channel output conductance turns that into current. At the CI corners the error stays within 0.13%, and the replica row (3 sigma at tt) keeps about 1.4% of margin. The attempts to bring it in are below.
-- **Preamp gain at 2.7 GHz, mended.** At 7543b04 the preamp gave 5.37 dB at ff_hot_low and 5.90 dB at ss_rc_low, against 6 dB, because its NMOS current fell to 5.6 and 5.0 mA there. A larger coupling unit (+0.4 dB) and a longer feedback resistor (+0.1 dB) did not close it. The NMOS is now 260 um, and the run above gives 6.39 and 7.25 dB (doc/failures.rst has the sizes tried).
+- **Replica systematic error, ff_hot_low (+0.51%) and ff_rc_high (-0.75%), budget 0.4%.** The replica drain sits at its real sense drop, 100 uA times R_ref, which follows the resistor corner. Low resistors raise the replica drain and high ones lower it, and the fast transistors' short-channel output conductance turns that into current. At the CI corners the error stays within 0.11%, and the replica row (3 sigma at tt) keeps about 1.3% of margin. The attempts to bring it in are below, and their figures come from the output stage as drawn before its redraw.
+- **Preamp gain at 2.7 GHz into pa_core's extracted gate, ff_hot_low (4.93 dB) and ss_rc_low (5.92 dB), budget 6 dB.** With pa_core's extraction the CS gate loads the preamp more than its schematic did (its gate lanes run beside the VG lanes, and its drain and cascode-source wiring adds Miller load), and at ff_hot_low the preamp's current falls to 9.7 mA from 14.8 mA at ff. The attempts, each recorded in doc/failures.rst: the NMOS widened to 260 um (at 11b0ff3, which then met the budget on the schematic), and the VBN copy raised to 125 uA in a scratch run, then to 130 uA and 150 uA, which met the budget at every CI corner (6.34 dB at ss). A further rise costs DC power and the bare core's mu margin (1.0117 at ss) for about 0.3 dB each 20 uA, and the ff_hot_low gap is 1.1 dB, so it was not made. The whole driver's S21 and OP1dB rows are judged at the CI corners only, where they hold 7.9 dB and 0.9 dB of margin at ss; at the crossings they were not run.
 
-The bias mirror's PMOS copies are not budgeted, but we list them because they move other blocks. ILAD and ICOMP read 9.6% and 9.8% low at ss_cold (6.0% and 6.2% at ss), while ICMP stays within 0.04% everywhere. In the first run a rerun of the mirror decks with the inner nodes printed put the NMOS cascode that feeds the PMOS diode in triode at ss_cold (33 mV across it), because the PMOS diode stack takes 1.36 V of the 1.62 V supply when cold. This shrinks the DAC step at ss_cold, but 16 mA stays within reach (see iq_code0_ma and iq_code31_ma above).
+The bias mirror's PMOS copies are not budgeted, but we list them because they move other blocks. ILAD and ICOMP read 8.9% and 9.1% low at ss_cold (5.6% and 5.7% at ss), while ICMP stays within 0.04% everywhere. In an earlier run a rerun of the mirror decks with the inner nodes printed put the NMOS cascode that feeds the PMOS diode in triode at ss_cold (33 mV across it), because the PMOS diode stack takes 1.36 V of the 1.62 V supply when cold. This shrinks the DAC step at ss_cold, but 16 mA stays within reach (see iq_code0_ma and iq_code31_ma above).
 
-Every other figure meets its budget at every crossing, the ladder's full scale included (0.397 V at ff_rc_high after the unit was shortened to 2.30 um).
+Every other figure meets its budget at every crossing, the ladder's full scale included (0.374 V at ff_rc_high, with the string unit at 542 ohm).
 
 Attempts on the replica's systematic share
 ------------------------------------------
@@ -208,4 +208,4 @@ Not covered
 - No mismatch samples were run. The rows stated at 3 sigma (replica ratio, comparator offset, reference copy) are compared through their systematic part only.
 - The DAC transfer ran at ss_cold, with ss for comparison, and at no other crossing.
 - preamp_ac does not cover the preamp's bias time constants or its input match.
-- pa_core's layout was not used. Every figure is on the schematic.
+- Every figure is on the blocks' extractions, with no metal resistance but the top cell's estimates.
