@@ -5,13 +5,6 @@ source layout/draw.tcl
 set port_order {D4 D3 D2 D1 D0 ILAD OUT VDD VSS}
 
 # HELPERS
-# Via 1 pad, metal 1 to metal 2
-proc pin1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # Metal 1 onto a local interconnect strip
 proc pin0 {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]

@@ -37,6 +37,13 @@ proc stack {x y {top 4}} {
     }
 }
 
+# Via 1 pad on a finger or gate contact, with the metal 1 widened to hold it.
+proc pin1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # A via between two metals over a rectangle, inset in both.
 proc via {cut x0 y0 x1 y1} {
     rect $cut [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
