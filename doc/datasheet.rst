@@ -83,7 +83,8 @@ Operating conditions
      - 50
 
 The RF input must stay at or below -6 dBm available from the 50 ohm source,
-about 8 dB past the input 1 dB point at ff (-13.9 dBm). The output stage's straps
+about 7 dB past the input 1 dB point at ff (-13.1 dBm in the CI run at
+596a47c). The output stage's straps
 and cuts are sized to the kit's current density limits at that input at ff,
 and at 0 dBm, the top of the compression sweep, the cuts under each CS unit
 would carry 113% of their limit (doc/layout.rst). The sweeps reach 0 dBm only
@@ -113,17 +114,17 @@ with a series one.
 Results
 -------
 
-Every figure below comes from one run of ``signoff run
-signoff/cumbodytrim.toml`` at commit 98d0906, inside a whole CI run in a
-clean clone, which ended SIGNOFF PASS. In that configuration pa_core, the
-output stage and its replica, is its extracted layout (Magic's extraction with
-the fingers of each unit merged), and every other block is its schematic with
-estimated wire loads. signoff therefore notes every bench that holds another
-block as a schematic figure, and the source column says so, although pa_core
-inside it is extracted. The replica row of pa_core alone comes from
-``signoff run signoff/pa_core.toml`` in the same CI run, on signoff's own
-extraction with a device a finger. Corners are tt (1.8 V, 27 C), ss (1.62 V,
-85 C, high R and C) and ff (1.98 V, -40 C, low R and C).
+Every figure below comes from one whole CI run in a clean clone at commit
+596a47c, which ended with exit status 0: ``signoff run
+signoff/cumbodytrim.toml`` ended SIGNOFF PASS, and so did each block's own
+configuration. In the whole driver every analog block is its extracted layout
+(Magic's extraction with each transistor's or unit's fingers merged, signoff's
+own for the ladder), and the kit's logic cells are their own extracted layouts.
+The schematic mu row alone runs every block's schematic. The rows of a block
+alone come from that block's configuration, on signoff's own extraction with a
+device a finger and a bench of that block and kit devices only. Corners are tt
+(1.8 V, 27 C), ss (1.62 V, 85 C, high R and C) and ff (1.98 V, -40 C, low R and
+C).
 
 .. list-table::
    :header-rows: 1
@@ -138,166 +139,220 @@ extraction with a device a finger. Corners are tt (1.8 V, 27 C), ss (1.62 V,
      - Source
    * - S21, 2.3 to 2.7 GHz, worst
      - >= 13
-     - 22.30
-     - 21.11
-     - 24.46
+     - 22.27
+     - 21.19
+     - 23.81
      - dB
-     - schematic
+     - extracted
    * - OP1dB at 2.5 GHz
      - >= 7
-     - 11.03
-     - 7.76
-     - 10.15
+     - 11.20
+     - 7.93
+     - 10.34
      - dBm
-     - schematic
+     - extracted
    * - S11, 2.3 to 2.7 GHz, worst
      - <= -8
-     - -15.21
-     - -11.29
-     - -18.97
+     - -13.02
+     - -10.71
+     - -12.76
      - dB
-     - schematic
+     - extracted
    * - mu, 0.1 to 10 GHz, at the board ports
      - >= 1
      - 1.0001
      - 1.0001
      - 1.0001
-     -
-     - schematic
-   * - mu, 0.1 to 10 GHz, at the board ports, pa_core's schematic
+     - 
+     - extracted
+   * - mu, 0.1 to 10 GHz, at the board ports, every block's schematic
      - >= 1
      - 1.0001
      - 1.0001
      - 1.0001
-     -
+     - 
      - schematic
    * - mu, 0.1 to 10 GHz, bare core between 50 ohm ports
      - >= 1
-     - 1.0151
-     - 1.0130
-     - 1.0136
-     -
-     - schematic
+     - 1.0137
+     - 1.0117
+     - 1.0125
+     - 
+     - extracted
    * - Iq error after trim
      - <= 6
+     - 0.44
+     - 0.45
      - 0.91
-     - 1.16
-     - 0.35
      - %
-     - schematic
+     - extracted
    * - Iq error after trim, worst of 30 mismatch samples
      - <= 6
-     - 2.23
-     - 2.98
-     - 3.19
+     - 1.92
+     - 2.11
+     - 2.28
      - %
-     - schematic
+     - extracted
    * - Iq error at mid-code before trim, 30 samples
-     -
-     - -16.9 to +7.0
-     - -27.7 to -7.1
-     - -2.8 to +29.7
+     - 
+     - -17.5 to -0.7
+     - -32.2 to -18.2
+     - +0.4 to +23.8
      - %
-     - schematic
+     - extracted
    * - Clock cycles from reset release to DONE
      - <= 24
      - 21.92
      - 22.07
      - 21.87
-     -
-     - schematic
+     - 
+     - extracted
    * - Clock cycles from a TRIM edge at the worst phase to DONE
      - <= 24
      - 23.41
-     - 23.55
+     - 23.56
      - 23.36
-     -
-     - schematic
+     - 
+     - extracted
    * - Replica ratio error, 3 sigma of 30 samples, whole driver
      - within 3
-     - -1.47 to +1.81
-     -
-     -
+     - -1.61 to +1.67
+     - 
+     - 
      - %
-     - schematic
+     - extracted
    * - Replica ratio error, 3 sigma of 30 samples, pa_core alone
      - within 3
      - -1.71 to +2.05
-     -
-     -
+     - 
+     - 
      - %
      - extracted
-   * - Comparator offset, 3 sigma of 30 samples
+   * - Comparator offset, 3 sigma of 30 samples, whole driver
      - within 2
-     - -0.67 to +0.76
-     -
-     -
+     - -0.62 to +0.51
+     - 
+     - 
      - %
-     - schematic
-   * - Buffer phase margin, worst of codes 1, 16 and 31
+     - extracted
+   * - Comparator offset, 3 sigma of 30 samples, comparator alone
+     - within 2
+     - -0.40 to +0.50
+     - 
+     - 
+     - %
+     - extracted
+   * - Comparator decision delay at 3 mV of overdrive, comparator alone
+     - <= 25
+     - 14.5
+     - 16.8
+     - 12.2
+     - ns
+     - extracted
+   * - Buffer phase margin, worst of codes 1, 16 and 31, whole driver
      - >= 45
-     - 67.2
-     - 69.0
-     - 68.4
+     - 72.6
+     - 71.9
+     - 72.4
      - deg
-     - schematic
+     - extracted
+   * - Buffer phase margin, buffer alone on kit devices of the p-well
+     - >= 45
+     - 70.8
+     - 74.5
+     - 70.9
+     - deg
+     - extracted
+   * - Buffer half-scale settling to 1/8 LSB, buffer alone
+     - <= 35
+     - 16.4
+     - 24.6
+     - 11.6
+     - ns
+     - extracted
+   * - Preamp gain into a load of kit devices equal to the drawn CS gate, 2.7 GHz
+     - >= 6
+     - 7.74
+     - 7.15
+     - 8.18
+     - dB
+     - extracted
+   * - ICMP copy error, 3 sigma of 30 samples, mirror alone
+     - within 1
+     - -0.32 to +0.36
+     - 
+     - 
+     - %
+     - extracted
+   * - Ladder full scale, ladder alone
+     - <= 0.4
+     - 0.337
+     - 0.390
+     - 0.283
+     - V
+     - extracted
    * - DC power without drive
      - <= 85
-     - 71.87
-     -
-     -
+     - 78.16
+     - 
+     - 
      - mW
-     - schematic
+     - extracted
    * - Trim, then a 2.5 GHz tone, gain
      - >= 13
-     - 23.23
-     - 22.22
-     - 25.10
+     - 23.26
+     - 22.38
+     - 24.52
      - dB
-     - schematic
+     - extracted
    * - ACPR, 20 MHz OFDM at 6 dB below OP1dB
      - <= -30
-     -
-     - -38.63
-     -
+     - 
+     - -38.52
+     - 
      - dBc
      - model
    * - Model OP1dB less transistor OP1dB, magnitude
      - <= 1
-     - 0.070
-     -
-     -
+     - 0.072
+     - 
+     - 
      - dB
      - model
    * - Model OP1dB from its own tables
      - >= 7
-     - 11.10
-     - 7.83
-     -
+     - 11.27
+     - 8.00
+     - 
      - dBm
      - model
    * - PAE at OP1dB (stretch)
      - >= 10
-     - 13.07
-     -
-     -
+     - 12.70
+     - 
+     - 
      - %
-     - schematic
+     - extracted
    * - P-well forward current, code 31, ff at 85 C
-     -
-     -
-     -
-     - 4.45
+     - 
+     - 
+     - 
+     - 2.85
      - uA
-     - schematic
+     - extracted
 
 The mismatch Iq row is held by every sample. The untrimmed row and the p-well
-current are printed and hold no limit. The bare core's largest |S22| over 0.1
-to 10 GHz is 0.977, 0.973 and 0.982 at tt, ss and ff.
+current are printed and hold no limit. The untrimmed current is read from 350
+to 395 ns, just before reset release, where the drain feed's current is still
+rising from power-up (13.3 mA at 350 ns and 15.6 mA at 399 ns in a scratch
+nominal run at tt), so that row reads several percent low. The bare core's
+largest \|S22\| over 0.1 to 10 GHz is 0.979, 0.975 and 0.983 at tt, ss and ff.
+The comparator's delay, the buffer's margin and settling, the preamp's gain,
+the mirror's copy and the ladder's full scale are the blocks' own rows.
 
-The trim ended at code 15 at tt, 17 at ss and 9 at ff, and each restart ended
-on the same code. The compression bench put the peak cascode VDS at 2.90 V and
-its VGD at 1.79 V at ff, and the p-well ripple at OP1dB at 19 to 23 mV over the
+The trim ended at code 16 at tt, 18 at ss and 9 at ff, and each restart ended
+on the same code. The compression bench put the peak cascode VDS at 2.87 V and
+its VGD at 1.77 V at ff, and the p-well ripple at OP1dB at 19 to 22 mV over the
 corners.
 
 Compression and PAE
@@ -306,11 +361,9 @@ Compression and PAE
 .. image:: plots/compression.png
 
 Output power, gain and PAE against available input power at 2.5 GHz after the
-power-up trim, from the compression runs of the signoff run at 98d0906 with
-pa_core extracted. The input 1 dB points are -11.16, -13.42 and -13.89 dBm at
-tt, ss and ff. The damping resistors in the cascode gate bypasses, which keep
-the bare core stable, cost about 0.75 dB of OP1dB at ss against the redrawn
-stage without them (doc/failures.rst).
+power-up trim, from the compression runs of the CI run at 596a47c with every
+block extracted. The input 1 dB points are -11.05, -13.41 and -13.13 dBm at tt,
+ss and ff.
 
 S-parameters and stability
 --------------------------
@@ -318,10 +371,10 @@ S-parameters and stability
 .. image:: plots/sparam.png
 
 S21, S11 and mu at the board ports from 0.1 to 10 GHz at each corner, after the
-trim, from the sparam runs of the signoff run at 98d0906 (board parts with Q = 10 at
-2.5 GHz, pa_core extracted). The band is shaded. The bench also runs the
-board with Q of at least 10 up to 10 GHz and reports the lower mu, which is
-the figure in the table.
+trim, from the sparam runs of the same CI run (board parts with Q = 10 at
+2.5 GHz, every block extracted). The band is shaded. The bench also runs the
+board with Q of at least 10 up to 10 GHz and reports the lower mu, which is the
+figure in the table.
 
 Trim
 ----
@@ -329,9 +382,9 @@ Trim
 .. image:: plots/iq_mismatch.png
 
 The quiescent current error of the 30 mismatch samples at each corner, at
-mid-code before the trim and after it, from the trim runs of the same signoff
-run. The trim bench prints the magnitude of the error after the trim, and the
-shaded band is the 6% limit.
+mid-code before the trim and after it, from the trim runs of the same CI run.
+The trim bench prints the magnitude of the error after the trim, and the shaded
+band is the 6% limit.
 
 Linearity
 ---------
@@ -340,9 +393,9 @@ Linearity
 
 The 802.11a-style OFDM test signal (52 occupied subcarriers of a 20 MHz grid,
 16-QAM, 100 symbols, 160 MS/s) before and after the real-number model with the
-ss tables, at an average output of 1.79 dBm, 6 dB below the model's OP1dB. The
+ss tables, at an average output of 1.97 dBm, 6 dB below the model's OP1dB. The
 shaded bands are the 18 MHz channels at 0 and 20 MHz offset. The clean input
-gives -105.4 dBc and the model output -38.63 dBc on the worst side (the lower).
+gives -105.4 dBc and the model output -38.52 dBc on the worst side (the lower).
 The signal's peak-to-average ratio is 10.2 dB, and its highest peak uses 32% of
 the table's amplitude range.
 
@@ -350,21 +403,20 @@ The model, rtl/pa_model.sv, computes y = g(\|x\|) exp(j Phi(\|x\|)) x from
 tables of gain and phase against the input's peak amplitude, interpolated
 linearly. The model bench takes the tables from a stepped 2.5 GHz tone on the
 trimmed transistors at the same corner and in the same run, 14 steps from -26
-to 0 dBm available, which reaches 11.2 dB past the input 1 dB point at tt and
+to 0 dBm available, which reaches 11.0 dB past the input 1 dB point at tt and
 13.4 dB at ss. A sample beyond the table stops the run.
 
-Output stage layout
--------------------
+Layout
+------
 
-.. image:: plots/pa_core_layout.png
+.. image:: plots/layout.png
 
-pa_core is 283.6 x 260.1 um. The 20 main and 20 replica CS units (50 um in ten
-fingers each, every unit on its own diffusion) form one common-centroid array
-in one deep n-well, with the main stage in two halves that alternate by row,
-and the 68 thick-oxide cascode units form a second array beside it. The
-picture is drawn from the GDS that layout/pa_core.tcl builds. doc/layout.rst
-gives the matching, the current density and the metal resistances. The rest of
-the macro is not drawn yet.
+The six analog blocks, drawn by their own scripts in layout/ and shown side by
+side from their GDS: pa_core 283.6 x 260.1 um, preamp 60.5 x 89.7 um,
+bias_mirror 125.0 x 132.5 um, trim_comparator 111.5 x 167.0 um, bb_ladder
+117.6 x 27.5 um and bb_buffer 306.8 x 35.2 um. doc/layout.rst gives the
+matching, the current density and the metal resistances. The top cell is not
+drawn yet, so the routes between blocks are estimates.
 
 Trim logic
 ----------
@@ -384,8 +436,8 @@ Known limits
 signoff/pending lists every open item with its figure. In short:
 
 - At two crossings outside the CI corners the replica's systematic error
-  missed its 0.4% share of the replica budget, +0.52% and -0.67%
-  (doc/crossings.rst, on the output stage as drawn before the redraw). The
-  crossings have not been run on the redrawn output stage.
-- Only pa_core is drawn. Every other block is a schematic with estimated
-  wire loads.
+  missed its 0.4% share of the replica budget, +0.51% and -0.75%, and the
+  preamp's gain into the extracted CS gate missed its 6 dB budget, 4.93 and
+  5.92 dB (doc/crossings.rst, every block extracted).
+- The top cell is hand SPICE with estimated routes, and metal resistance inside
+  the blocks is carried only where doc/layout.rst says.

@@ -12,8 +12,10 @@ to R9. With the specification signed off on schematics and the drawn pa_core,
 the plan for drawing every block, the bare core's stability and the two modes
 was reviewed by hand from the built netlists and layout script, and the
 signoff run at c1dae7a was read as a review of the drawn output stage; that
-added DR21 to DR33. Rows marked not built yet belong to the drawing of the
-other blocks or to the modes. Each row gives the failing case, its severity,
+added DR21 to DR33. A review of the redrawn stage and of the plans for
+standby and the macro drawn whole added DR34 to DR40. Rows marked not built
+yet belong to the modes, standby, the redrawn schematics or the drawn top
+cell. Each row gives the failing case, its severity,
 the fix, and the test or bench that now shows it.
 
 .. list-table::
@@ -322,6 +324,30 @@ the fix, and the test or bench that now shows it.
        around the carrier, and the datasheet says nothing of it.
      - moderate
      - Not built yet.
+     - not built yet
+   * - DR34
+     - Every leaf schematic is a grid of devices joined by labels, and four
+       are written by generators, so xschem shows nothing of the circuit.
+     - serious
+     - Not built yet.
+     - not built yet
+   * - DR35
+     - The cascode gate damping left OP1dB at ss 0.76 dB of margin while
+       the preamp, the mirror and the routes were still schematics.
+     - moderate
+     - Each drawn block's effect measured as it went in (doc/failures.rst):
+       the drawn preamp took S21 at ss from 21.14 to 20.14 dB and S11 from
+       -11.10 to -9.25 dB with OP1dB unchanged, and its VBN bias raised to
+       150 uA gave 21.19 dB, -10.71 dB and 7.93 dBm with every block drawn.
+       The damping was not needed as a lever.
+     - op1db, s21 and mu_core rows on every block's extraction
+   * - DR36 to DR40
+     - The operating point must see the override, the gain step and EN from
+       kit cells; standby power, the clock in standby, EN against the search
+       and the settling count after reset.
+     - serious
+     - Not built yet; they belong to the modes, standby and the drawn top
+       cell.
      - not built yet
    * - R5
      - With a 1:1 replica, every ohm of metal that the 16 mA of R_rep shares

@@ -24,7 +24,7 @@ keep their estimates there.
      - 60.5 x 89.7
      - none needed; guard rings on both transistors
    * - bias_mirror
-     - 117.5 x 132.5
+     - 125.0 x 132.5
      - reference and ICMP copy ABBA with end dummies in one long-L row
    * - trim_comparator
      - 111.5 x 167.0
@@ -272,7 +272,7 @@ has the reference M1's centroid. M1 and M3 are each two halves of 20 um. The
 dummies sit under one metal 1 sheet at VSS. The cascodes, the PMOS mirrors and
 the PMOS cascodes each have a row of their own, and a metal 3 channel on the
 east side joins the rows. The VG and VBN diodes stand under their bypass
-capacitors. The VBN copy is 26 fingers of 10 um for 130 uA.
+capacitors. The VBN copy is 30 fingers of 10 um for 150 uA.
 
 Trim comparator
 ---------------

@@ -28,7 +28,7 @@ Every analog block is drawn by its own short Magic script in layout/, from the k
 |---|---|---|---|
 | pa_core | 283.6 x 260.1 | 20 main and 20 replica CS units in one deep n-well, rows M R R M and R M M R, halves A and B alternating by row, A, B and the replica on the array's centroid; 68 thick-oxide cascode units in columns of one kind | replica ratio, 3 sigma of 30 samples |
 | preamp | 60.5 x 89.7 | guard rings on both transistors, RF on metal 4 and 5 | gain into a load of kit devices equal to the drawn CS gate, 2.7 GHz |
-| bias_mirror | 117.5 x 132.5 | reference and ICMP copy ABBA with end dummies in one long-L row | ICMP copy error, nominal and 3 sigma of 30 samples |
+| bias_mirror | 125.0 x 132.5 | reference and ICMP copy ABBA with end dummies in one long-L row | ICMP copy error, nominal and 3 sigma of 30 samples |
 | trim_comparator | 111.5 x 167.0 | R_rep and R_ref from one 11 x 11 array of equal units with a dummy ring, Kelvin sense lines, input pair ABBA | offset (locked), decision delay |
 | bb_ladder | 117.6 x 27.5 | string as one row of equal units with end dummies | full scale and monotonicity |
 | bb_buffer | 306.8 x 35.2 | input pair ABBA with dummies in its own n-well | phase margin on the p-well load (locked), half-scale settling |
@@ -39,20 +39,20 @@ The whole driver runs every block's extraction and the kit's logic cells on thei
 
 ## Results
 
-A whole `.ci/run` in a clean clone at commit c81096d, with an empty HOME, ended with exit status 0 in 1722 s (28.7 minutes) on 8 cores: the build, 82 pytest tests, `signoff run signoff/cumbodytrim.toml` (SIGNOFF PASS, 27 of 27 rows, 3 of 3 planted faults) and the six block configurations (each SIGNOFF PASS). Every whole-driver row there is on the extracted blocks, and signoff notes no bench as simulated without a layout except sparam_schematic, the bench of the specification's schematic mu row, which holds renamed copies of every block's schematic on purpose. doc/datasheet.rst has every figure of that run with the plots drawn from it by scripts/plot_datasheet.py. The main figures:
+A whole `.ci/run` in a clean clone at commit 596a47c, with an empty HOME, ended with exit status 0 in 2411 s (40.2 minutes) on 8 cores: the build, 82 pytest tests, `signoff run signoff/cumbodytrim.toml` (SIGNOFF PASS, 27 of 27 rows, 3 of 3 planted faults) and the six block configurations (each SIGNOFF PASS). Every whole-driver row there is on the extracted blocks, and signoff notes no bench as simulated without a layout except sparam_schematic, the bench of the specification's schematic mu row, which holds renamed copies of every block's schematic on purpose. doc/datasheet.rst has every figure of that run with the plots drawn from it by scripts/plot_datasheet.py. The main figures:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| OP1dB at 2.5 GHz | at least 7 dBm | 7.85 dBm | ss | extracted |
-| S21, 2.3 to 2.7 GHz | at least 13 dB | 20.88 dB | ss | extracted |
-| S11, 2.3 to 2.7 GHz | at most -8 dB | -10.23 dB | ss | extracted |
+| OP1dB at 2.5 GHz | at least 7 dBm | 7.93 dBm | ss | extracted |
+| S21, 2.3 to 2.7 GHz | at least 13 dB | 21.19 dB | ss | extracted |
+| S11, 2.3 to 2.7 GHz | at most -8 dB | -10.71 dB | ss | extracted |
 | mu at the board ports, 0.1 to 10 GHz | at least 1 | 1.0001 | every corner | extracted, and every block's schematic |
-| mu of the bare core between 50 ohm ports, 0.1 to 10 GHz | at least 1 | 1.0121 | ss | extracted |
-| Iq error after trim, 30 mismatch samples a corner | at most 6% | 2.38% | tt | extracted |
+| mu of the bare core between 50 ohm ports, 0.1 to 10 GHz | at least 1 | 1.0117 | ss | extracted |
+| Iq error after trim, 30 mismatch samples a corner | at most 6% | 2.28% | ff | extracted |
 | Clock cycles from a TRIM edge at the worst phase to DONE | at most 24 | 23.56 | ss | extracted |
-| DC power without drive | at most 85 mW | 75.91 mW | tt | extracted |
-| ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.62 dBc | ss | model |
-| Model OP1dB against the transistors | within 1 dB | 0.069 dB | tt | model |
+| DC power without drive | at most 85 mW | 78.16 mW | tt | extracted |
+| ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.52 dBc | ss | model |
+| Model OP1dB against the transistors | within 1 dB | 0.072 dB | tt | model |
 | Trim logic bench failures, unknowns after reset | 0 | 0, 0 | | RTL in Icarus |
 | Trim logic routing violations, worst setup and hold slack | 0, at least 0 | 0, 4.99 ns, 0.11 ns | slow and fast | routed netlist |
 
@@ -61,17 +61,17 @@ The blocks' own rows in the same CI run, each on signoff's extraction of that bl
 | Block | Row | Limit | Worst | Corner |
 |---|---|---|---|---|
 | pa_core | replica ratio error, 3 sigma of 30 samples | within 3% | -1.71 to +2.05% | tt |
-| preamp | gain into the drawn CS gate's load at 2.7 GHz | at least 6 dB | 6.67 dB | ss |
-| bias_mirror | ICMP copy error, 3 sigma of 30 samples | within 1% | -0.45 to +0.43% | tt |
+| preamp | gain into the drawn CS gate's load at 2.7 GHz | at least 6 dB | 7.15 dB | ss |
+| bias_mirror | ICMP copy error, 3 sigma of 30 samples | within 1% | -0.32 to +0.36% | tt |
 | trim_comparator | offset, 3 sigma of 30 samples | within 2% | -0.40 to +0.50% | tt |
 | trim_comparator | decision delay at 3 mV of overdrive | at most 25 ns | 16.81 ns | ss |
 | bb_ladder | full scale, monotonic | at most 0.4 V, 1 | 0.390 V, 1 | ss |
 | bb_buffer | phase margin on the p-well load | at least 45 deg | 70.84 deg | tt |
 | bb_buffer | half-scale settling to 1/8 LSB | at most 35 ns | 24.59 ns | ss |
 
-With every block drawn, OP1dB at ss is 7.85 dBm, against 7.76 dBm with only pa_core drawn (CI run at 98d0906). The drawn preamp alone took S21 at ss from 21.14 to 20.14 dB and S11 from -11.10 to -9.25 dB, and the preamp's VBN bias, raised from 100 to 130 uA so that it holds its 6 dB budget into the drawn CS gate, brought them back to 20.88 and -10.23 dB. doc/failures.rst has the steps.
+With every block drawn, OP1dB at ss is 7.93 dBm, against 7.76 dBm with only pa_core drawn (CI run at 98d0906). The drawn preamp alone took S21 at ss from 21.14 to 20.14 dB and S11 from -11.10 to -9.25 dB in a scratch run, and the preamp's VBN bias, raised from 100 to 150 uA so that it holds its 6 dB budget into pa_core's extracted gate at every CI corner, brought them to 21.19 and -10.71 dB. The clean-clone CI run at c81096d, with the bias at 130 uA, took 1722 s (28.7 minutes); the run at 596a47c, whose benches are the same, took 40.2 minutes because every run was slower on this machine that day (a trim run 88 s against 60 s), so CI's 30-minute aim is listed in signoff/pending. doc/failures.rst has the steps.
 
-All four planted faults were caught in those runs: R_ref one unit short in the comparator's schematic and layout alike (iq_trimmed, 11.7% at ff), the VCAS divider's lower resistor a tenth of its length in the mirror's schematic and layout alike (model_op1db_slow, 4.80 dBm), the comparator captured on the rising edge (logic_bench, 318 failures) and a replica gate strapped to GATE in pa_core's layout (its LVS).
+All four planted faults were caught in those runs: R_ref one unit short in the comparator's schematic and layout alike (iq_trimmed, 11.7% at ff), the VCAS divider's lower resistor a tenth of its length in the mirror's schematic and layout alike (model_op1db_slow, 4.82 dBm), the comparator captured on the rising edge (logic_bench, 318 failures) and a replica gate strapped to GATE in pa_core's layout (its LVS).
 
 ![Compression at 2.5 GHz](doc/plots/compression.png)
 
@@ -119,4 +119,4 @@ Elapsed time of one run of each whole-driver bench inside the CI run at c81096d,
 | pwell | 0.9 s | 1 (ff at 85 C) |
 | logic | 0.3 s | 1 |
 
-In that run the whole driver's benches took 1299 s and its planted faults 379 s, and the block configurations ran beside them (pa_core's the longest, with DRC, LVS, its replica row and its layout fault). The benches start longest first, so that the tone runs do not trail the trim runs. Every bench that holds the co-simulated search runs with `set xtrtol=7`. ngspice otherwise lowers its truncation-error tolerance to 1 whenever an XSPICE device is present, which made a trim run 2.5 times slower for a change of 0.003% in the trimmed current (doc/failures.rst). In single trim runs at tt on working copies, signoff's own extraction of the preamp took 85 s of CPU against 63 s with its merged one, the mirror's 87 against 67 s, and the merged comparator with its dummy units left out 75 against 84 s.
+In that run the whole driver's benches took 1299 s and its planted faults 379 s, and the block configurations ran beside them (pa_core's the longest, with DRC, LVS, its replica row and its layout fault). In the CI run at 596a47c the same benches took 1854 s and the faults 500 s, with a trim run at 88 s, a compression run at 533 s and a model run at 496 s. signoff started the benches in the order of the rows that name them, not of the configuration, so the model bench, named by the ACPR rows, started after the last trim run in both, and its planted fault's model run is the longest of the faults. Every bench that holds the co-simulated search runs with `set xtrtol=7`. ngspice otherwise lowers its truncation-error tolerance to 1 whenever an XSPICE device is present, which made a trim run 2.5 times slower for a change of 0.003% in the trimmed current (doc/failures.rst). In single trim runs at tt on working copies, signoff's own extraction of the preamp took 85 s of CPU against 63 s with its merged one, the mirror's 87 against 67 s, and the merged comparator with its dummy units left out 75 against 84 s.
