@@ -69,7 +69,7 @@ The blocks' own rows in the same CI run, each on signoff's extraction of that bl
 | bb_buffer | phase margin on the p-well load | at least 45 deg | 70.84 deg | tt |
 | bb_buffer | half-scale settling to 1/8 LSB | at most 35 ns | 24.59 ns | ss |
 
-With every block drawn, OP1dB at ss is 7.93 dBm, against 7.76 dBm with only pa_core drawn (CI run at 98d0906). The drawn preamp alone took S21 at ss from 21.14 to 20.14 dB and S11 from -11.10 to -9.25 dB in a scratch run, and the preamp's VBN bias, raised from 100 to 150 uA so that it holds its 6 dB budget into pa_core's extracted gate at every CI corner, brought them to 21.19 and -10.71 dB. The clean-clone CI run at c81096d, with the bias at 130 uA, took 1722 s (28.7 minutes); the run at 596a47c, whose benches are the same, took 40.2 minutes because every run was slower on this machine that day (a trim run 88 s against 60 s), so CI's 30-minute aim is listed in signoff/pending. doc/failures.rst has the steps.
+With every block drawn, OP1dB at ss is 7.93 dBm, against 7.76 dBm with only pa_core drawn (CI run at 98d0906). The drawn preamp alone took S21 at ss from 21.14 to 20.14 dB and S11 from -11.10 to -9.25 dB in a scratch run, and the preamp's VBN bias, raised from 100 to 150 uA so that it holds its 6 dB budget into pa_core's extracted gate at every CI corner, brought them to 21.19 and -10.71 dB. The clean-clone CI run at c81096d, with the bias at 130 uA, took 1722 s (28.7 minutes); the run at 596a47c, whose benches are the same, took 40.2 minutes because every run was slower on this machine that day (a trim run 88 s against 60 s), and a third at b72e0aa, with documents changed since, took 32.3 minutes with every configuration SIGNOFF PASS, so CI's 30-minute aim is listed in signoff/pending. doc/failures.rst has the steps.
 
 All four planted faults were caught in those runs: R_ref one unit short in the comparator's schematic and layout alike (iq_trimmed, 11.7% at ff), the VCAS divider's lower resistor a tenth of its length in the mirror's schematic and layout alike (model_op1db_slow, 4.82 dBm), the comparator captured on the rising edge (logic_bench, 318 failures) and a replica gate strapped to GATE in pa_core's layout (its LVS).
 
