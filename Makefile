@@ -4,6 +4,7 @@ BUILD    := build
 CELLS    := bias_mirror preamp pa_core bb_ladder bb_buffer trim_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 space    := $(subst ,, )
+INSTANCE := $(subst $(space),|,$(CELLS))
 VLNGGEN  ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
 .PHONY: all netlists rtl test signoff trimtone model logic flow plots crossings clean
@@ -25,8 +26,8 @@ $(BUILD)/xschem/%_schematic.spice: $(BUILD)/xschem/%.spice
 
 $(BUILD)/spice/cumbodytrim_schematic.spice: spice/cumbodytrim.spice
 	@mkdir -p $(@D)
-	sed -E 's/ ($(subst $(space),|,$(CELLS)))$$/ \1_schematic/' $< > $@
-	@test $$(grep -cE ' ($(subst $(space),|,$(CELLS)))_schematic$$' $@) -eq $(words $(CELLS)) || { echo "$@: not every block renamed"; rm -f $@; exit 1; }
+	sed -E 's/ ($(INSTANCE))$$/ \1_schematic/' $< > $@
+	@test $$(grep -cE ' ($(INSTANCE))_schematic$$' $@) -eq $(words $(CELLS)) || { echo "$@: not every block renamed"; rm -f $@; exit 1; }
 
 rtl: $(BUILD)/rtl/trim_sar_cosim.so
 
@@ -77,7 +78,7 @@ plots:
 	python3 scripts/plot_datasheet.py $(BUILD)/signoff/cumbodytrim --label "$(RUN)"
 	$(or $(PYTHON_EXE),python3) scripts/plot_layout.py
 
-crossings: netlists
+crossings: netlists layout
 	python3 scripts/crossings.py -j 3
 
 clean:

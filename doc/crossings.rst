@@ -34,7 +34,7 @@ The mirror, preamp_ac and dac_transfer decks serve only this record and sit in n
 How it runs
 -----------
 
-``make crossings`` netlists the schematics and runs ``scripts/crossings.py -j 3`` (``-j 6`` for the run below); the layouts must be built first (``make layout``).
+``make crossings`` netlists the schematics, builds the layouts and their extractions, and runs ``scripts/crossings.py -j 3`` (``-j 6`` for the run below).
 
 - The script writes a scratch configuration, build/work/crossings/crossings.toml. Its [library], [[cell]] and [spice] tables are copied from the project's configuration, so the drawn blocks run their extractions, and its corners are tt, ss and ff from the specification's limits plus the four crossings made from them. It does not include the limits file, so signoff judges no row and none of these runs counts toward sign-off.
 - ``signoff sim`` runs the six benches at all seven corners, one ngspice thread a run, in build/work/crossings/sim. A corner written in a configuration sets its own R and C extreme, so the third crossing needs no hand-edited model deck.
