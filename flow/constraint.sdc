@@ -25,6 +25,10 @@ set tester_outputs [get_ports {code[*] done dac_code[*]}]
 set_output_delay {*}$outside -max 4 $tester_outputs
 set_output_delay {*}$outside -min 0 $tester_outputs
 
+# REP_EN drives the replica switches and the GAIN_LO latch in the top cell
+set_output_delay {*}$outside -max 4 [get_ports rep_en]
+set_output_delay {*}$outside -min 0 [get_ports rep_en]
+
 # cmp is captured on the falling edge 3.5 clocks after the trial code changes,
 # and the analog loop uses 63 ns of those 70 ns, so it settles 13 ns after the
 # previous falling edge at the latest. The capture flop then feeds the search

@@ -10,6 +10,7 @@ module trim_logic (
   input  logic       cmp,
   output logic [4:0] code,      // CODE pins, the search result
   output logic       done,
+  output logic       rep_en,    // to the replica switches and the GAIN_LO latch
   output logic [4:0] dac_code   // to the ladder
 );
 
@@ -20,7 +21,8 @@ module trim_logic (
     .ovr_en(ovr_en),
     .cmp   (cmp),
     .code  (code),
-    .done  (done)
+    .done  (done),
+    .rep_en(rep_en)
   );
 
   code_override override (

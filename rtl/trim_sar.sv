@@ -8,7 +8,8 @@ module trim_sar (
   input  logic       ovr_en,
   input  logic       cmp,
   output logic [4:0] code,
-  output logic       done
+  output logic       done,
+  output logic       rep_en   // replica on
 );
 
   localparam logic [4:0] MID_CODE  = 5'd16;
@@ -29,22 +30,24 @@ module trim_sar (
   // override held through reset stops the search from its first edge on.
   // The trim edge flop resets to 1, so TRIM held high through reset starts
   // no second search.
-  logic [2:0] trim_sync;  // two synchroniser flops and the edge flop
+  logic [3:0] trim_sync;  // two synchroniser flops, the edge flop and its delay
   logic [1:0] ovr_sync;
   logic       trim_rise;
+  logic       trim_start;
   logic       ovr_held;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      trim_sync <= 3'b100;
+      trim_sync <= 4'b1100;
       ovr_sync  <= 2'b00;
     end else begin
-      trim_sync <= {trim_sync[1:0], trim};
+      trim_sync <= {trim_sync[2:0], trim};
       ovr_sync  <= {ovr_sync[0], ovr_en};
     end
 
-  assign trim_rise = trim_sync[1] & ~trim_sync[2];
-  assign ovr_held  = ovr_sync[1];
+  assign trim_rise  = trim_sync[1] & ~trim_sync[2];
+  assign trim_start = trim_sync[1] & ~trim_sync[3];
+  assign ovr_held   = ovr_sync[1];
 
   // COMPARATOR CAPTURE
   // One falling-edge flop and no synchroniser, so the decision at the fourth
@@ -81,5 +84,14 @@ module trim_sar (
         done      <= trial_bit[0];  // with the last decision
       end
     end
+
+  // REPLICA ENABLE
+  // High in reset, through every search and while OVR_EN is high, and low
+  // once DONE rises. A TRIM edge raises it from the second synchroniser flop,
+  // one clock before the search restarts, so the replica has 4.5 clocks
+  // before the first capture. trim_start outlasts trim_rise by a clock, so
+  // with TRIM high for its two-clock minimum no term falls at the edge where
+  // DONE falls and NOT DONE takes over.
+  assign rep_en = ~done | trim_start | ovr_held | ovr_en;
 
 endmodule

@@ -3,7 +3,7 @@
 
 module trim_sar_cosim (
   input  logic [4:0] pins_in,   // clk rst_n trim ovr_en cmp
-  output logic [5:0] pins_out    // code[4:0] done
+  output logic [6:0] pins_out    // code[4:0] done rep_en
 );
 
   trim_sar search (
@@ -12,8 +12,9 @@ module trim_sar_cosim (
     .trim  (pins_in[2]),
     .ovr_en(pins_in[1]),
     .cmp   (pins_in[0]),
-    .code  (pins_out[5:1]),
-    .done  (pins_out[0])
+    .code  (pins_out[6:2]),
+    .done  (pins_out[1]),
+    .rep_en(pins_out[0])
   );
 
 endmodule

@@ -15,8 +15,9 @@ from run_logic import BUDGET_NS, BenchError, read_count, run_bench, simulate  # 
 
 RUNNER = BENCH / "run_logic.py"
 PLANTED_FAULT = ROOT / "tests" / "faults" / "cmp_rising_edge.patch"
+REP_EN_EARLY = ROOT / "tests" / "faults" / "rep_en_early.patch"
 STALE_CMP = ROOT / "tests" / "cases" / "stale_cmp.patch"
-SEARCHES = 90 + 8 * 8   # every target in three tables, then eight runs of the six sequences
+SEARCHES = 90 + 8 * 8 + 8 * 5   # every target in three tables, eight runs of the six sequences and of the GAIN_LO cases
 
 
 def copy_project(folder, patch=None):
@@ -71,8 +72,16 @@ def test_late_settling_lands_on_wrong_codes(clean_run):
 def test_reset_run_finishes_a_search(clean_run):
     folder, _ = clean_run
     log = (folder / "reset.log").read_text()
-    assert "code 12 and DONE 1 at the end" in log
+    assert "code 12, DONE 1 and REP_EN 0 at the end" in log
     assert read_count(log, "reset_unknowns") == 0
+
+
+def test_gain_lo_moves_only_outside_searches(clean_run):
+    folder, _ = clean_run
+    log = (folder / "budget.log").read_text()
+    edges, changes = map(int, re.search(r"GAIN_LO moved (\d+) times, (\d+) times at the latch output", log).groups())
+    assert edges > 200
+    assert 0 < changes < edges / 2
 
 
 def test_lost_sensitivity_is_a_failure(tmp_path):
@@ -91,6 +100,26 @@ def test_patched_design_fails(tmp_path, patch):
     assert result["failures"] > 0
     assert result["reset_unknowns"] == 0
     assert any("landed on code" in line for line in result["report"])
+
+
+def test_early_replica_fall_fails(tmp_path):
+    root = copy_project(tmp_path / "copy", REP_EN_EARLY)
+    result = run_bench(tmp_path / "run", root=root)
+    assert result["failures"] > 0
+    assert result["reset_unknowns"] == 0
+    assert any("REP_EN 0 at the capture for bit 0" in line for line in result["report"])
+
+
+# REP_EN as NOT DONE rises with the restart edge, 70 ns before the first capture.
+def test_replica_raised_with_the_restart_fails(tmp_path):
+    root = copy_project(tmp_path / "copy")
+    design = root / "rtl" / "trim_sar.sv"
+    text = design.read_text()
+    assert text.count("~done | trim_start |") == 1
+    design.write_text(text.replace("~done | trim_start |", "~done |"))
+    result = run_bench(tmp_path / "run", root=root)
+    assert result["failures"] > 0
+    assert all("REP_EN high for only 70.0 ns at the capture for bit 4" in line for line in result["report"])
 
 
 # RUNNER FAILURES

@@ -8,18 +8,21 @@ module tb_logic;
   localparam int         TABLES   = 3;
   localparam int         REPEATS  = 8;     // runs of each interrupted sequence
   localparam int         LANDED   = 26;    // edge after a start at which the result is judged
+  localparam real        KICK_NS  = 60.0;  // window before a capture that a GAIN_LO change corrupts
+  localparam real        WARM_NS  = 80.0;  // REP_EN high before every capture that a decision uses
 
   logic       clk      = 1'b0;
   logic       rst_n    = 1'b0;
   logic       trim     = 1'b0;
   logic       ovr_en   = 1'b0;
   logic [4:0] ovr_code = 5'd0;
-  logic       cmp      = 1'bx;
+  logic       cmp;
   logic [4:0] code;
   logic       done;
+  logic       rep_en;
   logic [4:0] dac_code;
 
-  trim_logic dut (.clk, .rst_n, .trim, .ovr_en, .ovr_code, .cmp, .code, .done, .dac_code);
+  trim_logic dut (.clk, .rst_n, .trim, .ovr_en, .ovr_code, .cmp, .code, .done, .rep_en, .dac_code);
 
   // CLOCK
   initial begin
@@ -73,21 +76,48 @@ module tb_logic;
 
   // COMPARATOR SETTLING
   // A change of code or trip point gives a valid decision settle_ns later.
-  // Until then cmp keeps its reading where the new code reads the same, and is
-  // X where it reads otherwise, so a capture inside the window can never pass
+  // Until then the reading stays where the new code reads the same, and is X
+  // where it reads otherwise, so a capture inside the window can never pass
   // by chance.
-  real settle_ns;
-  int  loop_changes   = 0;
-  int  settled_change = 0;
+  real  settle_ns;
+  logic loop_cmp       = 1'bx;
+  int   loop_changes   = 0;
+  int   settled_change = 0;
 
   always @(dac_code or trip_ma) begin
     loop_changes++;
-    if (cmp !== settled_cmp(dac_code)) cmp = 1'bx;
+    if (loop_cmp !== settled_cmp(dac_code)) loop_cmp = 1'bx;
     settled_change <= #(settle_ns) loop_changes;
   end
 
   always @(settled_change)
-    if (settled_change == loop_changes) cmp = settled_cmp(dac_code);
+    if (settled_change == loop_changes) loop_cmp = settled_cmp(dac_code);
+
+  // GAIN_LO LATCH AND ITS KICK
+  // The top cell's kit latch passes GAIN_LO while REP_EN is low and holds it
+  // while REP_EN is high. Reconnecting half B kicks the p-well and the replica
+  // drain, so the comparator reads inverted for KICK_NS after every change at
+  // the latch output.
+  logic gain_lo      = 1'b0;
+  logic gain_held    = 1'b0;
+  logic kicked       = 1'b0;
+  int   gain_changes = 0;
+  int   kick_ended   = 0;
+
+  always @(gain_lo or rep_en)
+    if (rep_en === 1'b0) gain_held = gain_lo;
+    else if (rep_en !== 1'b1 && gain_held !== gain_lo) gain_held = 1'bx;
+
+  always @(gain_held) begin
+    gain_changes++;
+    kicked = 1'b1;
+    kick_ended <= #(KICK_NS) gain_changes;
+  end
+
+  always @(kick_ended)
+    if (kick_ended == gain_changes) kicked = 1'b0;
+
+  assign cmp = loop_cmp ^ kicked;
 
   // FAILURES
   string case_name = "power-up";
@@ -121,7 +151,7 @@ module tb_logic;
   typedef enum {IDLE, HELD, SEARCHING, FINISHED} monitor_mode;
 
   monitor_mode mode = IDLE;
-  int          edges;           // rising edges since the start event
+  int          edges = 0;       // rising edges since the start event
   int          held_from;       // first edge at which a hold must show
   int          restart_edge;    // first edge at which the search shows code 16
   int          first_decision;
@@ -173,6 +203,50 @@ module tb_logic;
     trial = code;
   endtask
 
+  // REPLICA ENABLE
+  // Every capture that a decision uses must follow WARM_NS of REP_EN high,
+  // and REP_EN must stay high until DONE rises and fall with it.
+  realtime rep_rose_at = 0.0;  // last change of REP_EN to 1
+  realtime rep_fell_at = 0.0;  // last change of REP_EN away from 1
+
+  always @(rep_en)
+    if (rep_en === 1'b1) rep_rose_at = $realtime;
+    else                 rep_fell_at = $realtime;
+
+  always @(negedge rst_n) begin
+    #0.1;
+    if (rst_n === 1'b0 && rep_en !== 1'b1) fail($sformatf("REP_EN %b 0.1 ns into reset", rep_en));
+  end
+
+  always @(posedge ovr_en) begin
+    #0.1;
+    if (ovr_en === 1'b1 && rep_en !== 1'b1) fail($sformatf("REP_EN %b 0.1 ns after OVR_EN rose", rep_en));
+  end
+
+  function automatic logic used_capture();
+    int decision_edge;
+    decision_edge = edges + 1;
+    return decision_edge >= first_decision && decision_edge <= first_decision + 16
+           && (decision_edge - first_decision) % 4 == 0;
+  endfunction
+
+  task automatic check_capture_replica();
+    if (rep_en !== 1'b1)
+      fail($sformatf("REP_EN %b at the capture for bit %0d", rep_en, 4 - (edges + 1 - first_decision) / 4));
+    else if ($realtime - rep_rose_at < WARM_NS)
+      fail($sformatf("REP_EN high for only %0.1f ns at the capture for bit %0d",
+                     $realtime - rep_rose_at, 4 - (edges + 1 - first_decision) / 4));
+  endtask
+
+  // Called half a clock after the edge on which DONE rose.
+  task automatic check_replica_at_done();
+    realtime done_edge;
+    done_edge = $realtime - PERIOD / 2;
+    if (rep_fell_at < done_edge || rep_rose_at > done_edge - PERIOD / 2 - WARM_NS)
+      fail($sformatf("REP_EN not high from %0.1f ns before the last capture until DONE rose", WARM_NS));
+    if (ovr_en === 1'b0 && rep_en !== 1'b0) fail($sformatf("REP_EN %b after DONE rose", rep_en));
+  endtask
+
   task automatic check_search();
     if (edges < restart_edge) return;
     if ((^{code, done}) === 1'bx) stop($sformatf("code %b, DONE %b", code, done));
@@ -188,6 +262,7 @@ module tb_logic;
     end else begin
       check_decision();
       if (mode == SEARCHING) begin
+        check_replica_at_done();
         mode       = FINISHED;
         final_code = code;
       end
@@ -206,13 +281,17 @@ module tb_logic;
   always @(negedge clk) begin
     check_dac_code();
     if (mode == HELD) begin
-      if (edges >= held_from && (code !== MID_CODE || done !== 1'b0))
+      if (rep_en !== 1'b1) stop($sformatf("REP_EN %b while held", rep_en));
+      else if (edges >= held_from && (code !== MID_CODE || done !== 1'b0))
         stop($sformatf("code %0d, DONE %b while held", code, done));
     end else if (mode == SEARCHING) begin
+      if (used_capture()) check_capture_replica();
       check_search();
     end else if (mode == FINISHED) begin
       if (code !== final_code || done !== 1'b1)
         stop($sformatf("result moved to code %0d, DONE %b after DONE", code, done));
+      else if (ovr_en === 1'b0 && rep_en !== 1'b0)
+        stop($sformatf("REP_EN %b after DONE", rep_en));
     end
   end
 
@@ -294,6 +373,26 @@ module tb_logic;
       ovr_code = (step == 0) ? 5'd0 : (step == 1) ? 5'd31 : draw(32);
     end
   endtask
+
+  // GAIN_LO toggles in about one clock of three while gain_active is set, at
+  // a phase from a seed of its own, so the other cases keep their draws.
+  int   gain_seed   = 7517;
+  logic gain_active = 1'b0;
+  int   gain_edges  = 0;
+
+  initial forever begin
+    int period_ps;
+    int phase_ps;
+    period_ps = int'(PERIOD * 1000.0);
+    @(posedge clk);
+    if (gain_active && {$random(gain_seed)} % 3 == 0) begin
+      phase_ps = 1 + {$random(gain_seed)} % (period_ps - 2);
+      if (phase_ps >= period_ps / 2) phase_ps++;
+      #(0.001 * phase_ps);
+      gain_lo = ~gain_lo;
+      gain_edges++;
+    end
+  end
 
   task automatic await_edge(input int edge_count);
     while (edges < edge_count) @(posedge clk);
@@ -388,6 +487,45 @@ module tb_logic;
     expect_landed();
   endtask
 
+  // GAIN_LO CASES
+  // Every search ends on its target, the code that the same search reaches
+  // without GAIN_LO edges.
+  task automatic gain_in_power_up();
+    begin_case("GAIN_LO in power-up");
+    assert_reset();
+    set_loop(draw(TABLES), 1 + draw(30));
+    gain_active = 1'b1;
+    repeat (5) @(posedge clk);
+    release_reset();
+    expect_landed();
+    gain_active = 1'b0;
+  endtask
+
+  // GAIN_LO also moves in the clocks before TRIM, while the latch is open.
+  task automatic gain_in_trim_restart();
+    begin_case("GAIN_LO in a trim restart");
+    power_up_search(draw(TABLES), 1 + draw(30));
+    set_loop(draw(TABLES), 1 + draw(30));
+    gain_active = 1'b1;
+    repeat (2 + draw(6)) @(posedge clk);
+    send_trim();
+    expect_landed();
+    gain_active = 1'b0;
+  endtask
+
+  task automatic gain_in_override_release();
+    begin_case("GAIN_LO in an override release");
+    power_up_search(draw(TABLES), 1 + draw(30));
+    raise_override();
+    step_override_code(12);
+    set_loop(draw(TABLES), 1 + draw(30));
+    gain_active = 1'b1;
+    step_override_code(12);
+    drop_override();
+    expect_landed();
+    gain_active = 1'b0;
+  endtask
+
   task automatic reset_in_search();
     begin_case("reset in mid-search");
     start_search(draw(TABLES), 1 + draw(30));
@@ -419,8 +557,14 @@ module tb_logic;
       trim_in_search();
       reset_in_search();
     end
+    for (int run = 0; run < REPEATS; run++) begin
+      gain_in_power_up();
+      gain_in_trim_restart();
+      gain_in_override_release();
+    end
 
     $display("checked %0d searches and %0d decisions", searches, decisions_checked);
+    $display("GAIN_LO moved %0d times, %0d times at the latch output", gain_edges, gain_changes);
     $display("failures = %0d", failures);
     $finish;
   end

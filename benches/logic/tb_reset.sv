@@ -13,9 +13,10 @@ module tb_reset;
   logic       cmp      = 1'bx;
   logic [4:0] code;
   logic       done;
+  logic       rep_en;
   logic [4:0] dac_code;
 
-  trim_logic dut (.clk, .rst_n, .trim, .ovr_en, .ovr_code, .cmp, .code, .done, .dac_code);
+  trim_logic dut (.clk, .rst_n, .trim, .ovr_en, .ovr_code, .cmp, .code, .done, .rep_en, .dac_code);
 
   // INPUTS AFTER RESET
   logic inputs_known = 1'b0;
@@ -30,16 +31,16 @@ module tb_reset;
     if (inputs_known) cmp = (dac_code <= 5'd12);
 
   // SAMPLING
-  string      names [11] = '{"dac_code[0]", "dac_code[1]", "dac_code[2]", "dac_code[3]", "dac_code[4]",
-                             "done", "code[0]", "code[1]", "code[2]", "code[3]", "code[4]"};
-  logic [10:0] outputs;
-  logic [10:0] unknown = '0;  // outputs that were ever X or Z
+  string      names [12] = '{"dac_code[0]", "dac_code[1]", "dac_code[2]", "dac_code[3]", "dac_code[4]",
+                             "rep_en", "done", "code[0]", "code[1]", "code[2]", "code[3]", "code[4]"};
+  logic [11:0] outputs;
+  logic [11:0] unknown = '0;  // outputs that were ever X or Z
   int          samples = 0;
 
-  assign outputs = {code, done, dac_code};
+  assign outputs = {code, done, rep_en, dac_code};
 
   task automatic sample();
-    for (int index = 0; index < 11; index++)
+    for (int index = 0; index < 12; index++)
       if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown[index] = 1'b1;
     samples++;
   endtask
@@ -71,12 +72,12 @@ module tb_reset;
     end
 
     count = 0;
-    for (int index = 0; index < 11; index++)
+    for (int index = 0; index < 12; index++)
       if (unknown[index]) begin
         count++;
         $display("FAIL %0s was X or Z after reset", names[index]);
       end
-    $display("sampled %0d times, code %0d and DONE %b at the end", samples, code, done);
+    $display("sampled %0d times, code %0d, DONE %b and REP_EN %b at the end", samples, code, done, rep_en);
     $display("reset_unknowns = %0d", count);
     $finish;
   end

@@ -13,8 +13,9 @@ trim_sar searches the body-bias code MSB first, four clocks a bit. It runs insid
 | cmp | in | 1 while the replica current is too low, captured by one falling-edge flop |
 | code[4:0] | out | 16 in reset and under override, the trim result after DONE |
 | done | out | High from the edge of the fifth decision until the next start |
+| rep_en | out | Replica enable, high in reset, through every search and while OVR_EN is high |
 
-The wrapper trim_sar_cosim packs the ports into one input vector `[clk rst_n trim ovr_en cmp]` and one output vector `[c4 c3 c2 c1 c0 done]`, both MSB first, because vlnggen may reorder separate ports.
+The wrapper trim_sar_cosim packs the ports into one input vector `[clk rst_n trim ovr_en cmp]` and one output vector `[c4 c3 c2 c1 c0 done rep_en]`, both MSB first, because vlnggen may reorder separate ports.
 
 ## Timing
 
@@ -34,6 +35,21 @@ DONE reaches its pin 8.7 ns after the edge at tt and 11.6 ns at ss, with the ben
 | Code after power-up and after restart | 15, 15 | 17, 17 | 9, 9 |
 
 The cmp path from the capture flop to the search is a half-cycle path. flow/constraint.sdc keeps it timed, with cmp itself constrained against the falling edge.
+
+## Replica enable
+
+The replica needs its 16 mA only while a search runs, so REP_EN switches the replica cascode gate through the break-before-make pair in the top cell. The same signal holds the GAIN_LO latch in the top cell (kit dlxtp, gate on NOT REP_EN), so a gain step cannot reconnect half B while a decision is pending. REP_EN is the OR of NOT DONE, the OVR_EN pin, the OVR_EN synchroniser output and a TRIM term, all flop outputs but the pin.
+
+| Event | REP_EN | Before the first capture |
+|---|---|---|
+| RST_N low | High at once, without a clock | On since reset |
+| TRIM edge | Rises on the edge at which the second synchroniser flop sees TRIM, one clock before the search restarts | 4.5 clocks (90 ns) |
+| OVR_EN high | Follows the pin without a clock, then the synchroniser and NOT DONE hold it through the search after the fall | On since OVR_EN rose |
+| DONE rises | Falls on the same edge unless OVR_EN is high | |
+
+NOT DONE alone would rise with the restart and leave 70 ns before the first capture, while the replica cascode gate is given 90 ns to settle. The TRIM term is the second synchroniser flop gated by a fourth flop two clocks behind it, so it outlasts the edge flop by a clock and still holds at the edge where DONE falls. With TRIM and OVR_EN each high for at least two clocks, no term falls on an edge where another rises. A shorter OVR_EN pulse lets REP_EN fall with the pin until the synchroniser catches it. A shorter pulse of either kind, or an edge synchronised on the very edge where DONE rises, can give a glitch as short as the skew between two flops. The next capture that a decision uses is then at least 3.5 clocks (70 ns) away, beyond the 60 ns that a GAIN_LO change disturbs.
+
+At a DC operating point d_cosim drives REP_EN to 0, so the replica is off and the GAIN_LO latch is transparent.
 
 ## Testbench
 
@@ -56,6 +72,10 @@ cmp is 1 while the current at dac_code is below the trip point, so a correct sea
 
 A monitor checks the outputs on every falling edge against the edges in the timing table above. Every decision is checked against the settled reading of its own trial code, the code must be 16 from the restart edge to the first decision, DONE must rise exactly on its edge, and the result must hold until the next start. A search that ends on any code but the target, or on code 0 or 31, fails. dac_code must equal ovr_code while OVR_EN is high and code otherwise. Every failure is printed with its time, case and reason.
 
+REP_EN is followed event by event. At every capture that a decision uses it must have been high without a break for at least 80 ns, and it must stay high until DONE rises and fall on that edge. It must be high 0.1 ns after RST_N falls or OVR_EN rises and on every falling edge in reset or under override, and low on every falling edge after DONE while OVR_EN is low.
+
+The bench also holds a model of the top cell's GAIN_LO latch, transparent while REP_EN is low. Reconnecting half B kicks the p-well and the replica drain, so every change at the latch output inverts the comparator for 60 ns, and a capture in that window reads the wrong way. In the GAIN_LO cases GAIN_LO toggles at random phases in about one clock of three, from a seed of its own, and every search must still land on its target, the code that the same search reaches without GAIN_LO edges. In a scratch run with the latch transparent at all times, each of those 24 searches landed on a wrong code.
+
 | Case | Searches | Sequence |
 |---|---|---|
 | Every target | 90 | Targets 1 to 30 in each table, each after a reset release |
@@ -65,26 +85,33 @@ A monitor checks the outputs on every falling edge against the edges in the timi
 | Trim after DONE | 16 | A search, a new target, then a TRIM pulse |
 | Trim in mid-search | 8 | A TRIM pulse and a new target at a random edge of a search |
 | Reset in mid-search | 8 | RST_N asserted at a random edge of a search for 1 to 4 clocks, with a new target |
+| GAIN_LO in power-up | 8 | GAIN_LO edges from reset until after DONE |
+| GAIN_LO in a trim restart | 16 | A search, then GAIN_LO edges from 3 to 8 clocks before a TRIM pulse until after DONE |
+| GAIN_LO in an override release | 16 | A search, OVR_EN for 24 clocks, and GAIN_LO edges from the middle of the override until after DONE |
 
 Events fall at phases drawn from a fixed seed, a quarter of them within 100 ps after a rising edge and a quarter within 100 ps before one. Under override the code must read 16 from the third edge after OVR_EN rises. After a mid-search TRIM edge the old search runs on for the two synchroniser clocks, so the monitor skips them.
 
-tb_reset holds every input at X from time zero. RST_N is asserted at 57.3 ns, the other inputs take known values 12.9 ns later, and reset is released 7.1 ns after a rising edge. code, DONE and dac_code are sampled bit by bit on every falling edge while reset is asserted and for 30 clocks after release, with a comparator that trips between codes 12 and 13. `reset_unknowns` is the number of output bits that were X or Z in any sample.
+tb_reset holds every input at X from time zero. RST_N is asserted at 57.3 ns, the other inputs take known values 12.9 ns later, and reset is released 7.1 ns after a rising edge. code, DONE, REP_EN and dac_code are sampled bit by bit on every falling edge while reset is asserted and for 30 clocks after release, with a comparator that trips between codes 12 and 13. `reset_unknowns` is the number of output bits that were X or Z in any sample.
 
-tests/test_trim_sar.py runs the runner and checks that the budget run passes with 154 searches, that the late run lands on wrong codes, and that a bench with no late failure counts one failure. On a copy of rtl/, the planted fault tests/faults/cmp_rising_edge.patch (cmp captured on the rising edge, 60 ns after the code change) and tests/cases/stale_cmp.patch (a second cmp flop) must each fail the bench. It also checks that a compile error, a vvp error and a missing or garbled summary line raise, and that the runner exits non-zero on them. The file runs in about one second.
+tests/test_trim_sar.py runs the runner and checks that the budget run passes with 194 searches, that GAIN_LO reached the latch output only between searches, that the late run lands on wrong codes, and that a bench with no late failure counts one failure. On a copy of rtl/, the planted faults tests/faults/cmp_rising_edge.patch (cmp captured on the rising edge, 60 ns after the code change) and tests/faults/rep_en_early.patch (REP_EN falling as bit 0's trial is applied) must each fail the bench, as must tests/cases/stale_cmp.patch (a second cmp flop) and REP_EN taken as NOT DONE alone, which leaves 70 ns before the first capture of a restart. It also checks that a compile error, a vvp error and a missing or garbled summary line raise, and that the runner exits non-zero on them. The file runs in about one second.
 
 ## Flow
 
 flow/run.sh takes trim_logic (trim_sar and code_override) through the kit's stock OpenROAD flow for sky130hd, in the work folder that signoff gives it, and prints the five figures of the flow bench. flow/config.mk sets both corners for the flow's own repair (slow: ss_100C_1v60, fast: ff_n40C_1v95), a hold margin of 0.1 ns and a fixed seed. Timing repair runs after the clock tree, from a hook that sources the SDC again so that port delays count from the built tree.
 
-flow/constraint.sdc has the 20 ns clock, tester input and output delays of 4 ns, a 10 fF load, a buf_2 drive and a 5% derate. cmp is constrained against the falling edge with 13 ns, since the analog loop settles 63 ns into the 70 ns before the capture. The capture flop then feeds the search on the next rising edge, a half-cycle path that stays timed.
+flow/constraint.sdc has the 20 ns clock, tester input and output delays of 4 ns (rep_en, which drives kit cells in the top cell, takes the same output delay), a 10 fF load, a buf_2 drive and a 5% derate. cmp is constrained against the falling edge with 13 ns, since the analog loop settles 63 ns into the 70 ns before the capture. The capture flop then feeds the search on the next rising edge, a half-cycle path that stays timed.
 
 After the flow, flow/slack.tcl loads one corner at a time on the final database, with the kit's maximum RC rules at the slow corner and its minimum ones at the fast corner, and takes the worst slack over every path group, so recovery counts with setup and removal with hold. It stops if no recovery or removal check exists or the capture flop's path is untimed. The route figure is the router's DRC check on the final database plus the antenna count.
 
-| Figure | Signoff run at 98d0906 |
-|---|---|
-| Routing violations | 0 |
-| Setup slack, slow and fast | 4.99 ns and 6.39 ns |
-| Hold slack, slow and fast | 0.25 ns and 0.11 ns |
+| Figure | Signoff run at 98d0906 | Flow bench with REP_EN (`signoff sim`) |
+|---|---|---|
+| Routing violations | 0 | 0 |
+| Setup slack, slow and fast | 4.99 ns and 6.39 ns | 5.03 ns and 6.40 ns |
+| Hold slack, slow and fast | 0.25 ns and 0.11 ns | 0.27 ns and 0.11 ns |
+| Cells after synthesis, flops among them | | 78, 22 |
+| Logic cells after the flow, taps and fill aside | | 103 |
+
+Synthesis builds REP_EN as one nand3 of DONE, the TRIM term and a nor2 of OVR_EN and its synchroniser output, so each input reaches it by one path and a change of one input cannot glitch it.
 
 In the signoff run at 11b0ff3, before DONE moved to the fifth decision, the worst setup path at the slow corner was cmp into the falling-edge capture flop, and the half-cycle path from that flop into the search had 7.61 ns. Recovery, at 9.27 ns, was on the reset synchroniser's output into the capture flop. The fast library is characterised at 1.95 V, a little below the 1.98 V maximum, so the fast hold figure is slightly optimistic. The whole flow takes about 90 CPU seconds.
 
