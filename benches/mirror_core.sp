@@ -5,7 +5,14 @@ cumbodytrim bias mirror alone, every copy into a load of kit devices equal to it
 vsup vdd 0 {vdd}
 iref 0 iref 100u
 
-xbias iref vg vbn vcas icmp ibuf icomp ilad vdd 0 bias_mirror
+xbias iref vg vbn vcas vcas_b vcas_rep icmp ibuf icomp ilad b_on_n b_off rep_on_n rep_off vdd 0
++ bias_mirror
+
+* Half B on and the replica off. The cascode gate outputs carry no DC current and stay open.
+vb_on_n b_on_n 0 0
+vb_off b_off 0 0
+vrep_on_n rep_on_n 0 {vdd}
+vrep_off rep_off 0 {vdd}
 
 * ICMP: the comparator's R_ref, nine units from VDD
 vicmp vdd ref0 dc 0

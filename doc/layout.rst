@@ -24,7 +24,7 @@ keep their estimates there.
      - 60.5 x 89.7
      - none needed; guard rings on both transistors
    * - bias_mirror
-     - 125.0 x 132.5
+     - 156.8 x 137.1
      - reference and ICMP copy ABBA with end dummies in one long-L row
    * - trim_comparator
      - 111.5 x 167.0
@@ -273,6 +273,17 @@ dummies sit under one metal 1 sheet at VSS. The cascodes, the PMOS mirrors and
 the PMOS cascodes each have a row of their own, and a metal 3 channel on the
 east side joins the rows. The VG and VBN diodes stand under their bypass
 capacitors. The VBN copy is 30 fingers of 10 um for 150 uA.
+
+The cascode gate switches sit in a strip east of the channel. Half B's pass
+switch M21 and the replica divider's top switch M23 share one thick-oxide
+n-well with an n+ ring at VDD, and the pull-downs M22 and M24 have a p+ ring of
+their own below it. VCAS comes across on a metal 2 track that runs over M21
+alone, so that no switching stripe couples into it. In the configuration's
+extracted run VCAS moves by at most 0.12 mV when the replica turns on. R6,
+three units of R4's device in one generator cell, lies right under R4 and the
+same way round. R5's three units stand at the foot of the strip with their
+lower ends level with R6's east ends, so one metal 1 run joins R6, R5 and the
+VCAS_REP riser. The four control inputs leave on metal 2 at the east edge.
 
 Trim comparator
 ---------------

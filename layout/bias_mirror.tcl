@@ -2,7 +2,7 @@ crashbackups stop
 drc off
 snap internal
 source layout/draw.tcl
-set port_order {IREF VG VBN VCAS ICMP IBUF ICOMP ILAD VDD VSS}
+set port_order {IREF VG VBN VCAS VCAS_B VCAS_REP ICMP IBUF ICOMP ILAD B_ON_N B_OFF REP_ON_N REP_OFF VDD VSS}
 
 # TRANSISTORS, name {kind w l nf} with w the width of one finger
 # The rows are placed from these sizes, so a size changes on its line here and in the schematic.
@@ -42,6 +42,19 @@ foreach name [array names device] {
     set cell($name) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 w $w l $l nf $nf guard 0]
 }
 
+# Cascode gate switches, thick oxide
+array set switch {
+    M21  {pfet 10 0.5 4}
+    M23  {pfet 10 0.5 20}
+    M22  {nfet 10 0.5 1}
+    M24  {nfet 10 0.5 1}
+}
+foreach name [array names switch] {
+    set device($name) $switch($name)
+    lassign $switch($name) kind w l nf
+    set cell($name) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 w $w l $l nf $nf guard 0]
+}
+
 # RESISTORS AND CAPACITORS
 set r1_length 6.59
 set r2_length 13.48
@@ -53,6 +66,12 @@ set r3_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $r
 set r4_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l $r4_length]
 set c1_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
 set c3_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20 nx 2 ny 2]
+
+# Replica divider: R5 and R6 each three units side by side in one generator cell
+set r5_length 0.9
+set r6_length 82.45
+set r5_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $r5_length nx 3]
+set r6_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l $r6_length nx 3]
 
 cellname create bias_mirror
 load bias_mirror
@@ -68,6 +87,12 @@ proc pitch {name} {
 proc half_width {name} {
     global device
     return [expr {[lindex $device($name) 3] * [pitch $name] / 2.0 + 0.145}]
+}
+
+# West end of the tracks that start at a placed device
+proc track_start {name} {
+    global at
+    return [expr {[lindex $at($name) 0] - [half_width $name] - 0.4}]
 }
 
 # Source or drain stripe k of a placed device
@@ -184,6 +209,7 @@ set p2_y 50.0
 set diode_y 64.4
 set cap_bottom 71.0
 set r4_y -15.0
+set r6_y -19.2
 set rows_left 8.0
 set ptap {-11.6 12.6 26.8}
 set ntap {28.8 42.9 58.3}
@@ -308,8 +334,8 @@ foreach y [list $p1_gate $p2_gate] {
     via via1 [expr {$r2_x - $half}] [expr {$y - 0.3}] [expr {$r2_x + $half}] [expr {$y + 0.3}]
 }
 
-# VSS TRUNK (metal 3) up the west edge, from R4 to the capacitors' bottom plates
-rect m3 $trunk_x0 [expr {$r4_y - 0.5}] $trunk_x1 [expr {$cap_bottom + 4.0}]
+# VSS TRUNK (metal 3) up the west edge, from R6 to the capacitors' bottom plates
+rect m3 $trunk_x0 [expr {$r6_y - 1.67}] $trunk_x1 [expr {$cap_bottom + 4.0}]
 foreach y [list [lindex $ptap 0] [lindex $ptap 2] $diode_tap] {
     run m1 $trunk [expr {$rows_left + 0.2}] $y 0.3
     stack $trunk $y 3
@@ -332,6 +358,18 @@ set vdd_y [expr {$r3_y + ($r3_near + $r3_far) / 2}]
 run m1 [expr {$riser(VDD) - 0.4}] $r3_x $vdd_y 0.4
 stack $riser(VDD) $vdd_y 3
 riser VDD $vdd_y [expr {$p1_y + $p1_track(VDD)}] [list [expr {$p1_y + $p1_track(VDD)}]]
+
+# R6, VCAS_REP TO VSS, right under R4 and the same way round
+# Its three units are 1.17 um apart; their west ends go to the trunk as R4's does, their east
+# ends meet on one metal 1 bar.
+getcell $r6_cell 90 child 0 0 parent [um $r4_x] [um $r6_y]
+lassign [terminal $r6_length 0.69] half near far
+foreach dy {-1.17 0 1.17} {
+    run m1 $trunk [expr {$r4_x - $near}] [expr {$r6_y + $dy}] $half
+    stack $trunk [expr {$r6_y + $dy}] 3
+}
+rect m1 [expr {$r4_x + $near}] [expr {$r6_y - 1.17 - $half}] [expr {$r4_x + $far}] [expr {$r6_y + 1.17 + $half}]
+set r6_east [expr {$r4_x + $near}]
 
 # DIODES
 # The VG reference M19 and the VBN reference M20 stand right under their own bypasses.
@@ -373,6 +411,84 @@ foreach {x0 x1} {-21.0 -3.5 2.0 19.5} {
     rect m4 [expr {$c3_x + $x0}] [expr {$c3_y + 20.0}] [expr {$c3_x + $x1}] [expr {$c3_y + 23.0}]
 }
 
+# SWITCHES, EAST OF THE RISER CHANNEL
+# M21 and M23 share one thick-oxide n-well at VDD and M22 and M24 one p+ ring below it. VDD and
+# VCAS come across on metal 2 from their risers; the pull-downs' VSS track continues the long-L
+# row's. VCAS runs over M21 alone, so that no switching stripe couples into it.
+array set hvn_track {VSS -3.0 VCAS_B -1.0 VCAS_REP 1.0}
+array set hvp_track {VDD -3.5 VCAS -1.5 REP_TOP 0.5 VCAS_B 2.5}
+set strip_left [expr {$edge + 4.0}]
+set hvn_y [expr {$n1_y + $n1_track(VSS) - $hvn_track(VSS)}]
+set hvp_y [expr {$hvn_y + 19.5}]
+array set gate_offset {M22 6.15 M24 7.15 M23 6.9 M21 7.9}
+set hvp_right [row {M21 M23} [expr {$strip_left + 1.4}] $hvp_y 1.4]
+set hvn_right [row {M22 M24} [expr {$strip_left + 2.0}] $hvn_y 2.0]
+foreach {name nets row_y tracks} [list M21 {VCAS VCAS_B} $hvp_y hvp_track M23 {VDD REP_TOP} $hvp_y hvp_track \
+        M22 {VSS VCAS_B} $hvn_y hvn_track M24 {VSS VCAS_REP} $hvn_y hvn_track] {
+    set gate($name) [expr {$row_y + $gate_offset($name)}]
+    wire $name $nets $tracks $gate($name)
+}
+foreach {net offset} {VCAS_B 3.0 REP_TOP 4.2 VCAS_REP 5.4} {
+    set riser($net) [expr {$hvp_right + $offset}]
+}
+set strip_edge [expr {$riser(VCAS_REP) + 1.5}]
+
+# Taps, n+ round the PMOS and p+ round the NMOS, each tied to its supply track at both sides
+set hvp_ring [list $strip_left [expr {$hvp_y - 6.8}] [expr {$hvp_right + 1.4}] [expr {$hvp_y + 9.2}]]
+set hvn_ring [list [expr {$strip_left + 0.6}] [expr {$hvn_y - 6.8}] [expr {$hvn_right + 1.4}] [expr {$hvn_y + 8.6}]]
+ring mvnsd mvnsc {*}$hvp_ring
+ring mvpsd mvpsc {*}$hvn_ring
+lassign $hvp_ring x0 y0 x1 y1
+rect nwell [expr {$x0 - 0.7}] [expr {$y0 - 0.7}] [expr {$x1 + 0.7}] [expr {$y1 + 0.7}]
+foreach {ring_box y} [list $hvp_ring [expr {$hvp_y + $hvp_track(VDD)}] $hvn_ring [expr {$hvn_y + $hvn_track(VSS)}]] {
+    foreach x [list [lindex $ring_box 0] [lindex $ring_box 2]] {
+        rect m1 [expr {$x - 0.3}] [expr {$y - 0.5}] [expr {$x + 0.3}] [expr {$y + 0.5}]
+        via via1 [expr {$x - 0.3}] [expr {$y - 0.5}] [expr {$x + 0.3}] [expr {$y + 0.5}]
+    }
+}
+
+# Tracks (metal 2)
+run m2 [expr {$riser(VDD) - 0.3}] [expr {[lindex $hvp_ring 2] + 0.4}] [expr {$hvp_y + $hvp_track(VDD)}] 0.5
+run m2 [expr {$riser(VCAS) - 0.3}] [expr {[lindex $at(M21) 0] + [half_width M21] + 0.4}] [expr {$hvp_y + $hvp_track(VCAS)}] 0.3
+run m2 [track_start M23] [expr {$riser(REP_TOP) + 0.3}] [expr {$hvp_y + $hvp_track(REP_TOP)}] 0.3
+run m2 [track_start M21] [expr {$riser(VCAS_B) + 0.3}] [expr {$hvp_y + $hvp_track(VCAS_B)}] 0.3
+run m2 $tap_right [expr {[lindex $hvn_ring 2] + 0.4}] [expr {$hvn_y + $hvn_track(VSS)}] 0.5
+run m2 [track_start M22] [expr {$riser(VCAS_B) + 0.3}] [expr {$hvn_y + $hvn_track(VCAS_B)}] 0.3
+run m2 [track_start M24] [expr {$riser(VCAS_REP) + 0.3}] [expr {$hvn_y + $hvn_track(VCAS_REP)}] 0.3
+foreach net {VDD VCAS} {
+    set y [expr {$hvp_y + $hvp_track($net)}]
+    riser $net $y $y [list $y]
+}
+
+# Gate lines (metal 2) out to the east edge
+foreach name {M21 M23 M22 M24} {
+    run m2 [expr {[lindex $at($name) 0] - 0.4}] $strip_edge $gate($name) 0.3
+}
+
+# R5, REP_TOP TO VCAS_REP, at the foot of the strip
+# Its three units stand 1.89 um apart. Their lower ends sit level with R6's bar, so one metal 1
+# run joins R6, R5 and the VCAS_REP riser.
+lassign [terminal $r5_length 1.41] half near far
+set r5_x [expr {$riser(VCAS_B) - 4.0}]
+set r5_y [expr {$r6_y + ($near + $far) / 2}]
+set r5_top [expr {$r5_y + ($near + $far) / 2}]
+set span [expr {1.89 + $half}]
+place $r5_cell $r5_x $r5_y
+rect m1 [expr {$r5_x - $span}] [expr {$r5_y - $far}] [expr {$r5_x + $span}] [expr {$r5_y - $near}]
+rect m1 [expr {$r5_x - $span}] [expr {$r5_y + $near}] [expr {$r5_x + $span}] [expr {$r5_y + $far}]
+run m1 $r6_east $riser(VCAS_REP) $r6_y 0.3
+run m1 $r5_x $riser(REP_TOP) $r5_top 0.3
+stack $riser(VCAS_REP) $r6_y 3
+stack $riser(REP_TOP) $r5_top 3
+
+# Strip risers (metal 3)
+set joins [list [expr {$hvn_y + $hvn_track(VCAS_B)}] [expr {$hvp_y + $hvp_track(VCAS_B)}]]
+riser VCAS_B {*}$joins $joins
+set top [expr {$hvp_y + $hvp_track(REP_TOP)}]
+riser REP_TOP $r5_top $top [list $top]
+set top [expr {$hvn_y + $hvn_track(VCAS_REP)}]
+riser VCAS_REP $r6_y $top [list $top]
+
 # PORT LABELS
 tag IREF m2 0.0 [expr {$n2_gate - 0.3}] 0.4 [expr {$n2_gate + 0.3}]
 foreach {net x half} [list VG $c1_x 2.0 VBN $c2_x 2.0 VCAS $riser(VCAS) 1.0] {
@@ -381,6 +497,12 @@ foreach {net x half} [list VG $c1_x 2.0 VBN $c2_x 2.0 VCAS $riser(VCAS) 1.0] {
 foreach {net y} [list ICMP [expr {$n2_y + $n2_track(ICMP)}] IBUF [expr {$n2_y + $n2_track(IBUF)}] \
         ICOMP [expr {$p2_y + $p2_track(ICOMP)}] ILAD [expr {$p2_y + $p2_track(ILAD)}]] {
     tag $net m2 [expr {$edge - 0.6}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+}
+foreach {net name} {B_ON_N M21 REP_ON_N M23 B_OFF M22 REP_OFF M24} {
+    tag $net m2 [expr {$strip_edge - 0.6}] [expr {$gate($name) - 0.3}] $strip_edge [expr {$gate($name) + 0.3}]
+}
+foreach {net y} [list VCAS_B [expr {$hvp_y + $hvp_track(VCAS_B)}] VCAS_REP [expr {$hvn_y + $hvn_track(VCAS_REP)}]] {
+    tag $net m3 [expr {$riser($net) - 0.3}] [expr {$y - 1.3}] [expr {$riser($net) + 0.3}] [expr {$y - 0.3}]
 }
 tag VDD m3 [expr {$riser(VDD) - 0.3}] [expr {$vdd_y + 2.0}] [expr {$riser(VDD) + 0.3}] [expr {$vdd_y + 3.0}]
 tag VSS m3 $trunk_x0 0.0 $trunk_x1 1.0

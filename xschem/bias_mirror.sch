@@ -4,45 +4,157 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=IREF}
-C {devices/opin.sym} -200 -360 0 0 {name=p2 lab=VG}
-C {devices/opin.sym} -200 -320 0 0 {name=p3 lab=VBN}
-C {devices/opin.sym} -200 -280 0 0 {name=p4 lab=VCAS}
-C {devices/iopin.sym} -200 -240 0 0 {name=p5 lab=ICMP}
-C {devices/iopin.sym} -200 -200 0 0 {name=p6 lab=IBUF}
-C {devices/iopin.sym} -200 -160 0 0 {name=p7 lab=ICOMP}
-C {devices/iopin.sym} -200 -120 0 0 {name=p8 lab=ILAD}
-C {devices/iopin.sym} -200 -80 0 0 {name=p9 lab=VDD}
-C {devices/iopin.sym} -200 -40 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 0 0 0 {name=R1
+N -160 -440 4300 -440 {lab=VDD}
+N -160 440 4640 440 {lab=VSS}
+N -160 40 20 40 {lab=IREF}
+N 20 40 20 70 {lab=IREF}
+N -100 40 -100 280 {lab=IREF}
+N -100 280 1160 280 {lab=IREF}
+N -60 400 1160 400 {lab=NGATE}
+N 20 130 20 190 {lab=NGATE}
+N 20 160 -60 160 {lab=NGATE}
+N -60 160 -60 400 {lab=NGATE}
+N 20 250 20 310 {lab=#net1}
+N 20 370 20 440 {lab=VSS}
+N -20 220 -40 220 {lab=IREF}
+N -40 220 -40 280 {lab=IREF}
+N -20 340 -40 340 {lab=NGATE}
+N -40 340 -40 400 {lab=NGATE}
+N 420 250 420 310 {lab=#net2}
+N 420 370 420 440 {lab=VSS}
+N 380 220 360 220 {lab=IREF}
+N 360 220 360 280 {lab=IREF}
+N 380 340 360 340 {lab=NGATE}
+N 360 340 360 400 {lab=NGATE}
+N 420 190 420 100 {lab=ICMP}
+N 420 100 480 100 {lab=ICMP}
+N 820 250 820 310 {lab=#net3}
+N 820 370 820 440 {lab=VSS}
+N 780 220 760 220 {lab=IREF}
+N 760 220 760 280 {lab=IREF}
+N 780 340 760 340 {lab=NGATE}
+N 760 340 760 400 {lab=NGATE}
+N 820 190 820 100 {lab=IBUF}
+N 820 100 880 100 {lab=IBUF}
+N 1220 250 1220 310 {lab=#net4}
+N 1220 370 1220 440 {lab=VSS}
+N 1180 220 1160 220 {lab=IREF}
+N 1160 220 1160 280 {lab=IREF}
+N 1180 340 1160 340 {lab=NGATE}
+N 1160 340 1160 400 {lab=NGATE}
+N 1220 70 1220 190 {lab=PCAS}
+N 1220 130 1120 130 {lab=PCAS}
+N 1120 130 1120 -280 {lab=PCAS}
+N 1220 -190 1220 10 {lab=PGATE}
+N 1220 -120 1140 -120 {lab=PGATE}
+N 1140 -120 1140 -400 {lab=PGATE}
+N 1220 -310 1220 -250 {lab=#net5}
+N 1220 -370 1220 -440 {lab=VDD}
+N 1180 -220 1160 -220 {lab=PCAS}
+N 1160 -220 1160 -280 {lab=PCAS}
+N 1180 -340 1160 -340 {lab=PGATE}
+N 1160 -340 1160 -400 {lab=PGATE}
+N 1120 -280 2920 -280 {lab=PCAS}
+N 1140 -400 2920 -400 {lab=PGATE}
+N 1620 -370 1620 -440 {lab=VDD}
+N 1620 -310 1620 -250 {lab=#net6}
+N 1580 -340 1560 -340 {lab=PGATE}
+N 1560 -340 1560 -400 {lab=PGATE}
+N 1580 -220 1560 -220 {lab=PCAS}
+N 1560 -220 1560 -280 {lab=PCAS}
+N 1620 -190 1620 -100 {lab=ICOMP}
+N 1620 -100 1680 -100 {lab=ICOMP}
+N 2020 -370 2020 -440 {lab=VDD}
+N 2020 -310 2020 -250 {lab=#net7}
+N 1980 -340 1960 -340 {lab=PGATE}
+N 1960 -340 1960 -400 {lab=PGATE}
+N 1980 -220 1960 -220 {lab=PCAS}
+N 1960 -220 1960 -280 {lab=PCAS}
+N 2020 -190 2020 -100 {lab=ILAD}
+N 2020 -100 2080 -100 {lab=ILAD}
+N 2420 -370 2420 -440 {lab=VDD}
+N 2420 -310 2420 -250 {lab=#net8}
+N 2380 -340 2360 -340 {lab=PGATE}
+N 2360 -340 2360 -400 {lab=PGATE}
+N 2380 -220 2360 -220 {lab=PCAS}
+N 2360 -220 2360 -280 {lab=PCAS}
+N 2420 -190 2420 310 {lab=VG}
+N 2380 340 2360 340 {lab=VG}
+N 2360 340 2360 260 {lab=VG}
+N 2360 260 2420 260 {lab=VG}
+N 2420 370 2420 440 {lab=VSS}
+N 2420 200 2240 200 {lab=VG}
+N 2240 200 2240 310 {lab=VG}
+N 2240 370 2240 440 {lab=VSS}
+N 2420 0 2480 0 {lab=VG}
+N 2980 -370 2980 -440 {lab=VDD}
+N 2980 -310 2980 -250 {lab=#net9}
+N 2940 -340 2920 -340 {lab=PGATE}
+N 2920 -340 2920 -400 {lab=PGATE}
+N 2940 -220 2920 -220 {lab=PCAS}
+N 2920 -220 2920 -280 {lab=PCAS}
+N 2980 -190 2980 310 {lab=VBN}
+N 2940 340 2920 340 {lab=VBN}
+N 2920 340 2920 260 {lab=VBN}
+N 2920 260 2980 260 {lab=VBN}
+N 2980 370 2980 440 {lab=VSS}
+N 2980 200 2800 200 {lab=VBN}
+N 2800 200 2800 310 {lab=VBN}
+N 2800 370 2800 440 {lab=VSS}
+N 2980 0 3040 0 {lab=VBN}
+N 3380 -330 3380 -440 {lab=VDD}
+N 3380 -270 3380 270 {lab=VCAS}
+N 3380 330 3380 440 {lab=VSS}
+N 3380 60 3560 60 {lab=VCAS}
+N 3560 60 3560 110 {lab=VCAS}
+N 3560 170 3560 440 {lab=VSS}
+N 3380 0 3440 0 {lab=VCAS}
+N 3380 -160 3900 -160 {lab=VCAS}
+N 3900 -160 3900 -130 {lab=VCAS}
+N 3780 -100 3860 -100 {lab=B_ON_N}
+N 3900 -70 3900 270 {lab=VCAS_B}
+N 3900 330 3900 440 {lab=VSS}
+N 3780 300 3860 300 {lab=B_OFF}
+N 3900 100 3960 100 {lab=VCAS_B}
+N 4300 -370 4300 -440 {lab=VDD}
+N 4180 -340 4260 -340 {lab=REP_ON_N}
+N 4300 -310 4300 -230 {lab=#net10}
+N 4300 -170 4300 270 {lab=VCAS_REP}
+N 4300 330 4300 440 {lab=VSS}
+N 4300 100 4640 100 {lab=VCAS_REP}
+N 4640 100 4640 270 {lab=VCAS_REP}
+N 4640 330 4640 440 {lab=VSS}
+N 4520 300 4600 300 {lab=REP_OFF}
+N 4640 100 4720 100 {lab=VCAS_REP}
+C {devices/ipin.sym} -160 40 0 0 {name=p1 lab=IREF}
+C {devices/opin.sym} 2480 0 0 0 {name=p2 lab=VG}
+C {devices/opin.sym} 3040 0 0 0 {name=p3 lab=VBN}
+C {devices/opin.sym} 3440 0 0 0 {name=p4 lab=VCAS}
+C {devices/opin.sym} 3960 100 0 0 {name=p5 lab=VCAS_B}
+C {devices/opin.sym} 4720 100 0 0 {name=p6 lab=VCAS_REP}
+C {devices/iopin.sym} 480 100 0 0 {name=p7 lab=ICMP}
+C {devices/iopin.sym} 880 100 0 0 {name=p8 lab=IBUF}
+C {devices/iopin.sym} 1680 -100 0 0 {name=p9 lab=ICOMP}
+C {devices/iopin.sym} 2080 -100 0 0 {name=p10 lab=ILAD}
+C {devices/ipin.sym} 3780 -100 0 0 {name=p11 lab=B_ON_N}
+C {devices/ipin.sym} 3780 300 0 0 {name=p12 lab=B_OFF}
+C {devices/ipin.sym} 4180 -340 0 0 {name=p13 lab=REP_ON_N}
+C {devices/ipin.sym} 4520 300 0 0 {name=p14 lab=REP_OFF}
+C {devices/iopin.sym} -160 -440 0 1 {name=p15 lab=VDD}
+C {devices/iopin.sym} -160 440 0 1 {name=p16 lab=VSS}
+C {devices/lab_wire.sym} 100 280 0 0 {name=l1 sig_type=std_logic lab=IREF}
+C {devices/lab_wire.sym} 100 400 0 0 {name=l2 sig_type=std_logic lab=NGATE}
+C {devices/lab_wire.sym} 1300 -400 0 0 {name=l3 sig_type=std_logic lab=PGATE}
+C {devices/lab_wire.sym} 1300 -280 0 0 {name=l4 sig_type=std_logic lab=PCAS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 20 100 0 0 {name=R1
 L=6.59
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=IREF}
-C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=NGATE}
-C {devices/lab_pin.sym} 180 0 0 1 {name=l3 lab=VSS}
-T {sets the cascode gate 0.35 V above NGATE; the fixed-width kit device at the L that gives 3.63 kohm at 0.35 V, tt} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1[1:0]
-W=20
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l4 lab=NSRC0}
-C {devices/lab_pin.sym} 580 0 0 1 {name=l5 lab=NGATE}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l6 lab=VSS}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l7 lab=VSS}
-T {master: long L for 1% copies, two halves placed A B B A with M3's} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M2
+C {devices/lab_pin.sym} 0 100 0 0 {name=l5 lab=VSS}
+T {3.63 kohm at tt: lifts the
+cascode gates 0.35 V above NGATE} 140 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M2
 W=20
 L=1
 nf=2
@@ -56,12 +168,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l8 lab=NGATE}
-C {devices/lab_pin.sym} 980 0 0 1 {name=l9 lab=IREF}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l10 lab=NSRC0}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l11 lab=VSS}
-T {master cascode, drawn as two 10 um fingers} 1040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M3[1:0]
+C {devices/lab_pin.sym} 20 220 0 1 {name=l6 lab=VSS}
+T {master cascode,
+two 10 um fingers} 120 192 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=M1[1:0]
 W=20
 L=8
 nf=1
@@ -75,12 +185,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=l12 lab=NSRC1}
-C {devices/lab_pin.sym} 1380 0 0 1 {name=l13 lab=NGATE}
-C {devices/lab_pin.sym} 1420 30 0 0 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l15 lab=VSS}
-T {ICMP copy, same as M1, its halves inside M1's} 1440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M4
+C {devices/lab_pin.sym} 20 340 0 1 {name=l7 lab=VSS}
+T {master: L = 8 um for 1% copies;
+two halves placed A B B A
+with M3's} 120 312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=M4
 W=20
 L=1
 nf=2
@@ -94,13 +203,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l16 lab=ICMP}
-C {devices/lab_pin.sym} 1780 0 0 1 {name=l17 lab=IREF}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l18 lab=NSRC1}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l19 lab=VSS}
-T {ICMP cascode, as M2} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M5
-W=8
+C {devices/lab_pin.sym} 420 220 0 1 {name=l8 lab=VSS}
+T {ICMP cascode, as M2} 520 192 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 340 0 0 {name=M3[1:0]
+W=20
 L=8
 nf=1
 mult=1
@@ -113,12 +219,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 -30 0 0 {name=l20 lab=NSRC2}
-C {devices/lab_pin.sym} 2180 0 0 1 {name=l21 lab=NGATE}
-C {devices/lab_pin.sym} 2220 30 0 0 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l23 lab=VSS}
-T {IBUF copy, 20 uA} 2240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M6
+C {devices/lab_pin.sym} 420 340 0 1 {name=l9 lab=VSS}
+T {ICMP copy 1:1, as M1,
+its halves inside M1's} 520 312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=M6
 W=4
 L=1
 nf=1
@@ -132,12 +236,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 0 {name=l24 lab=IBUF}
-C {devices/lab_pin.sym} 180 200 0 1 {name=l25 lab=IREF}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l26 lab=NSRC2}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l27 lab=VSS}
-T {IBUF cascode} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M7
+C {devices/lab_pin.sym} 820 220 0 1 {name=l10 lab=VSS}
+T {IBUF cascode} 920 192 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 340 0 0 {name=M5
 W=8
 L=8
 nf=1
@@ -151,12 +252,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 170 0 0 {name=l28 lab=NSRC3}
-C {devices/lab_pin.sym} 580 200 0 1 {name=l29 lab=NGATE}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l31 lab=VSS}
-T {PMOS master sink, 20 uA} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M8
+C {devices/lab_pin.sym} 820 340 0 1 {name=l11 lab=VSS}
+T {IBUF copy 1:5, 20 uA} 920 312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=M8
 W=4
 L=1
 nf=1
@@ -170,40 +268,34 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 170 0 0 {name=l32 lab=PCAS}
-C {devices/lab_pin.sym} 980 200 0 1 {name=l33 lab=IREF}
-C {devices/lab_pin.sym} 1020 230 0 0 {name=l34 lab=NSRC3}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=l35 lab=VSS}
-T {PMOS master sink cascode} 1040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 200 0 0 {name=R2
+C {devices/lab_pin.sym} 1220 220 0 1 {name=l12 lab=VSS}
+T {PMOS master sink cascode} 1320 192 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 340 0 0 {name=M7
+W=8
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 340 0 1 {name=l13 lab=VSS}
+T {PMOS master sink, 20 uA} 1320 312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1220 40 0 0 {name=R2
 L=13.48
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1400 170 0 0 {name=l36 lab=PGATE}
-C {devices/lab_pin.sym} 1400 230 0 0 {name=l37 lab=PCAS}
-C {devices/lab_pin.sym} 1380 200 0 1 {name=l38 lab=VSS}
-T {sets the PMOS cascode gate 0.14 V below PGATE; the fixed-width kit device at the L that gives 6.88 kohm at tt} 1440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M9
-W=40
-L=1
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1820 230 0 0 {name=l39 lab=PSRC0}
-C {devices/lab_pin.sym} 1780 200 0 1 {name=l40 lab=PGATE}
-C {devices/lab_pin.sym} 1820 170 0 0 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 1820 200 0 0 {name=l42 lab=VDD}
-T {PMOS master, 20 uA, drawn as four 10 um fingers like every PMOS copy} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=M10
+C {devices/lab_pin.sym} 1200 40 0 0 {name=l14 lab=VSS}
+T {6.88 kohm at tt: holds the
+PMOS cascode gates 0.14 V
+below PGATE} 1340 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -220 0 0 {name=M10
 W=20
 L=0.5
 nf=2
@@ -217,12 +309,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 230 0 0 {name=l43 lab=PGATE}
-C {devices/lab_pin.sym} 2180 200 0 1 {name=l44 lab=PCAS}
-C {devices/lab_pin.sym} 2220 170 0 0 {name=l45 lab=PSRC0}
-C {devices/lab_pin.sym} 2220 200 0 0 {name=l46 lab=VDD}
-T {PMOS master cascode, drawn as two 10 um fingers} 2240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M11
+C {devices/lab_pin.sym} 1220 -220 0 1 {name=l15 lab=VDD}
+T {PMOS master cascode,
+two 10 um fingers} 1320 -248 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -340 0 0 {name=M9
 W=40
 L=1
 nf=4
@@ -236,12 +326,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 430 0 0 {name=l47 lab=PSRC1}
-C {devices/lab_pin.sym} 180 400 0 1 {name=l48 lab=PGATE}
-C {devices/lab_pin.sym} 220 370 0 0 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 220 400 0 0 {name=l50 lab=VDD}
-T {ICOMP copy} 240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M12
+C {devices/lab_pin.sym} 1220 -340 0 1 {name=l16 lab=VDD}
+T {PMOS master, 20 uA; four 10 um
+fingers like every PMOS copy} 1320 -368 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -220 0 0 {name=M12
 W=20
 L=0.5
 nf=2
@@ -255,12 +343,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 430 0 0 {name=l51 lab=ICOMP}
-C {devices/lab_pin.sym} 580 400 0 1 {name=l52 lab=PCAS}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l53 lab=PSRC1}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l54 lab=VDD}
-T {ICOMP cascode} 640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=M13
+C {devices/lab_pin.sym} 1620 -220 0 1 {name=l17 lab=VDD}
+T {ICOMP cascode} 1720 -248 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -340 0 0 {name=M11
 W=40
 L=1
 nf=4
@@ -274,12 +359,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 430 0 0 {name=l55 lab=PSRC2}
-C {devices/lab_pin.sym} 980 400 0 1 {name=l56 lab=PGATE}
-C {devices/lab_pin.sym} 1020 370 0 0 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 1020 400 0 0 {name=l58 lab=VDD}
-T {ILAD copy} 1040 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 400 0 0 {name=M14
+C {devices/lab_pin.sym} 1620 -340 0 1 {name=l18 lab=VDD}
+T {ICOMP copy, 20 uA} 1720 -368 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -220 0 0 {name=M14
 W=20
 L=0.5
 nf=2
@@ -293,15 +375,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 430 0 0 {name=l59 lab=ILAD}
-C {devices/lab_pin.sym} 1380 400 0 1 {name=l60 lab=PCAS}
-C {devices/lab_pin.sym} 1420 370 0 0 {name=l61 lab=PSRC2}
-C {devices/lab_pin.sym} 1420 400 0 0 {name=l62 lab=VDD}
-T {ILAD cascode} 1440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=M15
-W=230
+C {devices/lab_pin.sym} 2020 -220 0 1 {name=l19 lab=VDD}
+T {ILAD cascode} 2120 -248 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -340 0 0 {name=M13
+W=40
 L=1
-nf=23
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -312,12 +391,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 430 0 0 {name=l63 lab=PSRC3}
-C {devices/lab_pin.sym} 1780 400 0 1 {name=l64 lab=PGATE}
-C {devices/lab_pin.sym} 1820 370 0 0 {name=l65 lab=VDD}
-C {devices/lab_pin.sym} 1820 400 0 0 {name=l66 lab=VDD}
-T {VG feed, 115 uA, 23 fingers} 1840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=M16
+C {devices/lab_pin.sym} 2020 -340 0 1 {name=l20 lab=VDD}
+T {ILAD copy, 20 uA} 2120 -368 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -220 0 0 {name=M16
 W=115
 L=0.5
 nf=10
@@ -331,15 +407,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2220 430 0 0 {name=l67 lab=VG}
-C {devices/lab_pin.sym} 2180 400 0 1 {name=l68 lab=PCAS}
-C {devices/lab_pin.sym} 2220 370 0 0 {name=l69 lab=PSRC3}
-C {devices/lab_pin.sym} 2220 400 0 0 {name=l70 lab=VDD}
-T {VG feed cascode, ten 11.5 um fingers} 2240 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M17
-W=300
+C {devices/lab_pin.sym} 2420 -220 0 1 {name=l21 lab=VDD}
+T {VG feed cascode,
+ten 11.5 um fingers} 2520 -248 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -340 0 0 {name=M15
+W=230
 L=1
-nf=30
+nf=23
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -350,31 +424,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 630 0 0 {name=l71 lab=PSRC4}
-C {devices/lab_pin.sym} 180 600 0 1 {name=l72 lab=PGATE}
-C {devices/lab_pin.sym} 220 570 0 0 {name=l73 lab=VDD}
-C {devices/lab_pin.sym} 220 600 0 0 {name=l74 lab=VDD}
-T {VBN feed, 150 uA, 30 fingers: the preamp then holds 6 dB into the drawn CS gate at ss} 240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M18
-W=150
-L=0.5
-nf=15
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 630 0 0 {name=l75 lab=VBN}
-C {devices/lab_pin.sym} 580 600 0 1 {name=l76 lab=PCAS}
-C {devices/lab_pin.sym} 620 570 0 0 {name=l77 lab=PSRC4}
-C {devices/lab_pin.sym} 620 600 0 0 {name=l78 lab=VDD}
-T {VBN feed cascode, 15 fingers} 640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M19
+C {devices/lab_pin.sym} 2420 -340 0 1 {name=l22 lab=VDD}
+T {VG feed, 115 uA,
+23 fingers} 2520 -368 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 340 0 0 {name=M19
 W=10
 L=0.15
 nf=2
@@ -388,16 +441,48 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 570 0 0 {name=l79 lab=VG}
-C {devices/lab_pin.sym} 980 600 0 1 {name=l80 lab=VG}
-C {devices/lab_pin.sym} 1020 630 0 0 {name=l81 lab=VSS}
-C {devices/lab_pin.sym} 1020 600 0 0 {name=l82 lab=VSS}
-T {VG reference: two 5 um fingers like M1, so it tracks over corners} 1040 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 570 0 0 {name=l83 lab=VG}
-C {devices/lab_pin.sym} 1400 630 0 0 {name=l84 lab=VSS}
-T {VG decoupling} 1440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M20
+C {devices/lab_pin.sym} 2420 340 0 1 {name=l23 lab=VSS}
+T {VG reference: 5 um fingers like
+the CS unit's, so it tracks
+over corners} 2520 312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 340 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {VG decoupling} 2080 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 -220 0 0 {name=M18
+W=150
+L=0.5
+nf=15
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 -220 0 1 {name=l24 lab=VDD}
+T {VBN feed cascode,
+15 fingers} 3080 -248 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 -340 0 0 {name=M17
+W=300
+L=1
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2980 -340 0 1 {name=l25 lab=VDD}
+T {VBN feed, 150 uA in 30 fingers,
+so the preamp keeps 6 dB into
+the drawn CS gate at ss} 3080 -368 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 340 0 0 {name=M20
 W=3.6
 L=0.15
 nf=1
@@ -411,33 +496,127 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 570 0 0 {name=l85 lab=VBN}
-C {devices/lab_pin.sym} 1780 600 0 1 {name=l86 lab=VBN}
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 1820 600 0 0 {name=l88 lab=VSS}
-T {VBN reference: 1/72 of the preamp NMOS} 1840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 600 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2200 570 0 0 {name=l89 lab=VBN}
-C {devices/lab_pin.sym} 2200 630 0 0 {name=l90 lab=VSS}
-T {VBN decoupling} 2240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 800 0 0 {name=R3
+C {devices/lab_pin.sym} 2980 340 0 1 {name=l26 lab=VSS}
+T {VBN reference, 1/72
+of the preamp NMOS} 3080 312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 340 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {VBN decoupling} 2620 385 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 3380 -300 0 0 {name=R3
 L=1.85
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 770 0 0 {name=l91 lab=VDD}
-C {devices/lab_pin.sym} 200 830 0 0 {name=l92 lab=VCAS}
-C {devices/lab_pin.sym} 180 800 0 1 {name=l93 lab=VSS}
-T {VCAS at 0.98 VDD, since the cascode VGS of 1.1 V leaves the CS only 0.5 V at ss; R3 and R4 are the fixed-width kit devices at the L that keeps that ratio and 39.4 kohm at tt} 240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 600 800 0 0 {name=R4
+C {devices/lab_pin.sym} 3360 -300 0 0 {name=l27 lab=VSS}
+T {VCAS at 0.98 VDD: the cascode VGS of
+1.1 V leaves the CS only 0.5 V at ss.
+R3 and R4 keep that ratio at 39.4 kohm,
+45 uA, at tt} 3500 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 3380 300 0 0 {name=R4
 L=82.45
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 600 770 0 0 {name=l94 lab=VCAS}
-C {devices/lab_pin.sym} 600 830 0 0 {name=l95 lab=VSS}
-C {devices/lab_pin.sym} 580 800 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 770 0 0 {name=l97 lab=VCAS}
-C {devices/lab_pin.sym} 1000 830 0 0 {name=l98 lab=VSS}
-T {VCAS decoupling, four 20 um units for the area of one 40 um plate, which is over the kit's 30 um limit} 1040 840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3360 300 0 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3560 140 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
+T {VCAS decoupling: four 20 um
+units, since one 40 um plate
+is over the kit's 30 um limit} 3580 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3880 -100 0 0 {name=M21
+W=40
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3900 -100 0 1 {name=l29 lab=VDD}
+T {half B's cascode gates on VCAS:
+0.37 kohm at tt, about half the
+VCAS divider's output resistance,
+so B's gates follow VCAS as it
+recovers. Wider only deepens
+the dip on half A.} 4000 -128 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3880 300 0 0 {name=M22
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3900 300 0 1 {name=l30 lab=VSS}
+T {holds half B's gates at VSS in
+the low step; 7 ns time constant
+with their load. B_ON_N and B_OFF
+come break-before-make.} 4000 272 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4280 -340 0 0 {name=M23
+W=200
+L=0.5
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4300 -340 0 1 {name=l31 lab=VDD}
+T {at the divider's top, so the replica
+divider draws nothing while the
+replica is off. Its 70 ohm at tt is
+taken out of R5; its spread over
+corners leaves VCAS_REP within
+2.5 mV of VCAS.} 4400 -368 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 4300 -200 0 0 {name=R5[2:0]
+L=0.9
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4280 -200 0 0 {name=l32 lab=VSS}
+T {R3's device, shortened by
+three times M23's 70 ohm} 4420 -225 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 4300 300 0 0 {name=R6[2:0]
+L=82.45
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4280 300 0 0 {name=l33 lab=VSS}
+T {copies of R4. Three copies
+each way give a third of the
+VCAS divider's output resistance,
+so the 38 replica cascode gates
+settle to 5 mV in 45 ns at ss.} 4320 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4620 300 0 0 {name=M24
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4640 300 0 1 {name=l34 lab=VSS}
+T {holds the replica's gates
+at VSS while it is off;
+REP_ON_N and REP_OFF come
+break-before-make} 4740 272 0 0 0.2 0.2 {}
