@@ -15,7 +15,7 @@ rin in 0 50
 iref 0 vg 115u
 xref vg vg 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.58 ps=18.87
 
-xpa in vg vcas vcas vcas pw out rep vdd 0 0 pa_core
+xpa in vg vcas vcas vcas pw out rep vdd 0 0 0 pa_core
 
 .control
 op

@@ -85,14 +85,20 @@ along its whole length, through six bars and the three stubs of the MIM
 array.
 
 Each unit gathers its fingers on two metal 2 tracks and lifts drain and
-source on metal 3 to five metal 4 straps that run along its row: VSS,
-VSS_REP, SOURCE_A, SOURCE_B and REP_SOURCE. Every strap runs out to a metal 3
-collector on both sides of the array, so a strap carries at most half its
-row. The collectors come down to metal 4 buses below the array. They mirror
-about the array's centre, except that VSS and VSS_REP swap places on the
-right, so that the main's sources and the replica's run equally far to their
-collectors (see Metal resistance). GATE and VG
-run down every column on metal 3.
+source on metal 3 to six metal 4 straps that run along its row: the sources
+of half A (VSS), of half B (VSS_B) and of the replica (VSS_REP) below, and
+the drains (SOURCE_A, REP_SOURCE, SOURCE_B) above. The source lift runs down
+and the drain lift up, so at its own strap each lift widens over both lanes.
+A half's strap is 0.675 um wide and a replica strap 1.35 um, since a replica
+row carries twice a half's current. Every unit meets its strap through one
+row of eight via 3 cuts, so a replica unit has the same cuts as a main unit.
+
+Every strap runs out to a metal 3 collector on both sides of the array, and
+the collectors come down to metal 4 buses below the array. A replica
+collector and bus are twice as wide as a half's, and its strap ends and
+collector-to-bus vias have twice a half's cuts. The collectors' order on
+each side was chosen so that the source paths of A, B and the replica match
+(see Metal resistance). GATE and VG run down every column on metal 3.
 
 The 68 thick-oxide cascode units (15 for A, 15 for B, 38 for the replica) are
 a second array in the substrate p-well, in 14 columns of five. A column holds
@@ -106,9 +112,11 @@ mirror each other.
 
 Each cascode gate net (CAS_GATE, CAS_GATE_B, REP_CAS_GATE) has its own port
 through its own 1p41 resistor and its own MIM bypass (4, 4 and 2 units of
-27 um). The main and replica sources are separate ports (VSS and VSS_REP).
-The top cell ties the three gate ports to VCAS and VSS_REP to VSS, as before
-the split.
+27 um). Half A's, half B's and the replica's sources are separate ports (VSS,
+VSS_B and VSS_REP), which the top cell joins at one star point, so that half
+A's bias does not move when half B turns off in the low step. VSS also
+carries the dummies, the substrate taps, the cascode bodies and the MIM
+bottom plates, none of which carries DC.
 
 Current density
 ---------------
@@ -140,64 +148,64 @@ the stage's currents. The replica carries 16 mA of DC and no RF.
      - 0.73, 1.59
    * - CS finger via
      - via
-     - 4 cuts
+     - 5 cuts
      - 0.51
      -
-     - 1.16
+     - 1.45
    * - CS drain track (two fingers' share)
      - metal 2
-     - 1.5
+     - 2.0
      - 1.02
      - 1.22
-     - 4.2, 9.2
+     - 5.6, 12.2
    * - CS drain lift
      - via2
-     - 9 cuts
+     - 12 cuts
      - 2.56
      -
-     - 4.32
+     - 5.76
    * - CS drain and source to their straps
      - via3
-     - 6 cuts
+     - 8 cuts
      - 2.56
      -
-     - 2.88
-   * - VSS row strap, one side
+     - 3.84
+   * - Half's row strap (VSS, VSS_B, SOURCE_A, SOURCE_B), one side
      - metal 4
-     - 1.2
-     - 5.12
-     - 6.09
-     - 8.2, 17.9
-   * - SOURCE_A or SOURCE_B row strap, one side
-     - metal 4
-     - 1.2
-     - 2.56
-     - 3.05
-     - 8.2, 17.9
-   * - VSS collector, one side
+     - 0.675
+     - 3.22
+     - 3.83
+     - 4.59, 10.1
+   * - Half's strap to its collector
+     - via3
+     - 8 cuts
+     - 3.22
+     -
+     - 3.84
+   * - Half's collector, one side
      - metal 3
+     - 3.4
+     - 15.6
+     - 18.6
+     - 23.1, 50.7
+   * - Half's collector to its bus
+     - via3
+     - 104 or 112 cuts
+     - 15.6
+     -
+     - 49.9
+   * - VSS or VSS_B bus
+     - metal 4
      - 5.4
      - 25.6
      - 30.5
      - 36.7, 80.5
-   * - SOURCE_A or SOURCE_B collector, one side
-     - metal 3
-     - 2.7
-     - 12.8
-     - 15.2
-     - 18.4, 40.2
    * - SOURCE_A or SOURCE_B bus
      - metal 4
      - 6
      - 25.6
      - 30.5
      - 40.8, 89.4
-   * - VSS bus
-     - metal 4
-     - 10.5
-     - 51.3
-     - 60.9
-     - 71.4, 156
    * - OUT bus
      - metal 4
      - 12
@@ -228,24 +236,35 @@ the stage's currents. The replica carries 16 mA of DC and no RF.
      - 0.34
      - 0.41
      - 0.73, 1.59
-   * - REP_SOURCE row strap, one side
+   * - Replica row strap (VSS_REP, REP_SOURCE), one side
      - metal 4
-     - 0.9
-     - 1.6
-     - 1.6
-     - 6.1, 13.4
-   * - REP_SOURCE bus
+     - 1.35
+     - 2.02
+     - 2.02
+     - 9.18, 20.1
+   * - Replica collector, one side
+     - metal 3
+     - 6.8
+     - 9.8
+     - 9.8
+     - 46.2, 101
+   * - VSS_REP or REP_SOURCE bus
      - metal 4
-     - 12
+     - 10.8 or 12
      - 16
      - 16
-     - 81.6, 179
+     - 73.4, 161
 
-The cut counts were read from the built GDS with KLayout. The via3 cuts of a
-main unit set the limit: at the compression sweep's top (0 dBm available,
-65.2 mA average at ff) they would carry 113% of it, which is why the
-datasheet's maximum is lower than the sweep's top. The sweeps reach 0 dBm
-only for a few nanoseconds of simulation.
+A row strap carries more than half its row on the side nearer its port,
+because the straps also run in parallel with the bus between the two
+collectors. The strap and collector currents are the largest of the resistor
+network in scripts/source_paths.py with 2.56 mA in every main unit, and the
+RMS figures scale them by the unit's RMS to average ratio. The cut counts
+were read from the built GDS with KLayout. The via3 cuts where a half's strap
+meets its collector set the limit, at 84% of it. At the compression sweep's
+top (0 dBm available, 65.2 mA average at ff) they would carry 107% of it,
+which is why the datasheet's maximum is lower than the sweep's top. The
+sweeps reach 0 dBm only for a few nanoseconds of simulation.
 
 Preamplifier
 ------------
@@ -340,47 +359,64 @@ metal 5. Magic's resistance extraction crashed on pa_core (signal 11, also
 through signoff with parasitics = "rc"), so no figure here is extracted.
 
 Only a difference between the main's and the replica's paths moves the
-trimmed current, because the trim absorbs whatever both share. The source
-paths of pa_core were solved as a resistor network of its row straps,
-collectors and buses, with 0.8 mA into every unit and the port at each bus's
-left end:
+trimmed current, because the trim absorbs whatever both share. The source and
+drain paths of pa_core are solved as a resistor network of its row straps,
+collectors, buses and via 3 cuts (3.41 ohm a cut) by scripts/source_paths.py,
+which reads the geometry from layout/pa_core.tcl. Every unit carries 0.8 mA,
+each source bus has its port at its left end, and each drain bus feeds its
+cascode source lanes in proportion to their units. In the low step half B
+carries nothing:
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 40 15 15 15 15
 
    * - Path, mean over the units
-     - Main (mV)
+     - A (mV)
+     - B (mV)
      - Replica (mV)
-     - Difference (mV)
-   * - Sources to their port, collectors mirrored
-     - 8.35
-     - 7.49
-     - 0.86
-   * - Sources to their port, VSS and VSS_REP swapped on the right (as built)
-     - 7.94
-     - 7.85
-     - 0.09
-   * - CS drains to the cascode sources (SOURCE_A, SOURCE_B, REP_SOURCE)
-     - 8.60 and 9.35
-     - 11.2
-     - about 2.2
+     - A less replica (mV)
+   * - Sources to their port, high step
+     - 7.849
+     - 7.831
+     - 7.840
+     - 0.009
+   * - Sources to their port, low step
+     - 7.849
+     - 0
+     - 7.840
+     - 0.009
+   * - CS drains to the cascode source lanes, high step
+     - 8.25
+     - 10.19
+     - 9.72
+     - -1.47
+   * - CS drains to the cascode source lanes, low step
+     - 8.25
+     - 0
+     - 9.72
+     - -1.47
 
-With the collectors mirrored, the replica's row straps reached their
-collectors 12 um sooner than the main's, which made the replica read 1.15%
-high at tt in a trim run, so the main ended that much low. The swap on the
-right side holds the source paths within 0.09 mV at 16 mA. The top cell
-carries that remainder as a resistor of 0.0057 ohm from pa_core's VSS port to
-VSS (rm_vss). A lumped copy of the whole 0.47 ohm path was tried first and
-took the bare core's mu at ss from 1.013 to 0.989, because in the top cell it
-also sat under the cascode gate and p-well bypasses, which the layout does not
-do, so only the difference is carried.
+The three source paths share no metal, so half A's drop is the same in both
+steps, and A, B and the replica lie within 0.02 mV of each other, under
+0.02% of the current with a gm/ID of 7. The collectors' order on each side
+was chosen for this by solving the network for every order of the six nets. With the collectors
+mirrored about the array, as first drawn for two source nets, the replica's
+straps reached their collectors 12 um sooner than the main's and the replica
+read 1.15% high at tt in a trim run. The top cell joins VSS, VSS_B and
+VSS_REP at one point, so any metal that it puts in series with them is
+outside this network. A lumped copy of a whole 0.47 ohm path in the top cell
+took the bare core's mu at ss from 1.013 to 0.989, because there it also sat
+under the cascode gate and p-well bypasses, so at most the difference between
+paths is carried there.
 
 The drain paths are inside pa_core, where a top-cell resistor can't reach
-them. The replica's drains sit about 2.2 mV lower against their cascode
-sources than the main's, and with the unit's gds/ID of 0.78 /V at 0.8 mA and
-0.45 V (tt, one kit device in ngspice) that reads the replica about 0.17% low.
-It is under the 0.3% that a path may move the trim, and is not carried.
+them. In the low step the replica's drains sit 1.47 mV lower against their
+cascode sources than half A's, and with the unit's gds/ID of 0.78 /V at
+0.8 mA and 0.45 V (tt, one kit device in ngspice) that reads the replica
+about 0.11% low. In the high step they sit 0.50 mV lower than the mean of
+A's and B's, about 0.04% low. Both are under the 0.3% that a path may move the trim,
+and are not carried.
 
 The comparator's sense paths are Kelvin lines inside the block, so they can't
 be carried in the top cell either. Counted from its script (via 1 at 4.5 ohm a

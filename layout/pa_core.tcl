@@ -6,7 +6,7 @@ set merged_file build/layout/pa_core_merged.spice
 set ext_dir build/layout/ext
 
 source layout/draw.tcl
-set port_order {IN VG VCAS VCAS_B VCAS_REP PW OUT REP VDD VSS VSS_REP}
+set port_order {IN VG VCAS VCAS_B VCAS_REP PW OUT REP VDD VSS VSS_B VSS_REP}
 
 # HELPERS
 # Metal 3 rectangle joined by via 2 to the metal 2 below it, and by via 3 to a metal 4 span.
@@ -52,9 +52,29 @@ set c3_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26 l 2
 # Metal 2 tracks gather the fingers, metal 3 lifts take them to the row straps on metal 4, and the
 # two gate lanes run through every column on metal 3.
 set cs_pitch 5.8
-array set cs_track {source {-2.45 -0.75} drain {-0.45 1.05}}
-array set cs_strap {VSS {-3.45 -2.25} VSS_REP {-1.95 -0.75} SOURCE_A {-0.45 0.75} SOURCE_B {1.05 2.25} REP_SOURCE {2.55 3.45}}
+array set cs_track {source {-2.45 -0.45} drain {0.45 2.45}}
 array set cs_lane {source {-2.75 -1.15} drain {-0.85 0.75} GATE {1.05 1.65} VG {1.95 2.55}}
+
+# Six row straps, sources below and drains above. A replica strap is twice as wide as a half's,
+# since its row carries twice the current. Every unit and every strap end meets its strap through
+# one row of via 3 cuts (cs_band high), so that a replica unit has a main unit's cuts and a replica
+# strap end twice a half's.
+array set cs_strap {
+    VSS        {-3.45 -2.775}
+    VSS_REP    {-2.475 -1.125}
+    VSS_B      {-0.825 -0.15}
+    SOURCE_A   {0.15 0.825}
+    REP_SOURCE {1.125 2.475}
+    SOURCE_B   {2.775 3.45}
+}
+set cs_band 0.675
+
+proc band {net} {
+    global cs_strap cs_band
+    lassign $cs_strap($net) s0 s1
+    set middle [expr {($s0 + $s1) / 2}]
+    return [list [expr {$middle - $cs_band / 2}] [expr {$middle + $cs_band / 2}]]
+}
 
 proc cs_base {name} {
     global cs_device
@@ -65,15 +85,24 @@ proc cs_base {name} {
     rect pwell -2.9 -3.4 2.9 3.4
 }
 
+# The source lift runs down and the drain lift up, so at its strap each lift can widen over both
+# lanes (eight via 3 cuts, for the largest input's current).
 proc cs_unit {name drain source gate} {
     global cs_track cs_strap cs_lane
     cs_base $name
     fingers cs_track 0.48 2.5 2.7
+    set w0 [lindex $cs_lane(source) 0]
+    set w1 [lindex $cs_lane(drain) 1]
     foreach {side net} [list source $source drain $drain] {
         lassign $cs_lane($side) x0 x1
         set y0 [expr {min([lindex $cs_track($side) 0], [lindex $cs_strap($net) 0])}]
         set y1 [expr {max([lindex $cs_track($side) 1], [lindex $cs_strap($net) 1])}]
-        lift $x0 $x1 $y0 $y1 $cs_track($side) $cs_strap($net)
+        lift $x0 $x1 $y0 $y1 $cs_track($side) ""
+        lassign $cs_strap($net) s0 s1
+        lassign [band $net] b0 b1
+        rect m3 $w0 $s0 $w1 $s1
+        rect m4 $w0 $s0 $w1 $s1
+        via via3 $w0 $b0 $w1 $b1
     }
     rect m1 -2.6 2.66 2.6 3.4
     rect m1 -2.6 -3.4 2.6 -2.66
@@ -98,7 +127,7 @@ proc cs_dummy {name} {
 }
 
 cs_unit cs_main_a SOURCE_A VSS GATE
-cs_unit cs_main_b SOURCE_B VSS GATE
+cs_unit cs_main_b SOURCE_B VSS_B GATE
 cs_unit cs_replica REP_SOURCE VSS_REP VG
 cs_dummy cs_dummy
 
@@ -140,16 +169,18 @@ load pa_core
 
 # BUSES (metal 4), name {x0 x1 y0 y1}
 # Widths follow the largest input's currents (doc/layout.rst). Each replica path is drawn as wide,
-# for its current, as the main path that it copies: REP_SOURCE twice a half's source bus, and
-# VSS_REP as VSS, up to the ports where the top cell ties them.
+# for its current, as the half's path that it copies, so REP_SOURCE and VSS_REP are twice a half's,
+# up to the ports where the top cell ties them. VSS carries half A's sources and every return
+# that carries no DC.
 array set buses {
-    SOURCE_A     {-34.6 198.5 -14.5 -8.5}
-    SOURCE_B     {-34.6 198.5 -21.0 -15.0}
-    REP_SOURCE   {-34.6 198.5 -33.5 -21.5}
-    VSS_REP      {-34.6 75.2 -44.5 -34.0}
-    VSS          {-34.6 249 -55.5 -45.0}
-    GATE         {-20 50.1 -58.5 -56.0}
-    VG           {-20 43.5 -62.0 -59.5}
+    SOURCE_A     {-38.15 198.5 -14.5 -8.5}
+    SOURCE_B     {-38.15 198.5 -21.0 -15.0}
+    REP_SOURCE   {-38.15 198.5 -33.5 -21.5}
+    VSS_B        {-38.15 60.05 -39.4 -34.0}
+    VSS          {-38.15 249 -45.3 -39.9}
+    VSS_REP      {-38.15 56.25 -56.6 -45.8}
+    GATE         {-20 50.1 -59.6 -57.1}
+    VG           {-20 43.5 -63.1 -60.6}
     OUT          {77 194 60.5 72.5}
     REP          {77 194 73.0 75.5}
     CAS_GATE     {66 196 76.0 78.0}
@@ -186,33 +217,51 @@ for {set i 0} {$i < [llength $cs_rows]} {incr i} {
     }
 }
 
-# Row straps run out to the collectors on both sides, so each carries at most half its row.
-# Collectors, name {x0 x1}, mirrored about the array's centre, except that VSS and VSS_REP swap
-# places on the right: the main's sources then run as far to their collectors as the replica's,
-# which holds the two source paths within 0.1 mV at 16 mA (doc/layout.rst).
+# Row straps run out to metal 3 collectors on both sides. Collectors, name {x0 x1}: their order on
+# each side sets how far each source path runs, and this order holds the mean source drops of A,
+# B and the replica within 0.02 mV of each other at 16 mA (scripts/source_paths.py). Collectors
+# are over 3 um wide, so they keep 0.4 um from other metal 3 (met3.3d). The left side starts that
+# far from the end dummies' lifts, and the right side nearer the array, where no lift lies beside it.
 set cs_centre [expr {3.5 * $cs_pitch}]
-array set collector_left {REP_SOURCE {-16.4 -11.0} VSS_REP {-22.3 -16.9} SOURCE_B {-25.5 -22.8} SOURCE_A {-28.7 -26.0} VSS {-34.6 -29.2}}
-array set collector_twin {REP_SOURCE REP_SOURCE VSS_REP VSS SOURCE_B SOURCE_B SOURCE_A SOURCE_A VSS VSS_REP}
+array set collector_left {
+    SOURCE_B   {-12.35 -8.95}
+    VSS_B      {-16.15 -12.75}
+    SOURCE_A   {-19.95 -16.55}
+    VSS_REP    {-27.15 -20.35}
+    REP_SOURCE {-34.35 -27.55}
+    VSS        {-38.15 -34.75}
+}
+array set collector_right {
+    SOURCE_B   {45.65 49.05}
+    VSS_REP    {49.45 56.25}
+    VSS_B      {56.65 60.05}
+    SOURCE_A   {60.45 63.85}
+    REP_SOURCE {64.25 71.05}
+    VSS        {71.45 74.85}
+}
 set collector_top 43.8
+
+# A collector meets its bus over the height of a half's bus only, so that the replica's, twice as
+# wide, has twice a half's cuts.
+array set bus_band {VSS 5.4 VSS_B 5.4 VSS_REP 5.4 SOURCE_A 6.0 SOURCE_B 6.0 REP_SOURCE 6.0}
 foreach net [array names collector_left] {
-    lassign $collector_left($net) x0 x1
-    lassign $collector_left($collector_twin($net)) t0 t1
-    foreach {c0 c1} [list $x0 $x1 [expr {2 * $cs_centre - $t1}] [expr {2 * $cs_centre - $t0}]] {
+    foreach {c0 c1} [concat $collector_left($net) $collector_right($net)] {
         lassign $buses($net) b0 b1 bottom bus_top
         rect m3 $c0 [expr {$bottom + 0.2}] $c1 $collector_top
-        via via3 $c0 $bottom $c1 $bus_top
+        via via3 $c0 [expr {$bus_top - $bus_band($net)}] $c1 $bus_top
         lappend collector_x($net) $c0 $c1
     }
 }
 set strap_x0 [lindex $collector_left(VSS) 0]
-set strap_x1 [expr {2 * $cs_centre - $strap_x0}]
+set strap_x1 [lindex $collector_right(VSS) 1]
 for {set i 0} {$i < [llength $cs_rows]} {incr i} {
     set y [lindex $cs_rows $i]
     set nets [expr {$i == 0 || $i == 6 ? "VSS" : [array names cs_strap]}]
     foreach net $nets {
         lassign $cs_strap($net) s0 s1
+        lassign [band $net] b0 b1
         rect m4 $strap_x0 [expr {$y + $s0}] $strap_x1 [expr {$y + $s1}]
-        foreach {c0 c1} $collector_x($net) { via via3 $c0 [expr {$y + $s0}] $c1 [expr {$y + $s1}] }
+        foreach {c0 c1} $collector_x($net) { via via3 $c0 [expr {$y + $b0}] $c1 [expr {$y + $b1}] }
     }
 }
 
@@ -442,7 +491,7 @@ foreach {port net r2_x} {VCAS CAS_GATE 67.5 VCAS_B CAS_GATE_B 70.5 VCAS_REP REP_
 }
 
 # PORT LABELS
-foreach name {VSS VSS_REP VG OUT REP} {
+foreach name {VSS VSS_B VSS_REP VG OUT REP} {
     lassign $buses($name) x0 x1 y0 y1
     tag $name m4 [expr {$x0 + 1}] $y0 [expr {$x0 + 2}] $y1
 }

@@ -10,7 +10,6 @@ GENERATED = {
     "gen_bb_ladder.py": "bb_ladder.sch",
     "gen_bb_buffer.py": "bb_buffer.sch",
     "gen_trim_comparator.py": "trim_comparator.sch",
-    "gen_pa_core.py": "pa_core.sch",
 }
 
 
