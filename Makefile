@@ -7,7 +7,7 @@ space    := $(subst ,, )
 INSTANCE := $(subst $(space),|,$(CELLS))
 VLNGGEN  ?= $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
-.PHONY: all netlists rtl test signoff trimtone model logic flow plots crossings clean
+.PHONY: all netlists rtl test signoff trimtone model logic flow plots crossings lowstep twotone clean
 
 all: netlists rtl layout
 
@@ -80,6 +80,10 @@ plots:
 
 crossings: netlists layout
 	python3 scripts/crossings.py -j 3
+
+# Recorded runs that CI leaves out; each writes build/records/NAME/results.md.
+lowstep twotone: all
+	python3 scripts/records.py $@ -j 3
 
 clean:
 	rm -rf $(BUILD)

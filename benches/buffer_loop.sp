@@ -19,10 +19,10 @@ vd2 d2 0 {vdd*bit2}
 vd1 d1 0 {vdd*bit1}
 vd0 d0 0 {vdd*bit0}
 
-xbias iref vg vbn vcas icmp ibuf icomp ilad vdd 0 bias_mirror
+xbias iref vg vbn vcas vcas_b vcas_rep icmp ibuf icomp ilad 0 0 0 0 vdd 0 bias_mirror
 xlad d4 d3 d2 d1 d0 ilad bbin vdd 0 bb_ladder
 xbuf bbin inn pw ibuf vdd 0 bb_buffer
-xpa in vg vcas vcas vcas pw out rep vdd 0 0 pa_core
+xpa in vg vcas vcas_b vcas_rep pw out rep vdd 0 0 0 pa_core
 xdpw pw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=2536 perim=203
 * Loads in place of the comparator's sense resistor and bias diode
 rcmp vdd icmp 5k

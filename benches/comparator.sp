@@ -6,7 +6,7 @@ cumbodytrim trim comparator offset, trip point and decision delay
 vsup vdd 0 {vdd}
 iref 0 iref 100u
 
-xbias iref vg vbn vcas icmp ibuf icomp ilad vdd 0 bias_mirror
+xbias iref vg vbn vcas vcas_b vcas_rep icmp ibuf icomp ilad 0 0 0 0 vdd 0 bias_mirror
 ribuf vdd ibuf 20k
 rilad ilad 0 10k
 

@@ -18,11 +18,11 @@ vd2 d2 0 {vdd*bit2}
 vd1 d1 0 {vdd*bit1}
 vd0 d0 0 {vdd*bit0}
 
-xbias iref vg vbn vcas icmp ibuf icomp ilad vdd 0 bias_mirror
+xbias iref vg vbn vcas vcas_b vcas_rep icmp ibuf icomp ilad 0 0 0 0 vdd 0 bias_mirror
 xlad d4 d3 d2 d1 d0 ilad bbin vdd 0 bb_ladder
 xbuf bbin pw_drive pw_drive ibuf vdd 0 bb_buffer
 vpw pw_drive pw dc 0
-xpa in vg vcas vcas vcas pw out rep vdd 0 0 pa_core
+xpa in vg vcas vcas_b vcas_rep pw out rep vdd 0 0 0 pa_core
 
 * P-WELL JUNCTION
 * The deep n-well diode sits in the top cell, so it is repeated here.

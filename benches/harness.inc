@@ -3,7 +3,7 @@
 
 .include $ROOT/benches/board.inc
 
-.param ovr_en=0 ovr_code=0 trim_start=400n
+.param ovr_en=0 ovr_code=0 gain_lo=0 trim_start=400n
 
 * SUPPLY AND REFERENCE
 * The dc values serve operating points; a transient starts from the ramp.
@@ -24,16 +24,38 @@ vtrim trim_s 0 dc 0
 rtrim trim_s trim 1k
 vovr ovr_s 0 dc {vdd*ovr_en}
 rovr ovr_s ovr_en 1k
-vovr4 ovr4_s 0 dc {vdd*(floor(ovr_code/16)-2*floor(ovr_code/32))}
-vovr3 ovr3_s 0 dc {vdd*(floor(ovr_code/8)-2*floor(ovr_code/16))}
-vovr2 ovr2_s 0 dc {vdd*(floor(ovr_code/4)-2*floor(ovr_code/8))}
-vovr1 ovr1_s 0 dc {vdd*(floor(ovr_code/2)-2*floor(ovr_code/4))}
-vovr0 ovr0_s 0 dc {vdd*(ovr_code-2*floor(ovr_code/2))}
+
+* OVR_CODE pins, each a level plus the CODE pin that it copies times the eloop gain (0 unless a
+* bench writes the trimmed code back, as a tester can). The copy is held from the rise of OVR_EN,
+* since CODE reads 16 during an override.
+vovr4 ovr4_s ovr4_l dc {vdd*(floor(ovr_code/16)-2*floor(ovr_code/32))}
+vovr3 ovr3_s ovr3_l dc {vdd*(floor(ovr_code/8)-2*floor(ovr_code/16))}
+vovr2 ovr2_s ovr2_l dc {vdd*(floor(ovr_code/4)-2*floor(ovr_code/8))}
+vovr1 ovr1_s ovr1_l dc {vdd*(floor(ovr_code/2)-2*floor(ovr_code/4))}
+vovr0 ovr0_s ovr0_l dc {vdd*(ovr_code-2*floor(ovr_code/2))}
+sloop4 code4 hold4 0 ovr_s code_hold
+chold4 hold4 0 1p
+eloop4 ovr4_l 0 hold4 0 0
+sloop3 code3 hold3 0 ovr_s code_hold
+chold3 hold3 0 1p
+eloop3 ovr3_l 0 hold3 0 0
+sloop2 code2 hold2 0 ovr_s code_hold
+chold2 hold2 0 1p
+eloop2 ovr2_l 0 hold2 0 0
+sloop1 code1 hold1 0 ovr_s code_hold
+chold1 hold1 0 1p
+eloop1 ovr1_l 0 hold1 0 0
+sloop0 code0 hold0 0 ovr_s code_hold
+chold0 hold0 0 1p
+eloop0 ovr0_l 0 hold0 0 0
+.model code_hold sw vt={-vdd/2} vh=0 ron=1k roff=1e12
 rovr4 ovr4_s ovr4 1k
 rovr3 ovr3_s ovr3 1k
 rovr2 ovr2_s ovr2 1k
 rovr1 ovr1_s ovr1 1k
 rovr0 ovr0_s ovr0 1k
+vgain gain_s 0 dc {vdd*gain_lo}
+rgain gain_s gain_lo 1k
 
 * TESTER LOADS
 cl4 code4 0 2p
@@ -44,7 +66,10 @@ cl0 code0 0 2p
 cld done 0 2p
 
 * BOARD AND CHIP
+* viq reads the output stage's current at the RFOUT pin, which the drain feed's current follows only
+* after the output network has rung down.
 xbin rf_p rfin board_in
 xbout rfout out_p vdd_feed board_out
-x1 rfin rfout vdd 0 iref clk rst_n trim ovr_en ovr4 ovr3 ovr2 ovr1 ovr0
+viq rfout rfout_pin dc 0
+x1 rfin rfout_pin vdd 0 iref clk rst_n trim ovr_en ovr4 ovr3 ovr2 ovr1 ovr0 gain_lo
 + code4 code3 code2 code1 code0 done cumbodytrim

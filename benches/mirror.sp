@@ -4,7 +4,7 @@ cumbodytrim bias mirror output currents and voltages
 vsup vdd 0 {vdd}
 iref 0 iref 100u
 
-xbias iref vg vbn vcas icmp ibuf icomp ilad vdd 0 bias_mirror
+xbias iref vg vbn vcas vcas_b vcas_rep icmp ibuf icomp ilad 0 0 0 0 vdd 0 bias_mirror
 
 * LOADS
 vicmp vdd icmp_load dc 0

@@ -12,9 +12,9 @@ vpw pw 0 dc 0.186
 vrep rep 0 {vdd-0.5}
 
 xbin rf_p rfin board_in
-xbias iref vg vbn vcas icmp ibuf icomp ilad vdd 0 bias_mirror
+xbias iref vg vbn vcas vcas_b vcas_rep icmp ibuf icomp ilad 0 0 0 0 vdd 0 bias_mirror
 xpre rfin pre vbn vdd_pre 0 preamp
-xpa pre vg vcas vcas vcas pw rfout rep vdd 0 0 pa_core
+xpa pre vg vcas vcas_b vcas_rep pw rfout rep vdd 0 0 0 pa_core
 xbout rfout out_p vdd board_out
 rload out_p 0 50
 

@@ -11,11 +11,11 @@ vout vdd out dc 0
 vrep rep 0 {vdd-0.5}
 rin in 0 50
 
-xbias iref vg vbn vcas icmp ibuf icomp ilad vdd 0 bias_mirror
+xbias iref vg vbn vcas vcas_b vcas_rep icmp ibuf icomp ilad 0 0 0 0 vdd 0 bias_mirror
 xlad vbit vbit vbit vbit vbit ilad bbin vdd 0 bb_ladder
 xbuf bbin pw pw ibuf vdd 0 bb_buffer
 vcore pw pw_core dc 0
-xpa in vg vcas vcas vcas pw_core out rep vdd 0 0 pa_core
+xpa in vg vcas vcas_b vcas_rep pw_core out rep vdd 0 0 0 pa_core
 
 * P-WELL JUNCTION AND VERTICAL NPN
 * The junction is the top cell's xdpw. The NPN estimate sits in this bench only, because its

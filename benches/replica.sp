@@ -10,8 +10,8 @@ vrep_sense rep_cmp rep dc 0
 vpw pw 0 dc 0.186
 rin in 0 50
 
-xbias iref vg vbn vcas icmp ibuf icomp ilad vdd 0 bias_mirror
-xpa in vg vcas vcas vcas pw out rep vdd 0 0 pa_core
+xbias iref vg vbn vcas vcas_b vcas_rep icmp ibuf icomp ilad 0 0 0 0 vdd 0 bias_mirror
+xpa in vg vcas vcas_b vcas_rep pw out rep vdd 0 0 0 pa_core
 xcmp rep_cmp icmp icomp cmp vdd 0 trim_comparator
 xload cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__buf_2
 

@@ -32,6 +32,7 @@ print code done_ns
 * The operating point of .sp sees no logic, so the trimmed code is applied through the override pins.
 * Sources and board parts are changed with alter, since a reset would start the logic simulator again.
 alter vovr dc = $&vdd_level
+set gain_lo_high = $&vdd_level
 let level4 = vdd_level*(bit4 gt half)
 let level3 = vdd_level*(bit3 gt half)
 let level2 = vdd_level*(bit2 gt half)
@@ -43,12 +44,23 @@ alter vovr2 dc = $&level2
 alter vovr1 dc = $&level1
 alter vovr0 dc = $&level0
 op
-let iq_sp_ma = 1e3*i(vfeed)
+let iq_sp_ma = 1e3*i(viq)
 let pw_sp_v = v(x1.pw)
 print iq_sp_ma pw_sp_v
 sp dec 200 0.1G 10G
 let Rbase = 50
 wrs2p board_q10.s2p
+
+* LOW STEP
+* REP_EN is low at an operating point, so the GAIN_LO latch is transparent and the pin sets the step.
+alter vgain dc = $gain_lo_high
+op
+let iq_low_sp_ma = 1e3*i(viq)
+print iq_low_sp_ma
+sp dec 200 0.1G 10G
+let Rbase = 50
+wrs2p low_q10.s2p
+alter vgain dc = 0
 
 * Board parts with Q = 10 up to 10 GHz, since the nominal loss flatters mu above the band.
 let r_lser = 4*@r.xbin.rlser[resistance]
@@ -64,6 +76,11 @@ alter r.xbout.rlsh resistance = $&r_lsh
 sp dec 200 0.1G 10G
 let Rbase = 50
 wrs2p board_q40.s2p
+alter vgain dc = $gain_lo_high
+sp dec 200 0.1G 10G
+let Rbase = 50
+wrs2p low_q40.s2p
+alter vgain dc = 0
 
 * Bare core between 50 ohm ports, with the board's parts at the pins and the ports opened
 alter r.xbin.rcsh resistance = 1e12
@@ -76,9 +93,13 @@ alter rbypass_in resistance = 1e-3
 alter rbypass_out resistance = 1e-3
 alter ctee capacitance = 1
 op
-let iq_core_ma = 1e3*i(vfeed)
+let iq_core_ma = 1e3*i(viq)
 print iq_core_ma
 sp dec 200 0.1G 10G
 let Rbase = 50
 wrs2p core.s2p
+alter vgain dc = $gain_lo_high
+sp dec 200 0.1G 10G
+let Rbase = 50
+wrs2p core_low.s2p
 .endc

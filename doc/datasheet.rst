@@ -44,11 +44,33 @@ Pins
    * - OVR_EN, OVR_CODE[4:0]
      - in
      - Tester override of the body-bias code
+   * - GAIN_LO
+     - in
+     - High selects the low gain step for power back-off; held while the
+       replica is on
    * - CODE[4:0], DONE
      - out
      - Trim result and completion flag
 
 doc/tester.rst gives the trim and override sequences and their timing.
+
+Modes
+-----
+
+The replica of the output stage runs only while the trim logic's REP_EN is
+high: in reset, through every search and while OVR_EN is high. After DONE its
+cascode gate is pulled to VSS, which removes its 16 mA from the supply. Half
+A, half B and the replica have their own source buses, which meet the VG
+reference and the ladder bottom at the VSS pin, so switching the replica off
+leaves the main stage's bias where it was.
+
+GAIN_LO high turns half B of the output stage off. Its cascode gates are
+disconnected from VCAS and pulled to VSS, so half A alone carries 8 mA and the
+gain falls by about 6 dB, while half B's CS gates still load the preamp as
+before, which keeps the input match. The trim is a current-density trim on the
+whole replica, so it holds in both steps. GAIN_LO passes a latch that holds it
+while REP_EN is high, so a change never reaches the output stage during a
+search.
 
 Operating conditions
 --------------------

@@ -14,8 +14,7 @@ was reviewed by hand from the built netlists and layout script, and the
 signoff run at c1dae7a was read as a review of the drawn output stage; that
 added DR21 to DR33. A review of the redrawn stage and of the plans for
 standby and the macro drawn whole added DR34 to DR40. Rows marked not built
-yet belong to the modes, standby, the redrawn schematics or the drawn top
-cell. Each row gives the failing case, its severity,
+yet belong to standby, the redrawn schematics or the drawn top cell. Each row gives the failing case, its severity,
 the fix, and the test or bench that now shows it.
 
 .. list-table::
@@ -221,21 +220,27 @@ the fix, and the test or bench that now shows it.
        is switched off at DONE the bus drops 4.8 mV less and the main
        current rises about 4%.
      - serious
-     - Main and replica sources drawn on their own straps, collectors and
-       buses to separate ports, VSS and VSS_REP, of equal width for equal
-       current (doc/layout.rst), the VSS and VSS_REP collectors swapped on
-       one side so that both paths are as long, and the remaining 0.09 mV
-       carried in the top cell. The star point and the Kelvin lines of the
-       VG reference and the ladder are not built yet.
-     - doc/layout.rst; the trim bench's figure before and after DONE is not
-       built yet
+     - Half A, half B and the replica each have their own straps,
+       collectors, bus and port (VSS, VSS_B, VSS_REP), each path as wide
+       for its current as the path it copies, so the three lie within
+       0.01 mV of each other and share no metal inside pa_core
+       (doc/layout.rst). They meet the VG reference and the ladder bottom
+       at the VSS pin in the top cell. The star's own metal is drawn with
+       the macro.
+     - replica_off_step row (the restart bench reads the main current with
+       the replica off and, at the same code, on); iq_low rows
    * - DR22
      - GAIN_LO has no interlock with the search, and an edge in the 60 ns
        before a capture can flip a bit.
      - serious
-     - Not built yet. Half B has its own drain net, cascodes and cascode gate
-       port for it.
-     - not built yet
+     - GAIN_LO passes a kit transparent latch in the top cell, enabled by NOT
+       REP_EN, so it is held through every decision, needs no clock and is
+       transparent at an operating point. Half B's cascode gates are
+       switched by a break-before-make pair of thick-oxide devices in
+       bias_mirror, driven by kit gates. The replica cascode has its own
+       divider.
+     - logic bench (GAIN_LO edges at random phases through a model of the
+       latch); every trim run has a GAIN_LO rise and fall mid-search
    * - DR23
      - DONE rises on the 24th clock edge after a TRIM edge, up to 24.6
        periods with the output delay and the worst phase.
@@ -248,8 +253,12 @@ the fix, and the test or bench that now shows it.
        capture of a restart, dips the main cascode gates by 0.3 V or more.
      - serious
      - The replica cascode gate has its own port (VCAS_REP), resistor and
-       bypass. The divider, the switch pair and REP_EN are not built yet.
-     - not built yet
+       bypass, and its own divider in bias_mirror, cut at its top and pulled
+       to VSS by a break-before-make pair while the replica is off. REP_EN
+       rises from the second TRIM synchroniser flop, 90 ns before the first
+       capture.
+     - rep_settle and vcas_kick rows of bias_mirror; restart bench after
+       1 us with the replica off (restart_cycles, iq_restart); logic bench
    * - DR25
      - R_rep carries 16 mA at 30 ohm, so 0.1 ohm of metal in series moves
        the trip by 0.33%.
@@ -266,7 +275,7 @@ the fix, and the test or bench that now shows it.
      - moderate
      - A and B alternate by row within each CS column, so A, B and the
        replica share the array's centroid.
-     - pa_core layout; the low-step quiescent rows are not built yet
+     - iq_low and iq_low_mismatch rows on the trim bench
    * - DR27
      - Drawing the preamp and the buffer doubles the MOS count of every
        whole-driver deck, about 270 CPU minutes of CI.
@@ -274,7 +283,9 @@ the fix, and the test or bench that now shows it.
      - Magic's extraction with the fingers of each transistor merged stands
        in for signoff's own for every drawn block but the ladder, the
        dummies left out, and the benches start longest first
-       (doc/layout.rst, README).
+       (doc/layout.rst, README). The low step's compression, model and gain
+       settling are a make target (make lowstep), and only its
+       S-parameters, currents and DC power run in CI.
      - CI time and bench times recorded in the README
    * - DR28
      - Between 50 ohm ports the extracted core has mu of 0.975 to 0.987,
@@ -317,20 +328,31 @@ the fix, and the test or bench that now shows it.
        was fitted to, and a transistor two-tone at ss shows IM3 up to 2 dB
        worse than the model.
      - moderate
-     - Not built yet.
-     - not built yet
+     - make twotone runs a transistor two-tone at ss at the ACPR's drive and
+       the same two tones through the model; the datasheet records both
+       IM3 figures a side and what they mean for the ACPR figure. The ACPR
+       row stays on the memoryless model that the specification describes.
+     - make twotone; doc/datasheet.rst
    * - DR33
      - The trim clock runs through every RF bench, with spurs near -65 dBm
        around the carrier, and the datasheet says nothing of it.
      - moderate
-     - Not built yet.
-     - not built yet
+     - The datasheet gives the spur level with CLK running, and the
+       datasheet and tester procedure say that CLK may stop once DONE is
+       high. The logic does not stop its own clock, since a TRIM edge with
+       CLK stopped would be lost without a flop that catches it without a
+       clock.
+     - make lowstep (gain_step bench); doc/datasheet.rst; doc/tester.rst
    * - DR34
      - Every leaf schematic is a grid of devices joined by labels, and four
        are written by generators, so xschem shows nothing of the circuit.
      - serious
-     - Not built yet.
-     - not built yet
+     - pa_core and bias_mirror are redrawn in xschem with wires, vectored
+       units and size reasons, each compared once with its old netlist by
+       netgen, and pa_core's generator is gone. The preamp, the ladder, the
+       buffer and the comparator are not redrawn yet.
+     - LVS of pa_core and bias_mirror against the new schematics; the rest
+       not built yet
    * - DR35
      - The cascode gate damping left OP1dB at ss 0.76 dB of margin while
        the preamp, the mirror and the routes were still schematics.

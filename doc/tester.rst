@@ -31,6 +31,10 @@ Pins
    * - OVR_CODE[4:0]
      - in
      - Code forced while OVR_EN is high
+   * - GAIN_LO
+     - in
+     - High selects the low gain step (half the output stage off, about 6 dB
+       less gain); held while the replica is on
    * - CODE[4:0]
      - out
      - Search result, valid while DONE is high
@@ -84,6 +88,44 @@ keep OVR_EN high.
 
 A typical characterisation sweep holds OVR_EN high, steps OVR_CODE from 0 to 31
 and measures the supply current at each code.
+
+Replica and gain step
+---------------------
+
+The replica of the output stage carries 16 mA and is needed only while the
+search runs, so the logic powers it through REP_EN. REP_EN is high in reset,
+from the clock at which TRIM reaches the second synchroniser flop until DONE
+rises, through the search that follows the fall of OVR_EN, and while OVR_EN is
+high. Otherwise it is low, and the replica's cascode gate is pulled to VSS.
+REP_EN is internal and has no pin.
+
+- The power-up trim sees a replica that has been on since reset. A TRIM edge
+  turns it on 4.5 clocks (90 ns) before the first decision, and its cascode
+  gate settles within about 45 ns at every corner.
+- The kit does not model self-heating. A replica that has just been turned on
+  is cooler than one that has carried 16 mA for a long time. As a hand estimate,
+  not a simulation, the 20 replica units (about 21 mW) raise the array by
+  about 2 K over some microseconds, and the drain current moves by roughly
+  0.1 to 0.2% a kelvin at this bias, so a restart on a cold replica may land
+  up to about 0.5% away from a trim on a warm one.
+- A tester that wants the search on a warm replica holds OVR_EN high for
+  some microseconds, which keeps the replica on, and then releases it. The
+  fall of OVR_EN starts the search.
+
+GAIN_LO passes a latch that is transparent only while REP_EN is low. An edge
+during a search, or while OVR_EN is high, takes effect when DONE rises or
+OVR_EN falls. This keeps half B's reconnection, which kicks the p-well, out of
+every decision. The latch needs no clock, so the gain step can be changed with
+CLK stopped.
+
+The clock
+---------
+
+CLK is needed only while the search runs. With CLK running, its harmonics
+reach RFOUT next to the carrier (doc/datasheet.rst gives the level), so CLK
+may be stopped once DONE is high. TRIM and OVR_EN are sampled by CLK, so CLK
+must run again before a TRIM edge or the release of OVR_EN. The logic does not
+stop its own clock, because a TRIM edge with CLK stopped would then be lost.
 
 Timing
 ------

@@ -1,4 +1,4 @@
-"""Restart time and codes from the restart bench's measured values."""
+"""Restart time, codes and currents from the restart bench's measured values."""
 
 import argparse
 import os
@@ -8,17 +8,22 @@ import rf
 import trim
 
 BITS = tuple(f"bit{k}" for k in range(5))
-NAMES = ("vdd_level", "t_done", "t_trim", "t_restart_done", *BITS, *(f"restart_{bit}" for bit in BITS))
+NAMES = ("vdd_level", "t_done", "t_trim", "t_restart_done", "iq", "iq_replica_on", *BITS, *(f"restart_{bit}" for bit in BITS))
 
 
 def figures(values):
     if not values["t_done"] < values["t_trim"] < values["t_restart_done"]:
         raise rf.MeasureError(f"edges out of order: DONE at {values['t_done']:.4g} s, TRIM at "
                               f"{values['t_trim']:.4g} s, DONE again at {values['t_restart_done']:.4g} s")
+    signed = 100 * (values["iq"] - trim.TARGET) / trim.TARGET
     return {
         "code": trim.read_code(values),
         "restart_code": trim.read_code(values, "restart_bit"),
         "done_cycles": (values["t_restart_done"] - values["t_trim"]) / trim.PERIOD,
+        "iq_ma": 1e3 * values["iq"],
+        "iq_error_signed_pct": signed,
+        "iq_error_pct": abs(signed),
+        "replica_off_step_pct": 100 * (values["iq"] - values["iq_replica_on"]) / values["iq_replica_on"],
     }
 
 

@@ -7,9 +7,10 @@ import sys
 
 import rf
 
-TARGET = 16e-3   # A, output-stage quiescent current
+TARGET = 16e-3      # A, output-stage quiescent current
+TARGET_LOW = 8e-3   # A, half A alone in the low gain step
 PERIOD = 20e-9   # s, trim clock
-NAMES = ("vdd_level", "iq", "iq_untrimmed", "t_start", "t_done", "bit4", "bit3", "bit2", "bit1", "bit0")
+NAMES = ("vdd_level", "iq", "iq_low", "iq_untrimmed", "t_start", "t_done", "bit4", "bit3", "bit2", "bit1", "bit0")
 
 
 def read_values(path, names=NAMES):
@@ -47,11 +48,15 @@ def figures(values):
     if code in (0, 31):
         raise rf.MeasureError(f"the search ended at code {code}, a rail")
     signed = 100 * (values["iq"] - TARGET) / TARGET
+    signed_low = 100 * (values["iq_low"] - TARGET_LOW) / TARGET_LOW
     return {
         "code": code,
         "iq_ma": 1e3 * values["iq"],
         "iq_error_signed_pct": signed,
         "iq_error_pct": abs(signed),
+        "iq_low_ma": 1e3 * values["iq_low"],
+        "iq_low_error_signed_pct": signed_low,
+        "iq_low_error_pct": abs(signed_low),
         "iq_untrimmed_error_pct": 100 * (values["iq_untrimmed"] - TARGET) / TARGET,
         "done_cycles": (values["t_done"] - values["t_start"]) / PERIOD,
     }

@@ -91,16 +91,17 @@ def toml_value(value):
     return repr(value)
 
 
-def write_config(path):
+def write_config(path, benches, crossings, purpose):
+    """A configuration of kind models with the project's cells and no limits; benches maps a name to its settings."""
     project = tomllib.loads(PROJECT_CONFIG.read_text())
     limits = tomllib.loads(LIMITS.read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
 
     lines = [f'kind = {toml_value(limits["kind"])}', f'kit = {toml_value(limits["kit"])}', ""]
-    lines += ["[models]", 'no_liberty = "scratch runs of the short benches at the crossings, judged by scripts/crossings.py"', ""]
+    lines += ["[models]", f"no_liberty = {toml_value(purpose)}", ""]
     for name in NOMINAL:
         lines += corner_lines(dict(corners[name]))
-    for name, base, moved, _ in CROSSINGS:
+    for name, base, moved, _ in crossings:
         corner = dict(corners[base])
         corner.update(moved)
         corner["name"] = name
@@ -116,8 +117,9 @@ def write_config(path):
         lines.append("[[cell]]")
         lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
         lines.append("")
-    for bench, deck in SIGNOFF_BENCHES.items():
-        lines += ["[[bench]]", f'name = "{bench}"', f'deck = "{deck}"', ""]
+    for bench, settings in benches.items():
+        lines += ["[[bench]]", f'name = "{bench}"']
+        lines += [f"{key} = {toml_value(value)}" for key, value in settings.items()] + [""]
 
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -130,9 +132,8 @@ def corner_lines(corner):
     return lines + [""]
 
 
-def run_signoff(config, out, cores, log):
-    corners = NOMINAL + [name for name, *_ in CROSSINGS]
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), *SIGNOFF_BENCHES,
+def run_signoff(config, out, cores, log, benches, corners):
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches,
                "--corner", ",".join(corners), "-j", str(cores), "--out", str(out.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
@@ -142,7 +143,7 @@ def run_signoff(config, out, cores, log):
     pattern = re.compile(r"^(\w+) (\w+): (.*)$")
     for line in result.stdout.splitlines():
         match = pattern.match(line)
-        if not match or match.group(1) not in SIGNOFF_BENCHES:
+        if not match or match.group(1) not in benches:
             continue
         for name, value in re.findall(rf"(\w+)=({NUMBER}|nan|inf)(?=,|$)", match.group(3)):
             figures[(match.group(1), match.group(2), name)] = float(value)
@@ -223,9 +224,11 @@ def main():
 
     # SIGNOFF BENCHES
     config = work / "crossings.toml"
-    corners = write_config(config)
+    corners = write_config(config, {bench: {"deck": deck} for bench, deck in SIGNOFF_BENCHES.items()}, CROSSINGS,
+                           "scratch runs of the short benches at the crossings, judged by scripts/crossings.py")
     sim_out = work / "sim"
-    code, figures = run_signoff(config, sim_out, arguments.cores, results / "signoff.log")
+    code, figures = run_signoff(config, sim_out, arguments.cores, results / "signoff.log", list(SIGNOFF_BENCHES),
+                                NOMINAL + [name for name, *_ in CROSSINGS])
     problems = [] if code == 0 else [f"signoff sim exited with {code}"]
 
     # DAC TRANSFER

@@ -195,12 +195,22 @@ def test_band_worsts_in_both_orders():
         assert found["s11_max_db"] == pytest.approx(-6.0)
 
 
+def low_step_files(folder, fall_db=6.0):
+    """Low-step Touchstone files: each high-step file's sweep with S21 fall_db lower."""
+    for high, low in (("board_q10", "low_q10"), ("board_q40", "low_q40"), ("core", "core_low")):
+        frequency, s = rf.read_touchstone(folder / f"{high}.s2p")
+        s = s.copy()
+        s[:, 1, 0] *= 10 ** (-np.asarray(fall_db) / 20)
+        touchstone(folder / f"{low}.s2p", frequency, s)
+
+
 def test_lower_mu_of_the_two_boards_in_both_orders(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     touchstone(tmp_path / "core.s2p", *sweep_of(np.full(100, 15.0), np.full(100, -12.0)))
     for first, second in ((1.0, 3.0), (3.0, 1.0)):
         touchstone(tmp_path / "board_q10.s2p", *sweep_of(np.full(100, 15.0), np.full(100, -12.0), first))
         touchstone(tmp_path / "board_q40.s2p", *sweep_of(np.full(100, 15.0), np.full(100, -12.0), second))
+        low_step_files(tmp_path)
         sparam.main([])
         printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
         worst = min(float(printed["mu_min_q10"]), float(printed["mu_min_q40"]))
@@ -257,6 +267,7 @@ def test_core_and_board_mu_with_their_frequencies(tmp_path, monkeypatch, capsys)
     for first, second in ((1.1, 1.6), (1.6, 1.1)):
         touchstone(tmp_path / "board_q10.s2p", *dip_of_mu(LOG_GRID, first, LOG_GRID[60]))
         touchstone(tmp_path / "board_q40.s2p", *dip_of_mu(LOG_GRID, second, LOG_GRID[250]))
+        low_step_files(tmp_path)
         sparam.main([])
         printed = printed_figures(capsys)
         assert printed["mu_min_q10"] == pytest.approx(first, abs=1e-4)
@@ -267,6 +278,42 @@ def test_core_and_board_mu_with_their_frequencies(tmp_path, monkeypatch, capsys)
         assert printed["mu_core_min"] == pytest.approx(1.3, abs=1e-4)
         assert printed["mu_core_min_ghz"] == pytest.approx(LOG_GRID[330] / 1e9, abs=1e-4)
         assert "core_s11_peak" in printed and "core_s22_peak" in printed
+
+
+def test_low_step_fall_in_band_and_low_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency, s = sweep_of(np.full(100, 20.0), np.full(100, -12.0))
+    touchstone(tmp_path / "core.s2p", frequency, s)
+    touchstone(tmp_path / "board_q10.s2p", frequency, s)
+    touchstone(tmp_path / "board_q40.s2p", frequency, s)
+    band = (frequency >= 2.3e9) & (frequency <= 2.7e9)
+    fall = np.where(band, 6.0, 0.0)
+    fall[np.nonzero(band)[0][0]] = 4.0
+    fall[np.nonzero(band)[0][-1]] = 7.0
+    fall[0] = 20.0  # outside the band, never judged
+    low_step_files(tmp_path, fall)
+    sparam.main([])
+    printed = printed_figures(capsys)
+    assert printed["s21_step_min_db"] == pytest.approx(4.0, abs=1e-4)
+    assert printed["s21_step_max_db"] == pytest.approx(7.0, abs=1e-4)
+    assert printed["s21_low_min_db"] == pytest.approx(13.0, abs=1e-4)
+    assert printed["s11_low_max_db"] == pytest.approx(-12.0, abs=1e-4)
+    assert printed["mu_low_min"] >= printed["mu_min"] and "mu_core_low_min" in printed
+
+
+def test_low_step_missing_or_on_another_grid_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency, s = sweep_of(np.full(100, 20.0), np.full(100, -12.0))
+    for name in ("core", "board_q10", "board_q40"):
+        touchstone(tmp_path / f"{name}.s2p", frequency, s)
+    with pytest.raises(rf.MeasureError, match="low_q10.s2p"):
+        sparam.main([])
+    low_step_files(tmp_path)
+    other_grid = np.linspace(0.1e9, 10e9, 100)
+    other_grid[1:-1] *= 1.001
+    touchstone(tmp_path / "low_q10.s2p", other_grid, s)
+    with pytest.raises(rf.MeasureError, match="same frequencies"):
+        sparam.main([])
 
 
 @pytest.mark.parametrize("s11_peak, s22_peak", [(0.9, 1.02), (1.02, 0.9)])
@@ -313,7 +360,7 @@ def test_garbled_touchstone_fails(tmp_path):
 
 def trim_values(path, iq, code=19, lines=None):
     bits = {f"bit{k}": 1.8 if code >> k & 1 else 0.0 for k in range(5)}
-    values = {"vdd_level": 1.8, "iq": iq, "iq_untrimmed": 14.6e-3, "t_start": 400.5e-9, "t_done": 838.9e-9, **bits}
+    values = {"vdd_level": 1.8, "iq": iq, "iq_low": iq / 2, "iq_untrimmed": 14.6e-3, "t_start": 400.5e-9, "t_done": 838.9e-9, **bits}
     with open(path, "w") as stream:
         for name, value in values.items():
             stream.write(f"{name} = {value:.10e}\n")
@@ -327,6 +374,8 @@ def test_trim_error_is_a_magnitude_low_and_high(tmp_path, iq, signed):
     found = trim.figures(trim.read_values(tmp_path / "values.txt"))
     assert found["iq_error_signed_pct"] == pytest.approx(signed, abs=1e-6)
     assert found["iq_error_pct"] == pytest.approx(abs(signed), abs=1e-6)
+    assert found["iq_low_error_signed_pct"] == pytest.approx(signed, abs=1e-6)
+    assert found["iq_low_error_pct"] == pytest.approx(abs(signed), abs=1e-6)
     assert found["code"] == 19
     assert found["done_cycles"] == pytest.approx(21.92, abs=1e-3)
 
@@ -381,7 +430,8 @@ def test_band_edges_off_a_log_grid_are_judged(slope):
 
 def restart_values(path, code=19, restart_code=None, t_restart_done=1331.75e-9, skip=(), lines=None):
     restart_code = code if restart_code is None else restart_code
-    values = {"vdd_level": 1.8, "t_done": 831.7e-9, "t_trim": 870.75e-9, "t_restart_done": t_restart_done}
+    values = {"vdd_level": 1.8, "t_done": 831.7e-9, "t_trim": 870.75e-9, "t_restart_done": t_restart_done,
+              "iq": 16.4e-3, "iq_replica_on": 16.36e-3}
     values.update({f"bit{k}": 1.8 if code >> k & 1 else 0.0 for k in range(5)})
     values.update({f"restart_bit{k}": 1.8 if restart_code >> k & 1 else 0.0 for k in range(5)})
     with open(path, "w") as stream:
@@ -395,7 +445,9 @@ def restart_values(path, code=19, restart_code=None, t_restart_done=1331.75e-9, 
 def test_restart_cycles_and_codes(tmp_path, monkeypatch, capsys):
     restart_values(tmp_path / "restart_values.txt", code=21)
     found = restart.figures(trim.read_values(tmp_path / "restart_values.txt", restart.NAMES))
-    assert found == {"code": 21, "restart_code": 21, "done_cycles": pytest.approx(23.05, abs=1e-6)}
+    assert found == {"code": 21, "restart_code": 21, "done_cycles": pytest.approx(23.05, abs=1e-6),
+                     "iq_ma": pytest.approx(16.4), "iq_error_signed_pct": pytest.approx(2.5),
+                     "iq_error_pct": pytest.approx(2.5), "replica_off_step_pct": pytest.approx(100 * 0.04 / 16.36)}
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     restart.main([])
     assert "done_cycles = 23.05\n" in capsys.readouterr().out

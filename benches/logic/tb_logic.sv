@@ -94,8 +94,8 @@ module tb_logic;
     if (settled_change == loop_changes) loop_cmp = settled_cmp(dac_code);
 
   // GAIN_LO LATCH AND ITS KICK
-  // The top cell's kit latch passes GAIN_LO while REP_EN is low and holds it
-  // while REP_EN is high. Reconnecting half B kicks the p-well and the replica
+  // The top cell's kit latch passes GAIN_LO while REP_EN or RST_N is low and
+  // holds it otherwise. Reconnecting half B kicks the p-well and the replica
   // drain, so the comparator reads inverted for KICK_NS after every change at
   // the latch output.
   logic gain_lo      = 1'b0;
@@ -104,9 +104,11 @@ module tb_logic;
   int   gain_changes = 0;
   int   kick_ended   = 0;
 
-  always @(gain_lo or rep_en)
-    if (rep_en === 1'b0) gain_held = gain_lo;
-    else if (rep_en !== 1'b1 && gain_held !== gain_lo) gain_held = 1'bx;
+  wire gain_open = ~(rep_en & rst_n);
+
+  always @(gain_lo or gain_open)
+    if (gain_open === 1'b1) gain_held = gain_lo;
+    else if (gain_open !== 1'b0 && gain_held !== gain_lo) gain_held = 1'bx;
 
   always @(gain_held) begin
     gain_changes++;
