@@ -136,10 +136,13 @@ with a series one.
 Results
 -------
 
-Every figure below comes from one whole CI run in a clean clone at commit
-596a47c, which ended with exit status 0: ``signoff run
-signoff/cumbodytrim.toml`` ended SIGNOFF PASS, and so did each block's own
-configuration. In the whole driver every analog block is its extracted layout
+The whole driver's figures below come from ``signoff run
+signoff/cumbodytrim.toml`` at commit 8cf2de2, which ended SIGNOFF PASS (38 of
+38 rows and 4 of 4 planted faults). The rows of pa_core and bias_mirror alone
+come from their own configurations' runs at the same commit, and those of the
+preamp, comparator, ladder and buffer alone, which have not changed since,
+from the clean-clone CI run at 596a47c, where every configuration ended
+SIGNOFF PASS. In the whole driver every analog block is its extracted layout
 (Magic's extraction with each transistor's or unit's fingers merged, signoff's
 own for the ladder), and the kit's logic cells are their own extracted layouts.
 The schematic mu row alone runs every block's schematic. The rows of a block
@@ -161,23 +164,23 @@ C).
      - Source
    * - S21, 2.3 to 2.7 GHz, worst
      - >= 13
-     - 22.27
-     - 21.19
-     - 23.81
+     - 22.15
+     - 21.06
+     - 23.70
      - dB
      - extracted
    * - OP1dB at 2.5 GHz
      - >= 7
-     - 11.20
-     - 7.93
-     - 10.34
+     - 11.37
+     - 8.01
+     - 10.47
      - dBm
      - extracted
    * - S11, 2.3 to 2.7 GHz, worst
      - <= -8
-     - -13.02
-     - -10.71
-     - -12.76
+     - -12.99
+     - -10.69
+     - -12.75
      - dB
      - extracted
    * - mu, 0.1 to 10 GHz, at the board ports
@@ -196,63 +199,77 @@ C).
      - schematic
    * - mu, 0.1 to 10 GHz, bare core between 50 ohm ports
      - >= 1
+     - 1.0154
+     - 1.0133
      - 1.0137
-     - 1.0117
-     - 1.0125
      - 
      - extracted
    * - Iq error after trim
      - <= 6
-     - 0.44
-     - 0.45
-     - 0.91
+     - 0.35
+     - 0.41
+     - 0.77
      - %
      - extracted
    * - Iq error after trim, worst of 30 mismatch samples
      - <= 6
-     - 1.92
-     - 2.11
-     - 2.28
+     - 2.66
+     - 2.05
+     - 1.78
      - %
      - extracted
    * - Iq error at mid-code before trim, 30 samples
      - 
-     - -17.5 to -0.7
-     - -32.2 to -18.2
-     - +0.4 to +23.8
+     - -17.0 to +4.0
+     - -31.9 to -14.6
+     - +1.4 to +30.3
      - %
      - extracted
    * - Clock cycles from reset release to DONE
      - <= 24
      - 21.92
      - 22.07
-     - 21.87
+     - 21.88
      - 
      - extracted
-   * - Clock cycles from a TRIM edge at the worst phase to DONE
+   * - Clock cycles from a TRIM edge at the worst phase to DONE, replica off 1 us before
      - <= 24
      - 23.41
      - 23.56
      - 23.36
      - 
      - extracted
+   * - Iq error after that restart
+     - <= 6
+     - 0.34
+     - 0.42
+     - 0.78
+     - %
+     - extracted
+   * - Main current change as the replica turns off, at the trimmed code
+     - within 0.5
+     - -0.12
+     - -0.23
+     - -0.04
+     - %
+     - extracted
    * - Replica ratio error, 3 sigma of 30 samples, whole driver
      - within 3
-     - -1.61 to +1.67
+     - -1.66 to +1.87
      - 
      - 
      - %
      - extracted
    * - Replica ratio error, 3 sigma of 30 samples, pa_core alone
      - within 3
-     - -1.71 to +2.05
+     - -2.05 to +2.15
      - 
      - 
      - %
      - extracted
    * - Comparator offset, 3 sigma of 30 samples, whole driver
      - within 2
-     - -0.62 to +0.51
+     - -0.60 to +0.51
      - 
      - 
      - %
@@ -301,10 +318,31 @@ C).
      - extracted
    * - ICMP copy error, 3 sigma of 30 samples, mirror alone
      - within 1
-     - -0.32 to +0.36
+     - -0.43 to +0.45
      - 
      - 
      - %
+     - extracted
+   * - Replica cascode feed less VCAS with the replica on, mirror alone
+     - within 10
+     - 0.24
+     - -1.80
+     - 2.35
+     - mV
+     - extracted
+   * - Replica cascode feed within 5 mV after the replica turns on, mirror alone
+     - <= 60
+     - 36.7
+     - 43.3
+     - 30.6
+     - ns
+     - extracted
+   * - Largest move of VCAS as the replica turns on, mirror alone
+     - <= 1
+     - 0.088
+     - 0.067
+     - 0.115
+     - mV
      - extracted
    * - Ladder full scale, ladder alone
      - <= 0.4
@@ -315,42 +353,98 @@ C).
      - extracted
    * - DC power without drive
      - <= 85
-     - 78.16
+     - 49.44
      - 
      - 
      - mW
      - extracted
+   * - Low step: S21 fall from the high step, in band, least to greatest
+     - 4.5 to 7.5
+     - 5.67 to 5.71
+     - 5.67 to 5.70
+     - 5.66 to 5.72
+     - dB
+     - extracted
+   * - Low step: S11, 2.3 to 2.7 GHz, worst
+     - <= -8
+     - -13.54
+     - -11.11
+     - -12.80
+     - dB
+     - extracted
+   * - Low step: mu at the board ports, 0.1 to 10 GHz
+     - >= 1
+     - 1.0001
+     - 1.0001
+     - 1.0001
+     - 
+     - extracted
+   * - Low step: mu of the bare core, 0.1 to 10 GHz
+     - >= 1
+     - 1.0236
+     - 1.0167
+     - 1.0188
+     - 
+     - extracted
+   * - Low step: half A's Iq error after trim, against 8 mA
+     - <= 6
+     - 0.35
+     - 0.42
+     - 0.77
+     - %
+     - extracted
+   * - Low step: half A's Iq error, worst of 30 mismatch samples
+     - <= 6
+     - 2.78
+     - 2.13
+     - 2.07
+     - %
+     - extracted
+   * - Low step: DC power without drive
+     - <= 85
+     - 35.07
+     - 30.17
+     - 47.45
+     - mW
+     - extracted
+   * - Low step: DC power saved against the high step
+     - >= 12
+     - 14.37
+     - 12.95
+     - 15.73
+     - mW
+     - extracted
    * - Trim, then a 2.5 GHz tone, gain
      - >= 13
-     - 23.26
-     - 22.38
-     - 24.52
+     - 23.12
+     - 22.21
+     - 24.41
      - dB
      - extracted
    * - ACPR, 20 MHz OFDM at 6 dB below OP1dB
      - <= -30
      - 
-     - -38.52
+     - -38.39
      - 
      - dBc
      - model
    * - Model OP1dB less transistor OP1dB, magnitude
      - <= 1
-     - 0.072
+     - 0.064
      - 
      - 
      - dB
      - model
    * - Model OP1dB from its own tables
      - >= 7
-     - 11.27
-     - 8.00
+     - 11.44
+     - 8.08
      - 
      - dBm
      - model
    * - PAE at OP1dB (stretch)
      - >= 10
-     - 12.70
+     - 17.89
      - 
      - 
      - %
@@ -364,18 +458,22 @@ C).
      - extracted
 
 The mismatch Iq row is held by every sample. The untrimmed row and the p-well
-current are printed and hold no limit. The untrimmed current is read from 350
-to 395 ns, just before reset release, where the drain feed's current is still
-rising from power-up (13.3 mA at 350 ns and 15.6 mA at 399 ns in a scratch
-nominal run at tt), so that row reads several percent low. The bare core's
-largest \|S22\| over 0.1 to 10 GHz is 0.979, 0.975 and 0.983 at tt, ss and ff.
+current are printed and hold no limit. Every current is read at the RFOUT pin.
+The untrimmed current is read from 350 to 395 ns, just before reset release,
+where the bias is still settling from power-up, so that row reads low, most
+at ss. The other currents are read 100 ns after the change before them
+(DONE, GAIN_LO or OVR_EN), because the replica's and half B's CS units kick
+the CS gates as they leave or enter saturation, and the main current takes 60
+to 150 ns to settle within 0.3%. The bare core's largest \|S22\| over 0.1 to
+10 GHz is 0.977, 0.974 and 0.982 at tt, ss and ff.
 The comparator's delay, the buffer's margin and settling, the preamp's gain,
 the mirror's copy and the ladder's full scale are the blocks' own rows.
 
 The trim ended at code 16 at tt, 18 at ss and 9 at ff, and each restart ended
-on the same code. The compression bench put the peak cascode VDS at 2.87 V and
-its VGD at 1.77 V at ff, and the p-well ripple at OP1dB at 19 to 22 mV over the
-corners.
+on the same code. The compression bench put the peak cascode VDS at 2.88 V and
+its VGD at 1.77 V at ff, and the p-well ripple at OP1dB at 18 to 23 mV over the
+corners. With the replica off after DONE the driver draws 49.4 mW at tt, where
+it drew 78.2 mW with the replica always on (CI run at 596a47c).
 
 Compression and PAE
 -------------------
@@ -383,9 +481,9 @@ Compression and PAE
 .. image:: plots/compression.png
 
 Output power, gain and PAE against available input power at 2.5 GHz after the
-power-up trim, from the compression runs of the CI run at 596a47c with every
-block extracted. The input 1 dB points are -11.05, -13.41 and -13.13 dBm at tt,
-ss and ff.
+power-up trim, from the compression runs of the signoff run at 8cf2de2 with
+every block extracted. The input 1 dB points are -10.72, -13.17 and -12.89 dBm
+at tt, ss and ff.
 
 S-parameters and stability
 --------------------------
@@ -393,7 +491,7 @@ S-parameters and stability
 .. image:: plots/sparam.png
 
 S21, S11 and mu at the board ports from 0.1 to 10 GHz at each corner, after the
-trim, from the sparam runs of the same CI run (board parts with Q = 10 at
+trim, from the sparam runs of the same signoff run (board parts with Q = 10 at
 2.5 GHz, every block extracted). The band is shaded. The bench also runs the
 board with Q of at least 10 up to 10 GHz and reports the lower mu, which is the
 figure in the table.
@@ -404,7 +502,8 @@ Trim
 .. image:: plots/iq_mismatch.png
 
 The quiescent current error of the 30 mismatch samples at each corner, at
-mid-code before the trim and after it, from the trim runs of the same CI run.
+mid-code before the trim and after it, from the trim runs of the same signoff
+run.
 The trim bench prints the magnitude of the error after the trim, and the shaded
 band is the 6% limit.
 
@@ -415,18 +514,101 @@ Linearity
 
 The 802.11a-style OFDM test signal (52 occupied subcarriers of a 20 MHz grid,
 16-QAM, 100 symbols, 160 MS/s) before and after the real-number model with the
-ss tables, at an average output of 1.97 dBm, 6 dB below the model's OP1dB. The
+ss tables, at an average output of 2.05 dBm, 6 dB below the model's OP1dB. The
 shaded bands are the 18 MHz channels at 0 and 20 MHz offset. The clean input
-gives -105.4 dBc and the model output -38.52 dBc on the worst side (the lower).
-The signal's peak-to-average ratio is 10.2 dB, and its highest peak uses 32% of
+gives -105.4 dBc and the model output -38.39 dBc on the worst side (the lower).
+The signal's peak-to-average ratio is 10.2 dB, and its highest peak uses 33% of
 the table's amplitude range.
 
 The model, rtl/pa_model.sv, computes y = g(\|x\|) exp(j Phi(\|x\|)) x from
 tables of gain and phase against the input's peak amplitude, interpolated
 linearly. The model bench takes the tables from a stepped 2.5 GHz tone on the
 trimmed transistors at the same corner and in the same run, 14 steps from -26
-to 0 dBm available, which reaches 11.0 dB past the input 1 dB point at tt and
-13.4 dB at ss. A sample beyond the table stops the run.
+to 0 dBm available, which reaches 10.7 dB past the input 1 dB point at tt and
+13.2 dB at ss. A sample beyond the table stops the run.
+
+Two tones against the model
+---------------------------
+
+``make twotone`` runs two tones 10 MHz apart (2.49 and 2.50 GHz) through the
+trimmed transistors at ss, each at half the model's average OFDM input
+(-22.8 dBm available), and the same two tones through the model fitted in the
+same run. In the record at 8cf2de2 (build/records/twotone, recorded, not
+signed off) the transistors gave IM3 of -36.02 dBc on the lower side and
+-37.08 dBc on the upper, where the model gives -37.83 dBc on both. The bias
+follows the envelope, which a memoryless model can't show, so the model is
+1.8 dB optimistic on the lower side and 0.8 dB on the upper. Applied to the
+ACPR as a hand estimate, the lower side would sit near -36.6 dBc rather than
+the model's -38.39 dBc, still 6.6 dB inside the -30 dBc limit. The ACPR row stays on the
+memoryless model that the specification describes, and no model with envelope
+memory has been built.
+
+Low gain step
+-------------
+
+The low step's S-parameters, currents and DC power are rows of every CI run
+(the table above). Its compression, PAE, ACPR and gain settling are recorded
+by ``make lowstep`` (build/records/lowstep) and are not signed off. From the
+record at 8cf2de2, every block extracted:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 13 13 13 15
+
+   * - Figure, low step
+     - tt
+     - ss
+     - ff
+     - Unit
+   * - OP1dB at 2.5 GHz
+     - 8.81
+     - 3.60
+     - 10.01
+     - dBm
+   * - Input 1 dB point
+     - -7.61
+     - -11.91
+     - -7.68
+     - dBm
+   * - PAE at OP1dB
+     - 12.5
+     - 5.7
+     - 13.0
+     - %
+   * - Small-signal gain of the tone sweep
+     - 17.42
+     - 16.50
+     - 18.70
+     - dB
+   * - ACPR, model from the low step's own tables
+     - -37.16
+     - -37.73
+     - -38.49
+     - dBc
+
+The low step meets no OP1dB limit and is meant for back-off. At ss it
+compresses at 3.6 dBm, since half A alone runs out of current at the lower
+supply. In the gain_step bench a -30 dBm tone runs through the trimmed driver
+and GAIN_LO rises at 950 ns and falls at 1100 ns. At tt the gain fell from
+23.16 to 17.49 dB and came back to 23.20 dB. It settled within 0.5 dB of its
+final value 30.5 ns after the rise and 28.5 ns after the fall, and within
+0.1 dB after 66.5 ns and 92.5 ns. At ff the step was 24.43 to 18.77 dB, with
+28.5 and 26.5 ns to 0.5 dB and 56.5 and 78.5 ns to 0.1 dB. The ss run
+reached signoff's 30-minute limit for one run and gave no figure, and the
+record now allows 90 minutes. The fall is the slower edge, because half
+B's cascode gates and their bypass pull VCAS down by about 0.25 V as they
+reconnect (bias_mirror's switch bench at tt).
+
+Clock spurs
+-----------
+
+The trim clock keeps running after DONE in every bench. In the gain_step
+record, with the -30 dBm tone and CLK at 50 MHz, the output held -69.5 dBm at
+2.45 GHz and -69.1 dBm at 2.55 GHz at tt, and -75.6 and -75.0 dBm at ff, the
+clock's harmonics on either side of the carrier (its 50th harmonic lies under
+the carrier). CLK may
+be stopped once DONE is high. The gain step's latch needs no clock, and CLK
+must run again before a TRIM edge or the release of OVR_EN (doc/tester.rst).
 
 Layout
 ------
@@ -434,8 +616,8 @@ Layout
 .. image:: plots/layout.png
 
 The six analog blocks, drawn by their own scripts in layout/ and shown side by
-side from their GDS: pa_core 283.6 x 260.1 um, preamp 60.5 x 89.7 um,
-bias_mirror 125.0 x 132.5 um, trim_comparator 111.5 x 167.0 um, bb_ladder
+side from their GDS: pa_core 287.1 x 261.2 um, preamp 60.5 x 89.7 um,
+bias_mirror 156.8 x 137.1 um, trim_comparator 111.5 x 167.0 um, bb_ladder
 117.6 x 27.5 um and bb_buffer 306.8 x 35.2 um. doc/layout.rst gives the
 matching, the current density and the metal resistances. The top cell is not
 drawn yet, so the routes between blocks are estimates.
@@ -443,14 +625,14 @@ drawn yet, so the routes between blocks are estimates.
 Trim logic
 ----------
 
-The trim search and the override multiplexer (rtl/trim_logic.sv) go through
-the kit's OpenROAD flow for sky130hd (flow/run.sh). In the same signoff run
-the block was routed with no violation. Worst setup slack was
-4.99 ns at the slow corner and 6.39 ns at the fast corner, and worst hold
-slack 0.25 ns and 0.11 ns, with a 5% derate and recovery and removal counted
-with setup and hold. The logic bench ran 154 searches against a model of the
-analog loop with no failure, and the reset test in Icarus left no output
-unknown.
+The trim search with REP_EN and the override multiplexer (rtl/trim_logic.sv)
+go through the kit's OpenROAD flow for sky130hd (flow/run.sh). In the same
+signoff run the block was routed with no violation. Worst setup slack was
+5.03 ns at the slow corner and 6.40 ns at the fast corner, and worst hold
+slack 0.27 ns and 0.11 ns, with a 5% derate and recovery and removal counted
+with setup and hold. The logic bench ran 194 searches against a model of the
+analog loop and of the GAIN_LO latch with no failure, checked that REP_EN
+covered every decision, and the reset test in Icarus left no output unknown.
 
 Known limits
 ------------
@@ -463,3 +645,9 @@ signoff/pending lists every open item with its figure. In short:
   5.92 dB (doc/crossings.rst, every block extracted).
 - The top cell is hand SPICE with estimated routes, and metal resistance inside
   the blocks is carried only where doc/layout.rst says.
+- The crossings were last run before the modes were built (doc/crossings.rst).
+- The model has no envelope memory, and a two-tone shows it 1.8 dB optimistic
+  on the lower IM3 side at ss (above).
+- Self-heating is not modelled, so a TRIM restart on a replica that has just
+  been turned on may land a little away from a trim on a warm one
+  (doc/tester.rst gives an estimate).

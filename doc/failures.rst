@@ -223,3 +223,33 @@ Buffer settling read noise from the junction models
 
 The buffer's own bench first read 97 ns of settling at ss, with PW wandering by 2 mV at about 55 MHz with no input step. The kit's diode models, as signoff includes them, have a series resistance below a picoohm, and ngspice's round-off across it made current steps of about 0.1 mA on PW. In that bench the n+ junction diodes set rs_int=0, as the kit's own files pass it, and the p-well to deep n-well diode sits behind 20 ohm of kit poly resistor for the well's spreading resistance. Settling then read 21 ns at ss on the schematic, with the loop gain unchanged. The top cell still has that diode directly on PW.
 
+
+REP_EN glitch when a restart takes over
+---------------------------------------
+
+The first REP_EN was NOT DONE ORed with the TRIM edge flop's output. That term falls on the same clock edge at which DONE falls and NOT DONE takes over, so REP_EN could glitch low for a gate delay and open the GAIN_LO latch. A zero-delay logic bench cannot show it. A fourth TRIM flop now holds the TRIM term high for one clock past that edge, and synthesis made REP_EN one nand3. A short OVR_EN pulse, caught by a single clock edge, can still give such a glitch where the synchroniser output hands over to NOT DONE. The next capture is then at least 70 ns later, beyond the 60 ns that a GAIN_LO change disturbs, so it was left and is noted in doc/notes_rtl.md.
+
+Replica cascode feed too slow as a copy of the VCAS divider
+-----------------------------------------------------------
+
+A plain copy of the VCAS divider for the replica cascode gate, with its 0.7 kohm output and pa_core's 0.44 to 0.5 kohm feed into about 9 pF of bypass and gates, took about 60 ns to settle at ss before any switch was added, against the 90 ns from REP_EN to the first capture less the comparator's time. The replica divider is three copies of R4 and R3 in parallel (about 135 uA while the replica is on). Its top switch M23 carries that current, and its resistance alone moved VCAS_REP about 9 mV below VCAS at tt, so R5 is shortened by M23's typical resistance. bias_mirror's own switch bench (``signoff run signoff/bias_mirror.toml`` on the redraw as committed in 5e4c1ec) then gave VCAS_REP within 2.4 mV of VCAS, settling to 5 mV in 43 ns at ss, and 0.12 mV of kick on VCAS, extracted.
+
+Six straps in the output stage's rows
+-------------------------------------
+
+Half B's own source strap made six metal 4 straps in each 7.2 um row, with the replica's twice a half's, which leaves 0.675 um for a half's strap and one row of via 3 cuts. A unit's lift then carried only three or four cuts, below the six it needs at the absolute maximum input. The source lift now runs down and the drain lift up, so each widens over both lanes at its own strap (eight cuts a unit). The straps also run in parallel with their bus, so a strap end carries up to 1.26 times half its row, which brought 3.0 um collectors to 97% of the cut limit; the collectors are 3.4 um for a half and 6.8 um for the replica (84%). Collectors wider than 3 um need 0.4 um to other metal 3 (met3.3d), so the gaps are 0.4 um and the right-hand collectors start nearer the array, which needed the collector order solved again.
+
+Main current read before it had settled
+---------------------------------------
+
+The first runs of the new trim and restart benches at tt (``signoff sim`` at tt on the uncommitted tree on top of 15b3628) read the main current 3.05% lower with the replica off than with it on at the same code, and half A's low-step current 3.2% low, while the sparam bench's operating points gave 15.95 mA and 7.98 mA. A waveform of the restart showed the cause. When the replica's cascode turns off, its CS units leave saturation, their gate charge pulls VG down by 8 mV, and the main current dips by 7% and recovers over 60 to 100 ns, and half B turning off does the same to half A over about 150 ns. Both readings began 20 to 35 ns after the change. The benches now read each current 100 ns after its change, through an ammeter at the RFOUT pin (viq) in place of the drain feed. The restart bench then gave the replica-off step as -0.25% at ss and -0.03% at ff.
+
+Low-step S-parameters lost the supply level
+-------------------------------------------
+
+The first low-step sparam run stopped at "&vdd_level: no such variable". After ``sp`` the current plot holds the S-parameters, and the supply level measured in the transient plot is out of reach. The level is now kept in a shell variable before the first ``sp``.
+
+GAIN_LO latch held its power-up state through reset
+---------------------------------------------------
+
+The first trim run at ss with the latch read 6.07 mA before the search, against 12.08 mA later. REP_EN is high in reset, so the latch was closed from power-up on and held whatever state it came up in, here half B off. A kit nand2 of REP_EN and the buffered RST_N now opens the latch in reset, so it takes GAIN_LO until reset is released, and the logic bench's model of the latch does the same.

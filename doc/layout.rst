@@ -17,7 +17,7 @@ keep their estimates there.
      - Size (um)
      - Matching
    * - pa_core
-     - 283.6 x 260.1
+     - 287.1 x 261.2
      - CS array common-centroid for halves A, B and the replica; cascode
        columns mirrored about the centre
    * - preamp
@@ -58,6 +58,21 @@ preamp, mirror, comparator and buffer scripts read their GDS back before
 extracting, because
 Magic does not recognise the kit's resistor cells as devices in the cell that
 drew them.
+
+Schematics against their earlier netlists
+-----------------------------------------
+
+pa_core and bias_mirror are redrawn by hand in xschem with wires and vectored
+units. Before the new ports and devices went in, each redraw was compared once
+with the netlist of the schematic that it replaced, by
+``netgen -batch lvs "old.spice CELL" "new.spice CELL"`` with the kit's netgen
+setup. Both gave "Circuits match uniquely" (pa_core 119 devices, 19 nets and
+equal pins; bias_mirror 29 devices, 22 nets and equal pins). netgen treats the
+kit devices as black boxes, so each device line was also compared by model,
+nets and parameters, with no difference but the names of bias_mirror's
+unlabelled inner nets. LVS of both blocks then runs against the new
+schematics. The preamp, ladder, buffer and comparator keep their earlier
+schematics.
 
 Output stage
 ------------

@@ -15,11 +15,12 @@ MODEL_CELLS = next(bench["cell"] for bench in tomllib.loads(PROJECT_CONFIG.read_
                    if bench["name"] == "model")
 RECORDS = {
     "lowstep": [
-        ("model_low", {"command": "bash benches/model.sh low", "cell": MODEL_CELLS}, ["tt", "ss", "ff"]),
-        ("gain_step", {"deck": "benches/gain_step.sp", "post": "python3 measure/gain_step.py"}, ["tt", "ss", "ff"]),
+        ("model_low", {"command": "bash benches/model.sh low", "cell": MODEL_CELLS, "minutes": 90}, ["tt", "ss", "ff"]),
+        ("gain_step", {"deck": "benches/gain_step.sp", "post": "python3 measure/gain_step.py", "minutes": 90},
+         ["tt", "ss", "ff"]),
     ],
     "twotone": [
-        ("twotone", {"command": "bash benches/model.sh twotone", "cell": MODEL_CELLS}, ["ss"]),
+        ("twotone", {"command": "bash benches/model.sh twotone", "cell": MODEL_CELLS, "minutes": 90}, ["ss"]),
     ],
 }
 
@@ -28,6 +29,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("-j", "--cores", type=int, default=3)
+    parser.add_argument("--corner", help="only these corners, comma-separated")
     arguments = parser.parse_args()
     work = ROOT / "build" / "work" / arguments.record
     results = ROOT / "build" / "records" / arguments.record
@@ -44,6 +46,10 @@ def main():
     lines = [f"# {arguments.record}", "", f"Started {started} at commit {commit}, uncommitted changes: {changed}.", ""]
     failures = 0
     for name, _, corners in benches:
+        if arguments.corner:
+            corners = [corner for corner in corners if corner in arguments.corner.split(",")]
+            if not corners:
+                continue
         code, figures = run_signoff(config, work / "sim" / name, arguments.cores, results / f"{name}.log",
                                     [name], corners)
         failures += code != 0

@@ -16,6 +16,12 @@ cumbodytrim is a two-stage class AB PA driver hard macro in SKY130 for 2.3 to 2.
                            bb_ladder -> bb_buffer -> PW   <- 5 x mux2 <- SAR code, OVR_CODE
 ```
 
+## Modes
+
+The replica runs only while the trim logic's REP_EN is high (in reset, through every search and while OVR_EN is high); after DONE kit gates pull its cascode gate to VSS through a break-before-make pair of thick-oxide switches, so its 16 mA leaves the supply. GAIN_LO high turns half B of the output stage off the same way for a gain step about 6 dB lower; a kit latch holds it while REP_EN is high, so it never moves during a search. The main halves and the replica have their own source buses, which meet the VG reference and the ladder bottom at the VSS pin. doc/datasheet.rst and doc/tester.rst give the behaviour.
+
+## Cells
+
 The leaf cells are xschem schematics in xschem/, the top cell is hand-written SPICE in spice/cumbodytrim.spice, and the trim search is SystemVerilog in rtl/. The off-chip matches and the drain feed are lumped models in benches/board.inc, each element with Q = 10 at 2.5 GHz.
 
 ## Layout
@@ -26,52 +32,58 @@ Every analog block is drawn by its own short Magic script in layout/, from the k
 
 | Block | Size (um) | Matching as drawn | Its own rows (signoff/CELL.toml) |
 |---|---|---|---|
-| pa_core | 283.6 x 260.1 | 20 main and 20 replica CS units in one deep n-well, rows M R R M and R M M R, halves A and B alternating by row, A, B and the replica on the array's centroid; 68 thick-oxide cascode units in columns of one kind | replica ratio, 3 sigma of 30 samples |
+| pa_core | 287.1 x 261.2 | 20 main and 20 replica CS units in one deep n-well, rows M R R M and R M M R, halves A and B alternating by row, A, B and the replica on the array's centroid, each with its own source straps and bus; 68 thick-oxide cascode units in columns of one kind | replica ratio, 3 sigma of 30 samples |
 | preamp | 60.5 x 89.7 | guard rings on both transistors, RF on metal 4 and 5 | gain into a load of kit devices equal to the drawn CS gate, 2.7 GHz |
-| bias_mirror | 125.0 x 132.5 | reference and ICMP copy ABBA with end dummies in one long-L row | ICMP copy error, nominal and 3 sigma of 30 samples |
+| bias_mirror | 156.8 x 137.1 | reference and ICMP copy ABBA with end dummies in one long-L row; the cascode gate switches in their own wells | ICMP copy error, nominal and 3 sigma of 30 samples; the replica cascode feed's error, settling and kick on VCAS |
 | trim_comparator | 111.5 x 167.0 | R_rep and R_ref from one 11 x 11 array of equal units with a dummy ring, Kelvin sense lines, input pair ABBA | offset (locked), decision delay |
 | bb_ladder | 117.6 x 27.5 | string as one row of equal units with end dummies | full scale and monotonicity |
 | bb_buffer | 306.8 x 35.2 | input pair ABBA with dummies in its own n-well | phase margin on the p-well load (locked), half-scale settling |
 
 Each block's configuration runs DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction and the block's rows on signoff's own extraction, with a bench that holds that block and kit devices only. pa_core's also plants a layout fault (a replica gate strapped to GATE). doc/layout.rst gives the matching, the current density of pa_core's straps at the absolute maximum input (-6 dBm available) and the metal resistance of every path that sets the trimmed current.
 
-The whole driver runs every block's extraction and the kit's logic cells on their own extracted layouts. signoff's own extraction writes a device a finger, which made a trim run six times slower with pa_core, so for every block but the ladder the whole driver takes Magic's extraction with the fingers of each unit (pa_core) or of each transistor (the others) merged, written by the block's own script, through signoff's `extracted` key. The ladder, whose devices have one finger each, runs signoff's own. Capacitance-only extraction shows no metal resistance. The one difference in metal between the main stage's source path and the replica's (0.09 mV at 16 mA, after the collectors were drawn to equal lengths) is carried as a resistor in the top cell, and doc/layout.rst gives the paths inside the blocks, which a top-cell resistor can't reach, with their estimated effect. The p-well to deep n-well junction, which Magic does not extract, sits beside pa_core in the top cell.
+The whole driver runs every block's extraction and the kit's logic cells on their own extracted layouts. signoff's own extraction writes a device a finger, which made a trim run six times slower with pa_core, so for every block but the ladder the whole driver takes Magic's extraction with the fingers of each unit (pa_core) or of each transistor (the others) merged, written by the block's own script, through signoff's `extracted` key. The ladder, whose devices have one finger each, runs signoff's own. Capacitance-only extraction shows no metal resistance. Half A, half B and the replica have their own source straps and buses, which lie within 0.01 mV of each other at their currents, so none is carried in the top cell, and doc/layout.rst gives the paths inside the blocks with their estimated effect. The p-well to deep n-well junction, which Magic does not extract, sits beside pa_core in the top cell.
 
 ## Results
 
-A whole `.ci/run` in a clean clone at commit 596a47c, with an empty HOME, ended with exit status 0 in 2411 s (40.2 minutes) on 8 cores: the build, 82 pytest tests, `signoff run signoff/cumbodytrim.toml` (SIGNOFF PASS, 27 of 27 rows, 3 of 3 planted faults) and the six block configurations (each SIGNOFF PASS). Every whole-driver row there is on the extracted blocks, and signoff notes no bench as simulated without a layout except sparam_schematic, the bench of the specification's schematic mu row, which holds renamed copies of every block's schematic on purpose. doc/datasheet.rst has every figure of that run with the plots drawn from it by scripts/plot_datasheet.py. The main figures:
+`signoff run signoff/cumbodytrim.toml` at commit 8cf2de2 ended SIGNOFF PASS with 38 of 38 rows and every planted fault caught, and pa_core's and bias_mirror's own configurations ended SIGNOFF PASS at the same commit. The preamp, comparator, ladder and buffer have not changed since the clean-clone CI run at 596a47c, where every configuration ended SIGNOFF PASS, so their rows below are from that run. Every whole-driver row is on the extracted blocks, and signoff notes no bench as simulated without a layout except sparam_schematic, the bench of the specification's schematic mu row, which holds renamed copies of every block's schematic on purpose. doc/datasheet.rst has every figure with the run that made it. The main figures:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| OP1dB at 2.5 GHz | at least 7 dBm | 7.93 dBm | ss | extracted |
-| S21, 2.3 to 2.7 GHz | at least 13 dB | 21.19 dB | ss | extracted |
-| S11, 2.3 to 2.7 GHz | at most -8 dB | -10.71 dB | ss | extracted |
+| OP1dB at 2.5 GHz | at least 7 dBm | 8.01 dBm | ss | extracted |
+| S21, 2.3 to 2.7 GHz | at least 13 dB | 21.06 dB | ss | extracted |
+| S11, 2.3 to 2.7 GHz | at most -8 dB | -10.69 dB | ss | extracted |
 | mu at the board ports, 0.1 to 10 GHz | at least 1 | 1.0001 | every corner | extracted, and every block's schematic |
-| mu of the bare core between 50 ohm ports, 0.1 to 10 GHz | at least 1 | 1.0117 | ss | extracted |
-| Iq error after trim, 30 mismatch samples a corner | at most 6% | 2.28% | ff | extracted |
-| Clock cycles from a TRIM edge at the worst phase to DONE | at most 24 | 23.56 | ss | extracted |
-| DC power without drive | at most 85 mW | 78.16 mW | tt | extracted |
-| ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.52 dBc | ss | model |
-| Model OP1dB against the transistors | within 1 dB | 0.072 dB | tt | model |
+| mu of the bare core between 50 ohm ports, 0.1 to 10 GHz | at least 1 | 1.0133 | ss | extracted |
+| Iq error after trim, 30 mismatch samples a corner | at most 6% | 2.66% | tt | extracted |
+| Clock cycles from a TRIM edge at the worst phase to DONE, replica off 1 us before | at most 24 | 23.56 | ss | extracted |
+| Main current change as the replica turns off | within 0.5% | -0.23% | ss | extracted |
+| DC power without drive, after DONE | at most 85 mW | 49.44 mW | tt | extracted |
+| PAE at OP1dB (stretch) | at least 10% | 17.89% | tt | extracted |
+| Low step: S21 fall in band | 4.5 to 7.5 dB | 5.66 to 5.72 dB | every corner | extracted |
+| Low step: half A's Iq error after trim, 30 mismatch samples a corner | at most 6% | 2.78% | tt | extracted |
+| Low step: DC power saved | at least 12 mW | 12.95 mW | ss | extracted |
+| ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.39 dBc | ss | model |
+| Model OP1dB against the transistors | within 1 dB | 0.064 dB | tt | model |
 | Trim logic bench failures, unknowns after reset | 0 | 0, 0 | | RTL in Icarus |
-| Trim logic routing violations, worst setup and hold slack | 0, at least 0 | 0, 4.99 ns, 0.11 ns | slow and fast | routed netlist |
+| Trim logic routing violations, worst setup and hold slack | 0, at least 0 | 0, 5.03 ns, 0.11 ns | slow and fast | routed netlist |
 
-The blocks' own rows in the same CI run, each on signoff's extraction of that block alone:
+The blocks' own rows, each on signoff's extraction of that block alone:
 
-| Block | Row | Limit | Worst | Corner |
-|---|---|---|---|---|
-| pa_core | replica ratio error, 3 sigma of 30 samples | within 3% | -1.71 to +2.05% | tt |
-| preamp | gain into the drawn CS gate's load at 2.7 GHz | at least 6 dB | 7.15 dB | ss |
-| bias_mirror | ICMP copy error, 3 sigma of 30 samples | within 1% | -0.32 to +0.36% | tt |
-| trim_comparator | offset, 3 sigma of 30 samples | within 2% | -0.40 to +0.50% | tt |
-| trim_comparator | decision delay at 3 mV of overdrive | at most 25 ns | 16.81 ns | ss |
-| bb_ladder | full scale, monotonic | at most 0.4 V, 1 | 0.390 V, 1 | ss |
-| bb_buffer | phase margin on the p-well load | at least 45 deg | 70.84 deg | tt |
-| bb_buffer | half-scale settling to 1/8 LSB | at most 35 ns | 24.59 ns | ss |
+| Block | Row | Limit | Worst | Corner | Run |
+|---|---|---|---|---|---|
+| pa_core | replica ratio error, 3 sigma of 30 samples | within 3% | -2.05 to +2.15% | tt | 8cf2de2 |
+| bias_mirror | ICMP copy error, 3 sigma of 30 samples | within 1% | -0.43 to +0.45% | tt | 8cf2de2 |
+| bias_mirror | replica cascode feed against VCAS, settling to 5 mV, kick on VCAS | 10 mV, 60 ns, 1 mV | 2.35 mV, 43.3 ns, 0.115 mV | ff, ss, ff | 8cf2de2 |
+| preamp | gain into the drawn CS gate's load at 2.7 GHz | at least 6 dB | 7.15 dB | ss | 596a47c |
+| trim_comparator | offset, 3 sigma of 30 samples | within 2% | -0.40 to +0.50% | tt | 596a47c |
+| trim_comparator | decision delay at 3 mV of overdrive | at most 25 ns | 16.81 ns | ss | 596a47c |
+| bb_ladder | full scale, monotonic | at most 0.4 V, 1 | 0.390 V, 1 | ss | 596a47c |
+| bb_buffer | phase margin on the p-well load | at least 45 deg | 70.84 deg | tt | 596a47c |
+| bb_buffer | half-scale settling to 1/8 LSB | at most 35 ns | 24.59 ns | ss | 596a47c |
 
-With every block drawn, OP1dB at ss is 7.93 dBm, against 7.76 dBm with only pa_core drawn (CI run at 98d0906). The drawn preamp alone took S21 at ss from 21.14 to 20.14 dB and S11 from -11.10 to -9.25 dB in a scratch run, and the preamp's VBN bias, raised from 100 to 150 uA so that it holds its 6 dB budget into pa_core's extracted gate at every CI corner, brought them to 21.19 and -10.71 dB. The clean-clone CI run at c81096d, with the bias at 130 uA, took 1722 s (28.7 minutes); the run at 596a47c, whose benches are the same, took 40.2 minutes because every run was slower on this machine that day (a trim run 88 s against 60 s), and a third at b72e0aa, with documents changed since, took 32.3 minutes with every configuration SIGNOFF PASS, so CI's 30-minute aim is listed in signoff/pending. doc/failures.rst has the steps.
+With the replica switched off after DONE, DC power at tt fell from 78.16 mW (CI run at 596a47c) to 49.44 mW and PAE at OP1dB from 12.70% to 17.89%. The low gain step's compression, ACPR and gain settling and a two-tone against the model are recorded by `make lowstep` and `make twotone` and given in doc/datasheet.rst. The whole-driver run at 8cf2de2 took 4017 s, with `make lowstep` and `make twotone` running beside it on the same 8 cores, so it is no measure of CI's time.
 
-All four planted faults were caught in those runs: R_ref one unit short in the comparator's schematic and layout alike (iq_trimmed, 11.7% at ff), the VCAS divider's lower resistor a tenth of its length in the mirror's schematic and layout alike (model_op1db_slow, 4.82 dBm), the comparator captured on the rising edge (logic_bench, 318 failures) and a replica gate strapped to GATE in pa_core's layout (its LVS).
+All five planted faults were caught at 8cf2de2: R_ref one unit short in the comparator's schematic and layout alike (iq_trimmed, 11.59% at tt), the VCAS divider's lower resistor a tenth of its length in the mirror's schematic and layout alike (model_op1db_slow, 4.96 dBm), the comparator captured on the rising edge and REP_EN dropped one decision early (logic_bench, 398 and 426 failures), and a replica gate strapped to GATE in pa_core's layout (its LVS).
 
 ![Compression at 2.5 GHz](doc/plots/compression.png)
 
@@ -93,9 +105,11 @@ make trimtone    # the power-up trim, then a 2.5 GHz tone through the trimmed dr
 make model       # the model bench at ss: tone sweep on the transistors, the model fitted, OFDM through it
 make logic       # the trim logic's self-checking bench and reset test in Icarus
 make flow        # the trim logic through the OpenROAD flow, with slack at the slow and fast corners
-make test        # pytest: measurements, the model, the logic bench, generated schematics
+make test        # pytest: measurements, the model, the logic bench, the generated schematics
 make plots RUN=… # the datasheet plots from the last whole signoff run, and the layout picture
 make crossings   # the shortest bench of each block at the crossings, a record outside CI
+make lowstep     # the low gain step's compression, model and gain settling at every corner, a record outside CI
+make twotone     # a two-tone at ss on the transistors and through the model, a record outside CI
 ```
 
 `make signoff` runs the six block configurations and the whole driver at every corner, and `.ci/run` does the whole CI job from a clean tree, with the block configurations on one core each beside the whole driver.
