@@ -103,7 +103,7 @@ flow/constraint.sdc has the 20 ns clock, tester input and output delays of 4 ns 
 
 After the flow, flow/slack.tcl loads one corner at a time on the final database, with the kit's maximum RC rules at the slow corner and its minimum ones at the fast corner, and takes the worst slack over every path group, so recovery counts with setup and removal with hold. It stops if no recovery or removal check exists or the capture flop's path is untimed. The route figure is the router's DRC check on the final database plus the antenna count.
 
-| Figure | Signoff run at 98d0906 | Flow bench with REP_EN (`signoff sim`) |
+| Figure | Signoff run at 98d0906 | Signoff run at 8cf2de2, with REP_EN |
 |---|---|---|
 | Routing violations | 0 | 0 |
 | Setup slack, slow and fast | 4.99 ns and 6.39 ns | 5.03 ns and 6.40 ns |
