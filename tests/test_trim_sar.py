@@ -93,21 +93,17 @@ def test_lost_sensitivity_is_a_failure(tmp_path):
 
 # DESIGNS THAT MUST FAIL
 
-@pytest.mark.parametrize("patch", [PLANTED_FAULT, STALE_CMP], ids=["cmp_rising_edge", "stale_cmp"])
-def test_patched_design_fails(tmp_path, patch):
+@pytest.mark.parametrize("patch, message", [
+    (PLANTED_FAULT, "landed on code"),
+    (STALE_CMP, "landed on code"),
+    (REP_EN_EARLY, "REP_EN 0 at the capture for bit 0"),
+], ids=["cmp_rising_edge", "stale_cmp", "rep_en_early"])
+def test_patched_design_fails(tmp_path, patch, message):
     root = copy_project(tmp_path / "copy", patch)
     result = run_bench(tmp_path / "run", root=root)
     assert result["failures"] > 0
     assert result["reset_unknowns"] == 0
-    assert any("landed on code" in line for line in result["report"])
-
-
-def test_early_replica_fall_fails(tmp_path):
-    root = copy_project(tmp_path / "copy", REP_EN_EARLY)
-    result = run_bench(tmp_path / "run", root=root)
-    assert result["failures"] > 0
-    assert result["reset_unknowns"] == 0
-    assert any("REP_EN 0 at the capture for bit 0" in line for line in result["report"])
+    assert any(message in line for line in result["report"])
 
 
 # REP_EN as NOT DONE rises with the restart edge, 70 ns before the first capture.
