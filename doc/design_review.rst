@@ -108,7 +108,8 @@ the fix, and the test or bench that now shows it.
      - serious
      - iq_error_pct is the magnitude of the error; the signed value is
        printed as iq_error_signed_pct. A search that ends at code 0 or 31
-       gives no figure, so its run fails.
+       prints at_rail = 1, which the trim_in_range rows hold to 0 in every
+       trim run.
      - ``measure/trim.py`` with ``tests/test_measure.py`` (currents 5% and
        31% low, 5% and 10% high; both rail codes); trim bench
    * - R2

@@ -44,13 +44,12 @@ def read_code(values, prefix="bit"):
 
 def figures(values):
     code = read_code(values)
-    # A search that ends on a rail has run out of range, so its current is no result.
-    if code in (0, 31):
-        raise rf.MeasureError(f"the search ended at code {code}, a rail")
     signed = 100 * (values["iq"] - TARGET) / TARGET
     signed_low = 100 * (values["iq_low"] - TARGET_LOW) / TARGET_LOW
     return {
         "code": code,
+        # A search that ends on a rail has run out of range, whatever its current, so rows hold this to 0.
+        "at_rail": int(code in (0, 31)),
         "iq_ma": 1e3 * values["iq"],
         "iq_error_signed_pct": signed,
         "iq_error_pct": abs(signed),

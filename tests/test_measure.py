@@ -386,11 +386,13 @@ def test_trim_code_reads_each_bit(tmp_path):
         assert trim.figures(trim.read_values(tmp_path / "values.txt"))["code"] == code
 
 
-@pytest.mark.parametrize("code", [0, 31])
-def test_trim_at_a_rail_fails(tmp_path, code):
-    trim_values(tmp_path / "values.txt", 16e-3, code=code)
-    with pytest.raises(rf.MeasureError, match="rail"):
-        trim.figures(trim.read_values(tmp_path / "values.txt"))
+@pytest.mark.parametrize("code, at_rail", [(0, 1), (31, 1), (1, 0), (30, 0)])
+def test_trim_at_a_rail_is_flagged(tmp_path, code, at_rail):
+    trim_values(tmp_path / "values.txt", 15.2e-3, code=code)
+    found = trim.figures(trim.read_values(tmp_path / "values.txt"))
+    assert found["at_rail"] == at_rail
+    assert found["code"] == code
+    assert found["iq_error_pct"] == pytest.approx(5.0, abs=1e-6)
 
 
 def test_trim_values_missing_or_garbled_fail(tmp_path, monkeypatch):
