@@ -21,9 +21,10 @@ ibn 0 vbn 141.5u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806
 xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1
 
-* VG DIODE AND BYPASS
-ig 0 vg 115u
-xvg vg vg 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+* VG REFERENCE AND BYPASS
+ig 0 vg 110u
+xvgcas vg vcas vgx 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xvg vgx vg 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
 xcvg vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1
 
 * CS INPUT

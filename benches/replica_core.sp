@@ -1,6 +1,6 @@
 cumbodytrim replica to main current ratio, output stage alone
-* The gate bias comes from a kit diode of the mirror's own size, fed 115 uA, and the
-* cascode gate from the mirror's 0.99 VDD tap. Each drain sits at its real voltage.
+* The gate bias comes from kit devices of the mirror's own VG reference and its cascode, fed
+* 110 uA, and the cascode gate from the mirror's 0.99 VDD tap. Each drain sits at its real voltage.
 
 .param sense=0.5
 vsup vdd 0 {vdd}
@@ -12,8 +12,9 @@ vcas vcas 0 dc {0.99*vdd}
 rin in 0 50
 
 * GATE REFERENCE
-iref 0 vg 115u
-xref vg vg 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.58 ps=18.87
+iref 0 vg 110u
+xrefcas vg vcas vgx 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xref vgx vg 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.58 ps=18.87
 
 xpa in vg vcas vcas vcas pw out rep vdd 0 0 0 pa_core
 

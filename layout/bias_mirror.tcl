@@ -24,11 +24,11 @@ array set device {
     M9   {pfet 10 1 4}
     M11  {pfet 10 1 4}
     M13  {pfet 10 1 4}
-    M15  {pfet 10 1 23}
+    M15  {pfet 10 1 22}
     M10  {pfet 10 0.5 2}
     M12  {pfet 10 0.5 2}
     M14  {pfet 10 0.5 2}
-    M16  {pfet 11.5 0.5 10}
+    M16  {pfet 11 0.5 10}
     M19  {nfet 5 0.15 2}
 }
 
@@ -42,16 +42,17 @@ foreach name [array names device] {
     set cell($name) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 w $w l $l nf $nf guard 0]
 }
 
-# Cascode gate switches, thick oxide
-array set switch {
+# Thick oxide: the cascode gate switches, and M25, M19's cascode
+array set thick {
     M21  {pfet 10 0.5 4}
     M23  {pfet 10 0.5 20}
     M22  {nfet 10 0.5 1}
     M24  {nfet 10 0.5 1}
+    M25  {nfet 10 0.5 2}
 }
-foreach name [array names switch] {
-    set device($name) $switch($name)
-    lassign $switch($name) kind w l nf
+foreach name [array names thick] {
+    set device($name) $thick($name)
+    lassign $thick($name) kind w l nf
     set cell($name) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 w $w l $l nf $nf guard 0]
 }
 
@@ -173,13 +174,28 @@ proc riser {net y0 y1 joins} {
     }
 }
 
-# Diode of one or two minimum-length fingers, its gate tied to its drain (stripe 1), which
-# rises to a metal 4 run; each source stripe goes out to a vertical tap strip down to tap_y.
-proc diode {name x y run tap_y} {
+# Reference of one or two minimum-length fingers; each source stripe goes out to a vertical tap
+# strip down to tap_y.
+proc reference {name x y tap_y} {
     global device cell at
     lassign $device($name) kind w l nf
     set at($name) [list $x $y]
     place $cell($name) $x $y
+    set top [expr {$y + $w / 2.0}]
+    foreach {k side} [list 0 -1 $nf 1] {
+        if {$k == 1} continue
+        set xs [stripe $name $k]
+        set xt [expr {$x + $side * ([half_width $name] + 0.9)}]
+        strip psd psc v $xt $tap_y [expr {$top + 0.5}]
+        run m1 $xs $xt $y 0.3
+    }
+}
+
+# Reference with its gate tied to its drain (stripe 1), which rises to a metal 4 run
+proc diode {name x y run tap_y} {
+    global device
+    lassign $device($name) kind w l nf
+    reference $name $x $y $tap_y
     set xd [stripe $name 1]
     set top [expr {$y + $w / 2.0}]
     set bottom [expr {$y - $w / 2.0}]
@@ -192,13 +208,6 @@ proc diode {name x y run tap_y} {
     }
     rect m1 [expr {$xd - 0.15}] [expr {$top + 0.36}] [expr {$xd + 0.15}] [expr {$run + 0.4}]
     stack $xd $run
-    foreach {k side} [list 0 -1 $nf 1] {
-        if {$k == 1} continue
-        set xs [stripe $name $k]
-        set xt [expr {$x + $side * ([half_width $name] + 0.9)}]
-        strip psd psc v $xt $tap_y [expr {$top + 0.5}]
-        run m1 $xs $xt $y 0.3
-    }
 }
 
 # FLOORPLAN, centre lines of the rows, taps and runs
@@ -371,7 +380,7 @@ foreach dy {-1.17 0 1.17} {
 rect m1 [expr {$r4_x + $near}] [expr {$r6_y - 1.17 - $half}] [expr {$r4_x + $far}] [expr {$r6_y + 1.17 + $half}]
 set r6_east [expr {$r4_x + $near}]
 
-# DIODES
+# REFERENCES
 # The VG reference M19 and the VBN reference M20 stand right under their own bypasses.
 set c3_x [expr {$riser(VCAS) - 19.6}]
 set c2_x [expr {$c3_x - 22.46 - 1.6 - 15.93}]
@@ -379,11 +388,42 @@ set c1_x 18.6
 set vg_run [expr {$cap_bottom - 3.0}]
 set vbn_run [expr {$cap_bottom - 1.7}]
 strip psd psc h $diode_tap $rows_left [expr {$c2_x + 6.0}]
-diode M19 $c1_x $diode_y $vg_run $diode_tap
+reference M19 $c1_x $diode_y $diode_tap
 diode M20 $c2_x $diode_y $vbn_run $diode_tap
 
+# M19's gate, VG
+# Finger 1's gate contact is above the fingers and finger 0's below. The upper one rises to the
+# VG run, the lower one comes round on metal 2 over the west tap strip.
+lassign $device(M19) kind w l nf
+set base [expr {$diode_y - $w / 2.0}]
+set foot [expr {$base - 0.4}]
+set upper [expr {$c1_x + [pitch M19] / 2}]
+set lower [expr {$c1_x - [pitch M19] / 2}]
+set west [expr {$c1_x - [half_width M19] - 0.9}]
+rect m1 [expr {$upper - 0.145}] [expr {$diode_y + $w / 2.0 + 0.16}] [expr {$upper + 0.145}] $vg_run
+stack $upper $vg_run
+pin1 $lower $foot
+run m2 $lower $west $foot 0.3
+rect m2 [expr {$west - 0.3}] [expr {$foot - 0.3}] [expr {$west + 0.3}] [expr {$vg_run + 0.3}]
+run m2 $west $upper $vg_run 0.3
+
+# M25, M19's cascode, east of M19's tap strip
+# Its fingers start level with M19's. The drain stripe takes a stack up to the VG run, the source
+# stripes (VGX) meet M19's drain on metal 2 along M19's centre line, and the lower gate bar goes
+# east on a VCAS line to the VCAS riser.
+set m25_w [lindex $device(M25) 1]
+set m25_x [expr {$c1_x + [half_width M19] + 0.9 + 2.0 + [half_width M25]}]
+set at(M25) [list $m25_x [expr {$base + $m25_w / 2.0}]]
+place $cell(M25) {*}$at(M25)
+stack $m25_x $vg_run
+foreach {name k} {M19 1 M25 0 M25 2} { pin1 [stripe $name $k] $diode_y }
+run m2 [stripe M19 1] [stripe M25 2] $diode_y 0.3
+rect m1 [expr {[stripe M25 0] + 0.165}] [expr {$base - 0.6}] [expr {[stripe M25 2] - 0.165}] [expr {$base - 0.16}]
+rect via1 [expr {$m25_x - 0.13}] [expr {$foot - 0.13}] [expr {$m25_x + 0.13}] [expr {$foot + 0.13}]
+run m2 [expr {$m25_x - 0.3}] [expr {$riser(VCAS) + 0.3}] $foot 0.3
+
 # VG, VBN AND VCAS UP TO THE CAPACITORS
-# VG and VBN turn west on metal 4 runs under the capacitors to their diodes and top plates.
+# VG and VBN turn west on metal 4 runs under the capacitors to their references and top plates.
 riser VG [expr {$p2_y + $p2_track(VG)}] $vg_run [list [expr {$p2_y + $p2_track(VG)}]]
 riser VBN [expr {$p2_y + $p2_track(VBN)}] $vbn_run [list [expr {$p2_y + $p2_track(VBN)}]]
 foreach {net y cx} [list VG $vg_run $c1_x VBN $vbn_run $c2_x] {
@@ -392,7 +432,7 @@ foreach {net y cx} [list VG $vg_run $c1_x VBN $vbn_run $c2_x] {
     rect m4 [expr {$cx - 2.0}] [expr {$y - 0.4}] [expr {$cx + 2.0}] [expr {$cap_bottom + 1.5}]
 }
 set vcas_top [expr {$cap_bottom - 3.5}]
-riser VCAS $r4_y $vcas_top {}
+riser VCAS $r4_y $vcas_top [list $foot]
 rect via3 [expr {$riser(VCAS) - 0.2}] [expr {$vcas_top - 0.2}] [expr {$riser(VCAS) + 0.2}] [expr {$vcas_top + 0.2}]
 rect m4 [expr {$riser(VCAS) - 1.0}] [expr {$vcas_top - 0.4}] [expr {$riser(VCAS) + 1.0}] [expr {$cap_bottom + 1.5}]
 
@@ -512,6 +552,8 @@ foreach {net y} [list NGATE $n1_gate PGATE $p1_gate PCAS $p2_gate] {
     box [um [expr {$rows_left + 1.0}]] [um [expr {$y - 0.3}]] [um [expr {$rows_left + 1.5}]] [um [expr {$y + 0.3}]]
     label $net c m2
 }
+box [um [stripe M19 1]] [um [expr {$diode_y - 0.3}]] [um [stripe M25 0]] [um [expr {$diode_y + 0.3}]]
+label VGX c m2
 
 # OUTPUT
 gds write build/layout/bias_mirror.gds

@@ -78,13 +78,14 @@ N 2380 -340 2360 -340 {lab=PGATE}
 N 2360 -340 2360 -400 {lab=PGATE}
 N 2380 -220 2360 -220 {lab=PCAS}
 N 2360 -220 2360 -280 {lab=PCAS}
-N 2420 -190 2420 310 {lab=VG}
+N 2420 -190 2420 70 {lab=VG}
+N 2420 130 2420 310 {lab=#net11}
 N 2380 340 2360 340 {lab=VG}
-N 2360 340 2360 260 {lab=VG}
-N 2360 260 2420 260 {lab=VG}
+N 2360 340 2360 40 {lab=VG}
+N 2360 40 2420 40 {lab=VG}
 N 2420 370 2420 440 {lab=VSS}
-N 2420 200 2240 200 {lab=VG}
-N 2240 200 2240 310 {lab=VG}
+N 2420 -20 2240 -20 {lab=VG}
+N 2240 -20 2240 310 {lab=VG}
 N 2240 370 2240 440 {lab=VSS}
 N 2420 0 2480 0 {lab=VG}
 N 2980 -370 2980 -440 {lab=VDD}
@@ -394,7 +395,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2020 -340 0 1 {name=l20 lab=VDD}
 T {ILAD copy, 20 uA} 2120 -368 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -220 0 0 {name=M16
-W=115
+W=110
 L=0.5
 nf=10
 mult=1
@@ -409,11 +410,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 -220 0 1 {name=l21 lab=VDD}
 T {VG feed cascode,
-ten 11.5 um fingers} 2520 -248 0 0 0.2 0.2 {}
+ten 11 um fingers} 2520 -248 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -340 0 0 {name=M15
-W=230
+W=220
 L=1
-nf=23
+nf=22
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -425,8 +426,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2420 -340 0 1 {name=l22 lab=VDD}
-T {VG feed, 115 uA,
-23 fingers} 2520 -368 0 0 0.2 0.2 {}
+T {VG feed, 110 uA, 22 fingers:
+16 mA at code 16 at tt} 2520 -368 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 340 0 0 {name=M19
 W=10
 L=0.15
@@ -445,6 +446,27 @@ C {devices/lab_pin.sym} 2420 340 0 1 {name=l23 lab=VSS}
 T {VG reference: 5 um fingers like
 the CS unit's, so it tracks
 over corners} 2520 312 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 100 0 0 {name=M25
+W=20
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 100 0 1 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l38 lab=VCAS}
+T {M19's drain on a copy of the output
+cascode, 10 um fingers at its current
+density, so that M19 sees the CS drain
+and VG follows the supply as the CS
+does, as far as VG leaves it room} 2520 72 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 340 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {VG decoupling} 2080 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2960 -220 0 0 {name=M18
