@@ -26,6 +26,9 @@ ig 0 vg 110u
 xvgcas vg vcas vgx 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xvg vgx vg 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
 xcvg vg 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=1
+* The ideal feed has no compliance limit, and without a first guess the operating point at ff
+* and -40 C put VG at kilovolts.
+.nodeset v(vg)=0.75 v(vgx)=0.65
 
 * CS INPUT
 vpw pw 0 dc 0.186

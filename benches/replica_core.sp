@@ -15,6 +15,9 @@ rin in 0 50
 iref 0 vg 110u
 xrefcas vg vcas vgx 0 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xref vgx vg 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=12.58 ps=18.87
+* The ideal feed has no compliance limit, and without a first guess the operating point at ff
+* and -40 C put VG at kilovolts.
+.nodeset v(vg)=0.75 v(vgx)=0.65
 
 xpa in vg vcas vcas vcas pw out rep vdd 0 0 0 pa_core
 
