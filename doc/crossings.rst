@@ -44,7 +44,7 @@ How it runs
 Run
 ---
 
-Every figure below comes from one run of ``scripts/crossings.py -j 6`` at commit a72ebb8 with no uncommitted changes, with every analog block on the extraction that the whole driver runs (Magic's merged extraction for all but the ladder, signoff's own for the ladder) and without mismatch. The benches that hold other blocks than the one judged hold their extractions too. The tables were written from build/crossings/results.csv. All 95 figures came out.
+Every figure below comes from one run of ``scripts/crossings.py -j 6`` at commit 86e5390 with no uncommitted changes, with every analog block on the extraction that the whole driver runs (Magic's merged extraction for all but the ladder, signoff's own for the ladder) and without mismatch. The benches that hold other blocks than the one judged hold their extractions too. The tables were written from build/crossings/results.csv. All 95 figures came out.
 
 Slow process, cold (ss_cold)
 ----------------------------
@@ -57,23 +57,23 @@ Slow process, cold (ss_cold)
    "bias_mirror", "mirror", "ibuf_error_pct", "-1.197", "-1.059", "no budget", "printed"
    "bias_mirror", "mirror", "icomp_error_pct", "-9.08", "-5.737", "no budget", "printed"
    "bias_mirror", "mirror", "ilad_error_pct", "-8.922", "-5.558", "no budget", "printed"
-   "bias_mirror", "mirror", "vg_v", "0.8282", "0.7822", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.8418", "0.79", "no budget", "printed"
    "bias_mirror", "mirror", "vbn_v", "0.9375", "0.9098", "no budget", "printed"
    "bias_mirror", "mirror", "vcas_v", "1.591", "1.592", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "7.171", "6.34", "preamp budget, at least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "gain_low_db", "8.417", "7.58", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "7.055", "6.257", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "8.301", "7.494", "no budget", "printed"
    "preamp", "preamp_ac", "idd_ma", "8.606", "9.525", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.08357", "0.1105", "systematic share of the replica budget, 0.4%", "met"
-   "pa_core", "replica", "i_main_ma", "14.93", "14.99", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "-0.07842", "-0.01077", "systematic share of the replica budget, 0.4%", "met"
+   "pa_core", "replica", "i_main_ma", "17.73", "16.3", "no budget", "printed"
    "trim_comparator", "comparator", "offset_pct", "0.02445", "0.006368", "comparator_offset row, within 2%", "met"
-   "trim_comparator", "comparator", "delay_ns", "15.7", "17.41", "decision budget, 25 ns", "met"
+   "trim_comparator", "comparator", "delay_ns", "15.69", "17.41", "decision budget, 25 ns", "met"
    "trim_comparator", "comparator", "trip_ma", "16.2", "16.2", "no budget", "printed"
    "trim_comparator", "comparator", "hysteresis_mv", "0.7111", "0.8011", "no budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "78.47", "71.89", "buffer_phase_margin row, at least 45 deg", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "25.44", "28.27", "settling budget, 35 ns", "met"
-   "bb_buffer", "buffer_loop", "dc_error_mv", "0.7638", "0.0943", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "78.42", "71.84", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "25.54", "28.43", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "0.7638", "0.09431", "no budget", "printed"
    "bb_ladder", "pwell", "pw_v", "0.3391", "0.3683", "ladder budget, full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "-0.000846", "17.53", "no budget", "printed"
+   "pa_core", "pwell", "diode_ua", "-0.0008457", "17.51", "no budget", "printed"
    "bb_ladder", "dac_transfer", "codes", "32", "32", "every code has an operating point", "met"
    "bb_ladder", "dac_transfer", "monotonic", "1", "1", "ladder budget, monotonic", "met"
    "bb_ladder", "dac_transfer", "full_scale_v", "0.3389", "0.3679", "ladder budget, full scale at most 0.4 V", "met"
@@ -83,8 +83,8 @@ Slow process, cold (ss_cold)
    "bb_ladder", "dac_transfer", "min_step_mv", "8.425", "7.16", "ladder budget, monotonic", "met"
    "bb_ladder", "dac_transfer", "max_step_mv", "10.92", "11.86", "no budget", "printed"
    "bb_buffer", "dac_transfer", "buffer_error_mv", "4.91", "8.658", "no budget", "printed"
-   "pa_core", "dac_transfer", "iq_code0_ma", "8.6", "10.06", "trim reach, 16 mA at or above code 0", "met"
-   "pa_core", "dac_transfer", "iq_code31_ma", "23.19", "22.18", "trim reach, 16 mA at or below code 31", "met"
+   "pa_core", "dac_transfer", "iq_code0_ma", "10.63", "11.07", "trim reach, 16 mA at or above code 0", "met"
+   "pa_core", "dac_transfer", "iq_code31_ma", "26.65", "23.8", "trim reach, 16 mA at or below code 31", "met"
 
 Fast process, hot, low supply (ff_hot_low)
 ------------------------------------------
@@ -97,23 +97,23 @@ Fast process, hot, low supply (ff_hot_low)
    "bias_mirror", "mirror", "ibuf_error_pct", "-0.08524", "-0.04519", "no budget", "printed"
    "bias_mirror", "mirror", "icomp_error_pct", "-2.787", "-0.08721", "no budget", "printed"
    "bias_mirror", "mirror", "ilad_error_pct", "-2.52", "0.118", "no budget", "printed"
-   "bias_mirror", "mirror", "vg_v", "0.7051", "0.7313", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.7167", "0.7322", "no budget", "printed"
    "bias_mirror", "mirror", "vbn_v", "0.8301", "0.858", "no budget", "printed"
    "bias_mirror", "mirror", "vcas_v", "1.592", "1.945", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "4.93", "7.352", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
-   "preamp", "preamp_ac", "gain_low_db", "5.855", "8.074", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "4.846", "7.314", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
+   "preamp", "preamp_ac", "gain_low_db", "5.773", "8.032", "no budget", "printed"
    "preamp", "preamp_ac", "idd_ma", "9.743", "14.75", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.5057", "-0.0938", "systematic share of the replica budget, 0.4%", "missed"
-   "pa_core", "replica", "i_main_ma", "14.07", "20.55", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "0.172", "0.07249", "systematic share of the replica budget, 0.4%", "met"
+   "pa_core", "replica", "i_main_ma", "15.71", "20.78", "no budget", "printed"
    "trim_comparator", "comparator", "offset_pct", "-0.008662", "-0.01227", "comparator_offset row, within 2%", "met"
    "trim_comparator", "comparator", "delay_ns", "14.4", "12.3", "decision budget, 25 ns", "met"
    "trim_comparator", "comparator", "trip_ma", "16.21", "16.21", "no budget", "printed"
    "trim_comparator", "comparator", "hysteresis_mv", "0.5866", "0.5058", "no budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "66.57", "72.42", "buffer_phase_margin row, at least 45 deg", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "22.52", "18.23", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "pm_deg", "66.52", "72.36", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "22.69", "18.28", "settling budget, 35 ns", "met"
    "bb_buffer", "buffer_loop", "dc_error_mv", "-1.075", "-0.1973", "no budget", "printed"
    "bb_ladder", "pwell", "pw_v", "0.2878", "0.2825", "ladder budget, full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "2.34", "-0.001374", "no budget", "printed"
+   "pa_core", "pwell", "diode_ua", "2.336", "-0.001374", "no budget", "printed"
 
 Slow transistors, low R and C (ss_rc_low)
 -----------------------------------------
@@ -126,23 +126,23 @@ Slow transistors, low R and C (ss_rc_low)
    "bias_mirror", "mirror", "ibuf_error_pct", "-1.145", "-1.059", "no budget", "printed"
    "bias_mirror", "mirror", "icomp_error_pct", "-4.822", "-5.737", "no budget", "printed"
    "bias_mirror", "mirror", "ilad_error_pct", "-4.465", "-5.558", "no budget", "printed"
-   "bias_mirror", "mirror", "vg_v", "0.7828", "0.7822", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.7907", "0.79", "no budget", "printed"
    "bias_mirror", "mirror", "vbn_v", "0.9109", "0.9098", "no budget", "printed"
    "bias_mirror", "mirror", "vcas_v", "1.591", "1.592", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "5.922", "6.34", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
-   "preamp", "preamp_ac", "gain_low_db", "7.137", "7.58", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "5.843", "6.257", "preamp budget, at least 6 dB at 2.7 GHz", "missed"
+   "preamp", "preamp_ac", "gain_low_db", "7.053", "7.494", "no budget", "printed"
    "preamp", "preamp_ac", "idd_ma", "9.6", "9.525", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "0.3277", "0.1105", "systematic share of the replica budget, 0.4%", "met"
-   "pa_core", "replica", "i_main_ma", "15.1", "14.99", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "0.1141", "-0.01077", "systematic share of the replica budget, 0.4%", "met"
+   "pa_core", "replica", "i_main_ma", "16.42", "16.3", "no budget", "printed"
    "trim_comparator", "comparator", "offset_pct", "0.01066", "0.006368", "comparator_offset row, within 2%", "met"
    "trim_comparator", "comparator", "delay_ns", "15.02", "17.41", "decision budget, 25 ns", "met"
    "trim_comparator", "comparator", "trip_ma", "16.2", "16.2", "no budget", "printed"
    "trim_comparator", "comparator", "hysteresis_mv", "0.6377", "0.8011", "no budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "62.36", "71.89", "buffer_phase_margin row, at least 45 deg", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "22.41", "28.27", "settling budget, 35 ns", "met"
-   "bb_buffer", "buffer_loop", "dc_error_mv", "0.07274", "0.0943", "no budget", "printed"
+   "bb_buffer", "buffer_loop", "pm_deg", "62.3", "71.84", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "22.65", "28.43", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "dc_error_mv", "0.07275", "0.09431", "no budget", "printed"
    "bb_ladder", "pwell", "pw_v", "0.2812", "0.3683", "ladder budget, full scale at most 0.4 V", "met"
-   "pa_core", "pwell", "diode_ua", "1.983", "17.53", "no budget", "printed"
+   "pa_core", "pwell", "diode_ua", "1.981", "17.51", "no budget", "printed"
 
 Fast transistors, high R and C (ff_rc_high)
 -------------------------------------------
@@ -155,20 +155,20 @@ Fast transistors, high R and C (ff_rc_high)
    "bias_mirror", "mirror", "ibuf_error_pct", "-0.05217", "-0.04519", "no budget", "printed"
    "bias_mirror", "mirror", "icomp_error_pct", "-0.08169", "-0.08721", "no budget", "printed"
    "bias_mirror", "mirror", "ilad_error_pct", "0.005792", "0.118", "no budget", "printed"
-   "bias_mirror", "mirror", "vg_v", "0.7313", "0.7313", "no budget", "printed"
+   "bias_mirror", "mirror", "vg_v", "0.7322", "0.7322", "no budget", "printed"
    "bias_mirror", "mirror", "vbn_v", "0.858", "0.858", "no budget", "printed"
    "bias_mirror", "mirror", "vcas_v", "1.945", "1.945", "no budget", "printed"
-   "preamp", "preamp_ac", "gain_db", "8.095", "7.352", "preamp budget, at least 6 dB at 2.7 GHz", "met"
-   "preamp", "preamp_ac", "gain_low_db", "8.906", "8.074", "no budget", "printed"
+   "preamp", "preamp_ac", "gain_db", "8.053", "7.314", "preamp budget, at least 6 dB at 2.7 GHz", "met"
+   "preamp", "preamp_ac", "gain_low_db", "8.862", "8.032", "no budget", "printed"
    "preamp", "preamp_ac", "idd_ma", "14.76", "14.75", "no budget", "printed"
-   "pa_core", "replica", "ratio_error_pct", "-0.7524", "-0.0938", "systematic share of the replica budget, 0.4%", "missed"
-   "pa_core", "replica", "i_main_ma", "20.57", "20.55", "no budget", "printed"
+   "pa_core", "replica", "ratio_error_pct", "-0.4456", "0.07249", "systematic share of the replica budget, 0.4%", "missed"
+   "pa_core", "replica", "i_main_ma", "20.79", "20.78", "no budget", "printed"
    "trim_comparator", "comparator", "offset_pct", "-0.009752", "-0.01227", "comparator_offset row, within 2%", "met"
    "trim_comparator", "comparator", "delay_ns", "14.59", "12.3", "decision budget, 25 ns", "met"
    "trim_comparator", "comparator", "trip_ma", "16.2", "16.21", "no budget", "printed"
    "trim_comparator", "comparator", "hysteresis_mv", "0.6347", "0.5058", "no budget", "printed"
-   "bb_buffer", "buffer_loop", "pm_deg", "82.45", "72.42", "buffer_phase_margin row, at least 45 deg", "met"
-   "bb_buffer", "buffer_loop", "settle_ns", "22.56", "18.23", "settling budget, 35 ns", "met"
+   "bb_buffer", "buffer_loop", "pm_deg", "82.39", "72.36", "buffer_phase_margin row, at least 45 deg", "met"
+   "bb_buffer", "buffer_loop", "settle_ns", "22.7", "18.28", "settling budget, 35 ns", "met"
    "bb_buffer", "buffer_loop", "dc_error_mv", "-0.2572", "-0.1973", "no budget", "printed"
    "bb_ladder", "pwell", "pw_v", "0.3738", "0.2825", "ladder budget, full scale at most 0.4 V", "met"
    "pa_core", "pwell", "diode_ua", "-0.001015", "-0.001374", "no budget", "printed"
@@ -176,30 +176,32 @@ Fast transistors, high R and C (ff_rc_high)
 Results against budgets
 -----------------------
 
-Four figures miss their budget at two crossings each, the replica's systematic share and the preamp's gain. They are listed as open in signoff/pending.
+Three figures miss their budget, the replica's systematic share at one crossing and the preamp's gain at two. They are listed as open in signoff/pending.
 
-- **Replica systematic error, ff_hot_low (+0.51%) and ff_rc_high (-0.75%), budget 0.4%.** The replica drain sits at its real sense drop, 100 uA times R_ref, which follows the resistor corner. Low resistors raise the replica drain and high ones lower it, and the fast transistors' short-channel output conductance turns that into current. At the CI corners the error stays within 0.11%, and the replica row (3 sigma at tt) keeps about 1.3% of margin. The attempts to bring it in are below, and their figures come from the output stage as drawn before its redraw.
-- **Preamp gain at 2.7 GHz into pa_core's extracted gate, ff_hot_low (4.93 dB) and ss_rc_low (5.92 dB), budget 6 dB.** With pa_core's extraction the CS gate loads the preamp more than its schematic did (its gate lanes run beside the VG lanes, and its drain and cascode-source wiring adds Miller load), and at ff_hot_low the preamp's current falls to 9.7 mA from 14.8 mA at ff. The attempts, each recorded in doc/failures.rst: the NMOS widened to 260 um (at 11b0ff3, which then met the budget on the schematic), and the VBN copy raised to 125 uA in a scratch run, then to 130 uA and 150 uA, which met the budget at every CI corner (6.34 dB at ss). A further rise costs DC power and the bare core's mu margin (1.0117 at ss) for about 0.3 dB each 20 uA, and the ff_hot_low gap is 1.1 dB, so it was not made. The whole driver's S21 and OP1dB rows are judged at the CI corners only, where they hold 7.9 dB and 0.9 dB of margin at ss; at the crossings they were not run.
+- **Replica systematic error, ff_rc_high (-0.45%), budget 0.4%.** The replica drain sits at its real sense drop, 100 uA times R_ref, which follows the resistor corner. High resistors lower the replica drain, and the fast transistors' short-channel output conductance turns that into current. At ff_hot_low it reads +0.17%, and at the CI corners it stays within 0.08%. The attempts to bring it in are below.
+- **Preamp gain at 2.7 GHz into pa_core's extracted gate, ff_hot_low (4.85 dB) and ss_rc_low (5.84 dB), budget 6 dB.** With pa_core's extraction the CS gate loads the preamp more than its schematic did (its gate lanes run beside the VG lanes, and its drain and cascode-source wiring adds Miller load), and at ff_hot_low the preamp's current falls to 9.7 mA from 14.8 mA at ff. The attempts, each recorded in doc/failures.rst: the NMOS widened to 260 um (at 11b0ff3, which then met the budget on the schematic), and the VBN copy raised to 125 uA in a scratch run, then to 130 uA and 150 uA, which met the budget at every CI corner. A further rise costs DC power and the bare core's mu margin for about 0.3 dB each 20 uA, and the ff_hot_low gap is 1.2 dB, so it was not made. The bench holds the p-well at 0.186 V, so the CS draws what the VG reference gives at that code (15.7 mA at ff_hot_low, 16.4 mA at ss_rc_low), and a larger CS current loads the preamp more. The whole driver's S21 and OP1dB rows are judged at the CI corners only; at the crossings they were not run.
 
 The bias mirror's PMOS copies are not budgeted, but we list them because they move other blocks. ILAD and ICOMP read 8.9% and 9.1% low at ss_cold (5.6% and 5.7% at ss), while ICMP stays within 0.04% everywhere. In an earlier run a rerun of the mirror decks with the inner nodes printed put the NMOS cascode that feeds the PMOS diode in triode at ss_cold (33 mV across it), because the PMOS diode stack takes 1.36 V of the 1.62 V supply when cold. This shrinks the DAC step at ss_cold, but 16 mA stays within reach (see iq_code0_ma and iq_code31_ma above).
 
-Every other figure meets its budget at every crossing, the ladder's full scale included (0.374 V at ff_rc_high, with the string unit at 542 ohm).
+Every other figure meets its budget at every crossing, the ladder's full scale included (0.374 V at ff_rc_high, with the string unit at 542 ohm). With the VG reference's drain under its cascode, 16 mA lies well inside the DAC's reach at ss_cold (10.6 mA at code 0, 26.6 mA at code 31).
 
 Attempts on the replica's systematic share
 ------------------------------------------
 
-The replica's error follows its drain, and its drain follows the sense drop, which moves with the resistor corner (0.38 V at ff_hot_low, 0.68 V at ff_rc_high). The two crossings are 1.19% apart, more than the 0.8% that a 0.4% share allows, so no change that only centres the error can meet the budget. Three changes were tried in scratch copies of f94d595 on the schematic, each with the replica bench at the two crossings (``signoff sim build/work/crossings/crossings.toml replica``).
+The replica's error follows its drain, and its drain follows the sense drop, which moves with the resistor corner (0.38 V at ff_hot_low, 0.68 V at ff_rc_high). On the output stage as drawn before its redraw the two crossings were 1.19% apart, more than the 0.8% that a 0.4% share allows, so no change that only centred the error could meet the budget. Three changes were tried in scratch copies of f94d595 on the schematic, each with the replica bench at the two crossings (``signoff sim build/work/crossings/crossings.toml replica``).
 
 .. csv-table::
    :header: "Change", "ff_hot_low (%)", "ff_rc_high (%)", "Span (%)", "tt (%)"
    :widths: 40 15 15 15 15
 
-   "None (as built)", "+0.52", "-0.67", "1.19", "+0.12"
+   "None (as built at f94d595)", "+0.52", "-0.67", "1.19", "+0.12"
    "44 replica cascode units in place of 38", "+1.65", "+0.16", "1.49", "+0.75"
    "Cascodes at L = 0.8 um in place of 0.5 um", "+2.23", "+1.50", "0.73", "+1.18"
    "Sense drop of 0.33 V (R_ref of six units, R_rep of 27)", "+1.04", "+0.14", "0.90", "+0.47"
 
-More replica cascodes only move the error. A smaller sense drop narrows the span but not below 0.8%. Longer cascodes narrow it to 0.73%, so with the replica cascode count set again to centre it the share could be met. That change was not made: it redraws the cascode array, raises the cascode VGS, which takes headroom from the CS device where OP1dB at ss has 0.71 dB of margin, and lowers the cascode's speed at 2.5 GHz. It stays listed in signoff/pending with the figures of the design as built.
+More replica cascodes only move the error. A smaller sense drop narrows the span but not below 0.8%. Longer cascodes narrow it to 0.73%, so with the replica cascode count set again to centre it the share could be met. That change was not made: it redraws the cascode array, raises the cascode VGS, which takes headroom from the CS device where OP1dB at ss has under 1 dB of margin, and lowers the cascode's speed at 2.5 GHz.
+
+Since the VG reference's drain sits under its own cascode, the CS devices run nearer 16 mA at the crossings' mid-code, and the two crossings are 0.62% apart (+0.17% and -0.45%), inside the 0.8% that the share allows. A change that only centres the error could now meet it, but none was tried, and the figure stays listed in signoff/pending with the design as built.
 
 Not covered
 -----------

@@ -137,12 +137,13 @@ Results
 -------
 
 The whole driver's figures below come from ``signoff run
-signoff/cumbodytrim.toml`` at commit 8cf2de2, which ended SIGNOFF PASS (38 of
-38 rows and 4 of 4 planted faults). The rows of pa_core and bias_mirror alone
-come from their own configurations' runs at the same commit, and those of the
-preamp, comparator, ladder and buffer alone, which have not changed since,
-from the clean-clone CI run at 596a47c, where every configuration ended
-SIGNOFF PASS. In the whole driver every analog block is its extracted layout
+signoff/cumbodytrim.toml`` at commit 86e5390, which ended SIGNOFF PASS (42 of
+42 rows and 4 of 4 planted faults). The rows of bias_mirror alone come from its
+own configuration's run at the same commit, those of pa_core and the preamp
+alone from their configurations' runs at b376ede, whose benches give the VG
+reference's stand-in a first guess, and those of the comparator, ladder and
+buffer alone, which have not changed since, from the clean-clone CI run at
+596a47c. Every one of these runs ended SIGNOFF PASS. In the whole driver every analog block is its extracted layout
 (Magic's extraction with each transistor's or unit's fingers merged, signoff's
 own for the ladder), and the kit's logic cells are their own extracted layouts.
 The schematic mu row alone runs every block's schematic. The rows of a block
@@ -164,21 +165,21 @@ C).
      - Source
    * - S21, 2.3 to 2.7 GHz, worst
      - >= 13
-     - 22.15
-     - 21.06
-     - 23.70
+     - 22.21
+     - 21.11
+     - 23.76
      - dB
      - extracted
    * - OP1dB at 2.5 GHz
      - >= 7
-     - 11.37
-     - 8.01
-     - 10.47
+     - 11.31
+     - 7.97
+     - 10.44
      - dBm
      - extracted
    * - S11, 2.3 to 2.7 GHz, worst
      - <= -8
-     - -12.99
+     - -12.98
      - -10.69
      - -12.75
      - dB
@@ -199,30 +200,44 @@ C).
      - schematic
    * - mu, 0.1 to 10 GHz, bare core between 50 ohm ports
      - >= 1
-     - 1.0154
-     - 1.0133
-     - 1.0137
+     - 1.0155
+     - 1.0134
+     - 1.0138
      - 
      - extracted
    * - Iq error after trim
      - <= 6
-     - 0.35
-     - 0.41
-     - 0.77
+     - 0.48
+     - 0.09
+     - 0.48
      - %
      - extracted
    * - Iq error after trim, worst of 30 mismatch samples
      - <= 6
-     - 2.66
-     - 2.05
-     - 1.78
+     - 1.96
+     - 2.40
+     - 2.32
      - %
+     - extracted
+   * - Iq error after trim, worst of 30 mismatch samples, ff at 1.62 V, 0 and 27 C
+     - <= 6
+     - 
+     - 
+     - 2.02, 2.29
+     - %
+     - extracted
+   * - Trim runs whose search ended at code 0 or 31
+     - 0
+     - 0 of 31
+     - 0 of 31
+     - 0 of 91
+     - 
      - extracted
    * - Iq error at mid-code before trim, 30 samples
      - 
-     - -17.0 to +4.0
-     - -31.9 to -14.6
-     - +1.4 to +30.3
+     - -10.3 to +7.1
+     - -24.3 to -9.2
+     - +5.5 to +28.0
      - %
      - extracted
    * - Clock cycles from reset release to DONE
@@ -241,35 +256,35 @@ C).
      - extracted
    * - Iq error after that restart
      - <= 6
-     - 0.34
-     - 0.42
-     - 0.78
+     - 0.46
+     - 0.05
+     - 0.48
      - %
      - extracted
    * - Main current change as the replica turns off, at the trimmed code
      - within 0.5
-     - -0.12
-     - -0.23
+     - -0.13
+     - -0.27
      - -0.04
      - %
      - extracted
    * - Replica ratio error, 3 sigma of 30 samples, whole driver
      - within 3
-     - -1.66 to +1.87
+     - -1.58 to +1.80
      - 
      - 
      - %
      - extracted
    * - Replica ratio error, 3 sigma of 30 samples, pa_core alone
      - within 3
-     - -2.05 to +2.15
+     - -1.58 to +1.32
      - 
      - 
      - %
      - extracted
    * - Comparator offset, 3 sigma of 30 samples, whole driver
      - within 2
-     - -0.60 to +0.51
+     - -0.72 to +0.54
      - 
      - 
      - %
@@ -291,7 +306,7 @@ C).
    * - Buffer phase margin, worst of codes 1, 16 and 31, whole driver
      - >= 45
      - 72.6
-     - 71.9
+     - 71.8
      - 72.4
      - deg
      - extracted
@@ -311,14 +326,14 @@ C).
      - extracted
    * - Preamp gain into a load of kit devices equal to the drawn CS gate, 2.7 GHz
      - >= 6
-     - 7.74
-     - 7.15
-     - 8.18
+     - 7.72
+     - 7.11
+     - 8.17
      - dB
      - extracted
    * - ICMP copy error, 3 sigma of 30 samples, mirror alone
      - within 1
-     - -0.43 to +0.45
+     - -0.38 to +0.44
      - 
      - 
      - %
@@ -339,9 +354,9 @@ C).
      - extracted
    * - Largest move of VCAS as the replica turns on, mirror alone
      - <= 1
-     - 0.088
-     - 0.067
-     - 0.115
+     - 0.085
+     - 0.065
+     - 0.111
      - mV
      - extracted
    * - Ladder full scale, ladder alone
@@ -353,7 +368,7 @@ C).
      - extracted
    * - DC power without drive
      - <= 85
-     - 49.44
+     - 49.68
      - 
      - 
      - mW
@@ -368,7 +383,7 @@ C).
    * - Low step: S11, 2.3 to 2.7 GHz, worst
      - <= -8
      - -13.54
-     - -11.11
+     - -11.12
      - -12.80
      - dB
      - extracted
@@ -381,44 +396,44 @@ C).
      - extracted
    * - Low step: mu of the bare core, 0.1 to 10 GHz
      - >= 1
-     - 1.0236
-     - 1.0167
-     - 1.0188
+     - 1.0237
+     - 1.0168
+     - 1.0189
      - 
      - extracted
    * - Low step: half A's Iq error after trim, against 8 mA
      - <= 6
-     - 0.35
-     - 0.42
-     - 0.77
+     - 0.49
+     - 0.08
+     - 0.49
      - %
      - extracted
    * - Low step: half A's Iq error, worst of 30 mismatch samples
      - <= 6
-     - 2.78
-     - 2.13
-     - 2.07
+     - 2.67
+     - 3.21
+     - 3.07
      - %
      - extracted
    * - Low step: DC power without drive
      - <= 85
-     - 35.07
-     - 30.17
-     - 47.45
+     - 35.18
+     - 30.23
+     - 47.64
      - mW
      - extracted
    * - Low step: DC power saved against the high step
      - >= 12
-     - 14.37
-     - 12.95
-     - 15.73
+     - 14.49
+     - 13.00
+     - 15.93
      - mW
      - extracted
    * - Trim, then a 2.5 GHz tone, gain
      - >= 13
-     - 23.12
-     - 22.21
-     - 24.41
+     - 23.18
+     - 22.26
+     - 24.47
      - dB
      - extracted
    * - ACPR, 20 MHz OFDM at 6 dB below OP1dB
@@ -430,21 +445,21 @@ C).
      - model
    * - Model OP1dB less transistor OP1dB, magnitude
      - <= 1
-     - 0.064
+     - 0.069
      - 
      - 
      - dB
      - model
    * - Model OP1dB from its own tables
      - >= 7
-     - 11.44
-     - 8.08
+     - 11.38
+     - 8.04
      - 
      - dBm
      - model
    * - PAE at OP1dB (stretch)
      - >= 10
-     - 17.89
+     - 17.71
      - 
      - 
      - %
@@ -465,15 +480,17 @@ at ss. The other currents are read 100 ns after the change before them
 (DONE, GAIN_LO or OVR_EN), because the replica's and half B's CS units kick
 the CS gates as they leave or enter saturation, and the main current takes 60
 to 150 ns to settle within 0.3%. The bare core's largest \|S22\| over 0.1 to
-10 GHz is 0.977, 0.974 and 0.982 at tt, ss and ff.
+10 GHz is 0.977, 0.973 and 0.982 at tt, ss and ff.
 The comparator's delay, the buffer's margin and settling, the preamp's gain,
 the mirror's copy and the ladder's full scale are the blocks' own rows.
 
-The trim ended at code 16 at tt, 18 at ss and 9 at ff, and each restart ended
-on the same code. The compression bench put the peak cascode VDS at 2.88 V and
-its VGD at 1.77 V at ff, and the p-well ripple at OP1dB at 18 to 23 mV over the
-corners. With the replica off after DONE the driver draws 49.4 mW at tt, where
-it drew 78.2 mW with the replica always on (CI run at 596a47c).
+The trim ended at code 14 at tt, 15 at ss and 9 at ff, and each restart ended
+on the same code. With fast transistors at 1.62 V the 30 samples ended on codes
+15 to 24 at 0 C and 16 to 24 at 27 C. The compression bench put the peak cascode
+VDS at 2.88 V and its VGD at 1.78 V at ff, and the p-well ripple at OP1dB at 17
+to 23 mV over the corners. With the replica off after DONE the driver draws
+49.7 mW at tt, where it drew 78.2 mW with the replica always on (CI run at
+596a47c).
 
 Compression and PAE
 -------------------
@@ -481,8 +498,8 @@ Compression and PAE
 .. image:: plots/compression.png
 
 Output power, gain and PAE against available input power at 2.5 GHz after the
-power-up trim, from the compression runs of the signoff run at 8cf2de2 with
-every block extracted. The input 1 dB points are -10.72, -13.17 and -12.89 dBm
+power-up trim, from the compression runs of the signoff run at 86e5390 with
+every block extracted. The input 1 dB points are -10.85, -13.26 and -12.97 dBm
 at tt, ss and ff.
 
 S-parameters and stability
@@ -617,7 +634,7 @@ Layout
 
 The six analog blocks, drawn by their own scripts in layout/ and shown side by
 side from their GDS: pa_core 287.1 x 261.2 um, preamp 60.5 x 89.7 um,
-bias_mirror 156.8 x 137.1 um, trim_comparator 111.5 x 167.0 um, bb_ladder
+bias_mirror 155.6 x 137.1 um, trim_comparator 111.5 x 167.0 um, bb_ladder
 117.6 x 27.5 um and bb_buffer 306.8 x 35.2 um. doc/layout.rst gives the
 matching, the current density and the metal resistances. The top cell is not
 drawn yet, so the routes between blocks are estimates.
@@ -639,13 +656,15 @@ Known limits
 
 signoff/pending lists every open item with its figure. In short:
 
-- At two crossings outside the CI corners the replica's systematic error
-  missed its 0.4% share of the replica budget, +0.51% and -0.75%, and the
-  preamp's gain into the extracted CS gate missed its 6 dB budget, 4.93 and
-  5.92 dB (doc/crossings.rst, every block extracted).
+- At crossings outside the CI corners the replica's systematic error missed
+  its 0.4% share of the replica budget at one (-0.45% with fast transistors
+  and high R), and the preamp's gain into the extracted CS gate missed its
+  6 dB budget at two, 4.85 and 5.84 dB (doc/crossings.rst, every block
+  extracted).
 - The top cell is hand SPICE with estimated routes, and metal resistance inside
   the blocks is carried only where doc/layout.rst says.
-- The crossings were last run before the modes were built (doc/crossings.rst).
+- The crossings ran each block's shortest bench only; the trim, compression
+  and S-parameter benches were not run there (doc/crossings.rst).
 - The model has no envelope memory, and a two-tone shows it 1.8 dB optimistic
   on the lower IM3 side at ss (above).
 - Self-heating is not modelled, so a TRIM restart on a replica that has just

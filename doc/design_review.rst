@@ -411,6 +411,12 @@ the fix, and the test or bench that now shows it.
      - The planted fault takes one unit out of R_ref's nine (-11%). The
        crossings were run again on the 1:1 design.
      - faults check of the trim row; doc/crossings.rst
+   * - R10
+     - Fast transistors at 1.62 V and low R: the held-code current drops and
+       the ladder is short, so 12 of 30 samples end at 31.
+     - serious
+     - M19 under a copy of the output cascode, fed 110 uA.
+     - iq_trimmed_mismatch_fast_low_supply, trim_in_range
 
 Where the runs disagree with the plan
 -------------------------------------

@@ -253,3 +253,14 @@ GAIN_LO latch held its power-up state through reset
 ---------------------------------------------------
 
 The first trim run at ss with the latch read 6.07 mA before the search, against 12.08 mA later. REP_EN is high in reset, so the latch was closed from power-up on and held whatever state it came up in, here half B off. A kit nand2 of REP_EN and the buffered RST_N now opens the latch in reset, so it takes GAIN_LO until reset is released, and the logic bench's model of the latch does the same.
+
+Trim out of range with fast transistors at the low supply
+---------------------------------------------------------
+
+With fast transistors, low R and C and 1.62 V, the trim bench (``signoff sim`` of the trim bench at ff with 1.62 V at 0 and 27 C and 30 samples, at 81df800, every block extracted) landed the nominal search on code 30, and 12 of the 30 samples ended at code 31 at both temperatures. The worst, seed 22, read 14.97 mA, 6.43% low at 0 C and 6.00% low at 27 C. Two effects meet there. VCAS is 0.98 VDD and the CS drains follow it, while the VG reference diode M19 sat at its own VGS, so at a held code the short-channel CS current fell with the supply (scratch operating points on the schematics of the mirror, ladder, buffer and output stage at tt and code 16: 13.66, 15.86 and 17.41 mA at 1.62, 1.8 and 1.98 V). And the ladder's full scale is ILAD into the res_high_po string, so it follows the resistor corner (0.276 V at code 31 at ff, 1.62 V, 0 C, against 0.368 V at ss), which left code 31 at only 16.3 mA there.
+
+M19's drain now sits under M25, a thick-oxide NMOS of the output cascode's 10 um fingers at about its current density, with its gate on VCAS. M19 then sees the CS drain voltage as far as VG leaves M25 room, so VG rises where the supply is low. The same scratch operating points with M25 gave 16.30, 17.40 and 18.19 mA at tt and code 16 over the supply (+12% in place of +27%). A 30 um M25 tracked less and a 10 um one a little more, but away from the output's density. The feed then sets the centre. With 115, 110 and 105 uA, code 16 at tt gave 17.40, 16.79 and 16.17 mA, code 31 at ff, 1.62 V and 0 C gave 19.67, 19.04 and 18.40 mA, and code 0 at ff, 1.98 V and -40 C gave 13.70, 13.18 and 12.66 mA. At 110 uA the two ends of the range keep about the same margin, so the feed is 110 uA (M15 22 fingers, M16 ten 11 um fingers).
+
+This is the first attempt, and it was kept. The signoff run at 86e5390 (SIGNOFF PASS) landed the nominal searches on codes 14, 15 and 9 at tt, ss and ff. The fast low-supply samples ended on codes 15 to 24 at 0 C and 16 to 24 at 27 C, with none at a rail and the worst 2.02% and 2.29% off 16 mA. OP1dB at ss moved from 8.01 to 7.97 dBm. The crossings at 86e5390 moved the listed misses as follows. The replica's systematic share went from +0.51% and -0.75% to +0.17% and -0.45%. The preamp's gain into the extracted gate went from 4.93 and 5.92 dB to 4.85 and 5.84 dB, because that bench holds the p-well at mid-code and the CS, now nearer its trimmed 16 mA there, loads the preamp more.
+
+The preamp's and pa_core's benches copy the VG reference as an ideal 110 uA into kit devices. With M25 in the copy, the preamp bench's operating point at ff put VG at 3.5 kV and read 8.91 dB in its first run. Both benches now set a first guess on VG and VGX, and the preamp bench reads 8.17 dB there.

@@ -24,7 +24,7 @@ keep their estimates there.
      - 60.5 x 89.7
      - none needed; guard rings on both transistors
    * - bias_mirror
-     - 156.8 x 137.1
+     - 155.6 x 137.1
      - reference and ICMP copy ABBA with end dummies in one long-L row
    * - trim_comparator
      - 111.5 x 167.0
@@ -305,8 +305,14 @@ M5, M7 and a dummy, all with their sources on the left, so the ICMP copy M3
 has the reference M1's centroid. M1 and M3 are each two halves of 20 um. The
 dummies sit under one metal 1 sheet at VSS. The cascodes, the PMOS mirrors and
 the PMOS cascodes each have a row of their own, and a metal 3 channel on the
-east side joins the rows. The VG and VBN diodes stand under their bypass
-capacitors. The VBN copy is 30 fingers of 10 um for 150 uA.
+east side joins the rows. The VBN diode and the VG reference M19 stand under
+their bypass capacitors. M19's thick-oxide cascode M25 stands just east of
+M19's tap strip, level with it, in the substrate that the strip and the p+
+strip below tap. Its drain rises straight to the VG run on metal 4, its
+sources meet M19's drain (VGX) on a short metal 2 strap, and its gate line
+runs east on metal 2 to the VCAS riser. M19's two gate contacts, one above and
+one below its fingers, both go to the VG run. The VBN copy is 30 fingers of
+10 um for 150 uA.
 
 The cascode gate switches sit in a strip east of the channel. Half B's pass
 switch M21 and the replica divider's top switch M23 share one thick-oxide

@@ -34,7 +34,7 @@ Every analog block is drawn by its own short Magic script in layout/, from the k
 |---|---|---|---|
 | pa_core | 287.1 x 261.2 | 20 main and 20 replica CS units in one deep n-well, rows M R R M and R M M R, halves A and B alternating by row, A, B and the replica on the array's centroid, each with its own source straps and bus; 68 thick-oxide cascode units in columns of one kind | replica ratio, 3 sigma of 30 samples |
 | preamp | 60.5 x 89.7 | guard rings on both transistors, RF on metal 4 and 5 | gain into a load of kit devices equal to the drawn CS gate, 2.7 GHz |
-| bias_mirror | 156.8 x 137.1 | reference and ICMP copy ABBA with end dummies in one long-L row; the cascode gate switches in their own wells | ICMP copy error, nominal and 3 sigma of 30 samples; the replica cascode feed's error, settling and kick on VCAS |
+| bias_mirror | 155.6 x 137.1 | reference and ICMP copy ABBA with end dummies in one long-L row; the cascode gate switches in their own wells | ICMP copy error, nominal and 3 sigma of 30 samples; the replica cascode feed's error, settling and kick on VCAS |
 | trim_comparator | 111.5 x 167.0 | R_rep and R_ref from one 11 x 11 array of equal units with a dummy ring, Kelvin sense lines, input pair ABBA | offset (locked), decision delay |
 | bb_ladder | 117.6 x 27.5 | string as one row of equal units with end dummies | full scale and monotonicity |
 | bb_buffer | 306.8 x 35.2 | input pair ABBA with dummies in its own n-well | phase margin on the p-well load (locked), half-scale settling |
@@ -45,25 +45,27 @@ The whole driver runs every block's extraction and the kit's logic cells on thei
 
 ## Results
 
-`signoff run signoff/cumbodytrim.toml` at commit 8cf2de2 ended SIGNOFF PASS with 38 of 38 rows and every planted fault caught, and pa_core's and bias_mirror's own configurations ended SIGNOFF PASS at the same commit. The preamp, comparator, ladder and buffer have not changed since the clean-clone CI run at 596a47c, where every configuration ended SIGNOFF PASS, so their rows below are from that run. Every whole-driver row is on the extracted blocks, and signoff notes no bench as simulated without a layout except sparam_schematic, the bench of the specification's schematic mu row, which holds renamed copies of every block's schematic on purpose. doc/datasheet.rst has every figure with the run that made it. The main figures:
+`signoff run signoff/cumbodytrim.toml` at commit 86e5390 ended SIGNOFF PASS with 42 of 42 rows and every planted fault caught, and bias_mirror's own configuration ended SIGNOFF PASS at the same commit. pa_core's and the preamp's own configurations ended SIGNOFF PASS at b376ede, which gives their benches' VG reference stand-in a first guess. The comparator, ladder and buffer have not changed since the clean-clone CI run at 596a47c, where every configuration ended SIGNOFF PASS, so their rows below are from that run. Every whole-driver row is on the extracted blocks, and signoff notes no bench as simulated without a layout except sparam_schematic, the bench of the specification's schematic mu row, which holds renamed copies of every block's schematic on purpose. doc/datasheet.rst has every figure with the run that made it. The main figures:
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| OP1dB at 2.5 GHz | at least 7 dBm | 8.01 dBm | ss | extracted |
-| S21, 2.3 to 2.7 GHz | at least 13 dB | 21.06 dB | ss | extracted |
+| OP1dB at 2.5 GHz | at least 7 dBm | 7.97 dBm | ss | extracted |
+| S21, 2.3 to 2.7 GHz | at least 13 dB | 21.11 dB | ss | extracted |
 | S11, 2.3 to 2.7 GHz | at most -8 dB | -10.69 dB | ss | extracted |
 | mu at the board ports, 0.1 to 10 GHz | at least 1 | 1.0001 | every corner | extracted, and every block's schematic |
-| mu of the bare core between 50 ohm ports, 0.1 to 10 GHz | at least 1 | 1.0133 | ss | extracted |
-| Iq error after trim, 30 mismatch samples a corner | at most 6% | 2.66% | tt | extracted |
+| mu of the bare core between 50 ohm ports, 0.1 to 10 GHz | at least 1 | 1.0134 | ss | extracted |
+| Iq error after trim, 30 mismatch samples a corner | at most 6% | 2.40% | ss | extracted |
+| Iq error after trim, 30 mismatch samples, ff at 1.62 V, 0 and 27 C | at most 6% | 2.29% | ff, 27 C | extracted |
+| Trim runs whose search ended at code 0 or 31 | 0 | 0 of 153 | every corner | extracted |
 | Clock cycles from a TRIM edge at the worst phase to DONE, replica off 1 us before | at most 24 | 23.56 | ss | extracted |
-| Main current change as the replica turns off | within 0.5% | -0.23% | ss | extracted |
-| DC power without drive, after DONE | at most 85 mW | 49.44 mW | tt | extracted |
-| PAE at OP1dB (stretch) | at least 10% | 17.89% | tt | extracted |
+| Main current change as the replica turns off | within 0.5% | -0.27% | ss | extracted |
+| DC power without drive, after DONE | at most 85 mW | 49.68 mW | tt | extracted |
+| PAE at OP1dB (stretch) | at least 10% | 17.71% | tt | extracted |
 | Low step: S21 fall in band | 4.5 to 7.5 dB | 5.66 to 5.72 dB | every corner | extracted |
-| Low step: half A's Iq error after trim, 30 mismatch samples a corner | at most 6% | 2.78% | tt | extracted |
-| Low step: DC power saved | at least 12 mW | 12.95 mW | ss | extracted |
+| Low step: half A's Iq error after trim, 30 mismatch samples a corner | at most 6% | 3.21% | ss | extracted |
+| Low step: DC power saved | at least 12 mW | 13.00 mW | ss | extracted |
 | ACPR, 20 MHz OFDM at 6 dB below OP1dB | at most -30 dBc | -38.39 dBc | ss | model |
-| Model OP1dB against the transistors | within 1 dB | 0.064 dB | tt | model |
+| Model OP1dB against the transistors | within 1 dB | 0.069 dB | tt | model |
 | Trim logic bench failures, unknowns after reset | 0 | 0, 0 | | RTL in Icarus |
 | Trim logic routing violations, worst setup and hold slack | 0, at least 0 | 0, 5.03 ns, 0.11 ns | slow and fast | routed netlist |
 
@@ -71,19 +73,19 @@ The blocks' own rows, each on signoff's extraction of that block alone:
 
 | Block | Row | Limit | Worst | Corner | Run |
 |---|---|---|---|---|---|
-| pa_core | replica ratio error, 3 sigma of 30 samples | within 3% | -2.05 to +2.15% | tt | 8cf2de2 |
-| bias_mirror | ICMP copy error, 3 sigma of 30 samples | within 1% | -0.43 to +0.45% | tt | 8cf2de2 |
-| bias_mirror | replica cascode feed against VCAS, settling to 5 mV, kick on VCAS | 10 mV, 60 ns, 1 mV | 2.35 mV, 43.3 ns, 0.115 mV | ff, ss, ff | 8cf2de2 |
-| preamp | gain into the drawn CS gate's load at 2.7 GHz | at least 6 dB | 7.15 dB | ss | 596a47c |
+| pa_core | replica ratio error, 3 sigma of 30 samples | within 3% | -1.58 to +1.32% | tt | b376ede |
+| bias_mirror | ICMP copy error, 3 sigma of 30 samples | within 1% | -0.38 to +0.44% | tt | 86e5390 |
+| bias_mirror | replica cascode feed against VCAS, settling to 5 mV, kick on VCAS | 10 mV, 60 ns, 1 mV | 2.35 mV, 43.3 ns, 0.111 mV | ff, ss, ff | 86e5390 |
+| preamp | gain into the drawn CS gate's load at 2.7 GHz | at least 6 dB | 7.11 dB | ss | b376ede |
 | trim_comparator | offset, 3 sigma of 30 samples | within 2% | -0.40 to +0.50% | tt | 596a47c |
 | trim_comparator | decision delay at 3 mV of overdrive | at most 25 ns | 16.81 ns | ss | 596a47c |
 | bb_ladder | full scale, monotonic | at most 0.4 V, 1 | 0.390 V, 1 | ss | 596a47c |
 | bb_buffer | phase margin on the p-well load | at least 45 deg | 70.84 deg | tt | 596a47c |
 | bb_buffer | half-scale settling to 1/8 LSB | at most 35 ns | 24.59 ns | ss | 596a47c |
 
-With the replica switched off after DONE, DC power at tt fell from 78.16 mW (CI run at 596a47c) to 49.44 mW and PAE at OP1dB from 12.70% to 17.89%. The low gain step's compression, ACPR and gain settling and a two-tone against the model are recorded by `make lowstep` and `make twotone` and given in doc/datasheet.rst. A whole `.ci/run` in a clean clone at 3cedf1b, with an empty HOME, then ended with exit status 0 in 2717 s (45.3 minutes) on 8 cores, with every configuration SIGNOFF PASS and the same figures within a few hundredths. That is over CI's 30-minute aim, mostly because the trim and restart runs now wait for the current to settle after each switch, and it is listed in signoff/pending.
+With the replica switched off after DONE, DC power at tt fell from 78.16 mW (CI run at 596a47c) to 49.44 mW and PAE at OP1dB from 12.70% to 17.89% (signoff run at 8cf2de2); at 86e5390 they read 49.68 mW and 17.71%. The low gain step's compression, ACPR and gain settling and a two-tone against the model are recorded by `make lowstep` and `make twotone` and given in doc/datasheet.rst. A whole `.ci/run` in a clean clone at 3cedf1b, with an empty HOME, then ended with exit status 0 in 2717 s (45.3 minutes) on 8 cores, with every configuration SIGNOFF PASS and the same figures within a few hundredths. That is over CI's 30-minute aim, mostly because the trim and restart runs now wait for the current to settle after each switch, and it is listed in signoff/pending.
 
-All five planted faults were caught at 8cf2de2: R_ref one unit short in the comparator's schematic and layout alike (iq_trimmed, 11.59% at tt), the VCAS divider's lower resistor a tenth of its length in the mirror's schematic and layout alike (model_op1db_slow, 4.96 dBm), the comparator captured on the rising edge and REP_EN dropped one decision early (logic_bench, 398 and 426 failures), and a replica gate strapped to GATE in pa_core's layout (its LVS).
+All five planted faults were caught at 86e5390 (pa_core's at b376ede): R_ref one unit short in the comparator's schematic and layout alike (iq_trimmed, 10.39 to 11.98% over the corners), the VCAS divider's lower resistor a tenth of its length in the mirror's schematic and layout alike (model_op1db_slow, 4.94 dBm), the comparator captured on the rising edge and REP_EN dropped one decision early (logic_bench, 398 and 426 failures), and a replica gate strapped to GATE in pa_core's layout (its LVS).
 
 ![Compression at 2.5 GHz](doc/plots/compression.png)
 
@@ -93,7 +95,7 @@ signoff/pending lists what is still open. doc/failures.rst has the design failur
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at ss and -40 C, at ff and 85 C with 1.62 V, and with resistors and capacitors at the opposite extreme to the transistors, and the DAC transfer of all 32 codes at the slow-cold crossing. doc/crossings.rst records the last run, at 11b0ff3. Two figures miss their block budget there, the replica's systematic share (+0.52% at ff_hot_low and -0.67% at ff_rc_high against 0.4%), and they are listed in signoff/pending with the attempts made. The preamp's gain into the CS gate, which missed at two crossings before its NMOS was widened, now holds 6.39 dB at the worst one.
+`make crossings` runs each block's shortest bench once, outside CI, at ss and -40 C, at ff and 85 C with 1.62 V, and with resistors and capacitors at the opposite extreme to the transistors, and the DAC transfer of all 32 codes at the slow-cold crossing. doc/crossings.rst records the last run, at 86e5390, with every block extracted. Two figures miss their block budget there: the replica's systematic share at one crossing (-0.45% at ff_rc_high against 0.4%) and the preamp's gain into pa_core's extracted gate at two (4.85 dB at ff_hot_low and 5.84 dB at ss_rc_low against 6 dB). Both are listed in signoff/pending with the attempts made.
 
 ## Running
 
@@ -120,7 +122,7 @@ Elapsed time of one run of each whole-driver bench inside the CI run at 3cedf1b,
 
 | Bench | Elapsed a run | Runs in a whole signoff run |
 |---|---|---|
-| trim | 102 s | 3 nominal and 90 mismatch |
+| trim | 102 s | 3 nominal and 150 mismatch (60 of them at ff with 1.62 V, 0 and 27 C) |
 | compression | 445 s | 3 |
 | model | 560 s | 2 (tt and ss), and once more for its planted fault |
 | restart | 288 s | 3 |
