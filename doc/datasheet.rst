@@ -524,6 +524,10 @@ run.
 The trim bench prints the magnitude of the error after the trim, and the shaded
 band is the 6% limit.
 
+The search sets 16 mA at the supply and temperature at which it runs. At a held
+code the quiescent current follows the supply, and to a lesser degree the
+temperature, so the trim is repeated with a TRIM edge after either has moved.
+
 Linearity
 ---------
 

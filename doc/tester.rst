@@ -72,6 +72,10 @@ third rising edge after TRIM rises and rises again on the 23rd, which is 22 to
 23 periods. An edge during a search restarts it. TRIM held high through a reset
 starts no second search.
 
+The search sets 16 mA at the supply and temperature at which it runs. At a held
+code the quiescent current follows the supply, and to a lesser degree the
+temperature, so the trim is repeated with a TRIM edge after either has moved.
+
 Override
 --------
 
