@@ -83,7 +83,7 @@ The blocks' own rows, each on signoff's extraction of that block alone:
 | bb_buffer | phase margin on the p-well load | at least 45 deg | 70.84 deg | tt | 596a47c |
 | bb_buffer | half-scale settling to 1/8 LSB | at most 35 ns | 24.59 ns | ss | 596a47c |
 
-With the replica switched off after DONE, DC power at tt fell from 78.16 mW (CI run at 596a47c) to 49.44 mW and PAE at OP1dB from 12.70% to 17.89% (signoff run at 8cf2de2); at 86e5390 they read 49.68 mW and 17.71%. The low gain step's compression, ACPR and gain settling and a two-tone against the model are recorded by `make lowstep` and `make twotone` and given in doc/datasheet.rst. A whole `.ci/run` in a clean clone at 3cedf1b, with an empty HOME, then ended with exit status 0 in 2717 s (45.3 minutes) on 8 cores, with every configuration SIGNOFF PASS and the same figures within a few hundredths. That is over CI's 30-minute aim, mostly because the trim and restart runs now wait for the current to settle after each switch, and it is listed in signoff/pending.
+With the replica switched off after DONE, DC power at tt fell from 78.16 mW (CI run at 596a47c) to 49.44 mW and PAE at OP1dB from 12.70% to 17.89% (signoff run at 8cf2de2); at 86e5390 they read 49.68 mW and 17.71%. The low gain step's compression, ACPR and gain settling and a two-tone against the model are recorded by `make lowstep` and `make twotone` and given in doc/datasheet.rst. A whole `.ci/run` in a clean clone at 75a18e8, with an empty HOME, ended with exit status 0 in 3346 s (55.8 minutes) on 8 cores, with all seven configurations SIGNOFF PASS and the whole driver's figures within a few hundredths of those above. That is over CI's 30-minute aim, mostly because the trim and restart runs wait for the current to settle after each switch and the trim bench now runs 60 more samples at ff with 1.62 V, and it is listed in signoff/pending.
 
 All five planted faults were caught at 86e5390 (pa_core's at b376ede): R_ref one unit short in the comparator's schematic and layout alike (iq_trimmed, 10.39 to 11.98% over the corners), the VCAS divider's lower resistor a tenth of its length in the mirror's schematic and layout alike (model_op1db_slow, 4.94 dBm), the comparator captured on the rising edge and REP_EN dropped one decision early (logic_bench, 398 and 426 failures), and a replica gate strapped to GATE in pa_core's layout (its LVS).
 
@@ -118,21 +118,21 @@ make twotone     # a two-tone at ss on the transistors and through the model, a 
 
 ## Bench run times
 
-Elapsed time of one run of each whole-driver bench inside the CI run at 3cedf1b, from the file times of its run folder (median where there are several), with eight runs at once on 8 cores and the block configurations beside them at first. Every run holds every block extracted and has one ngspice thread. The figures move with the load: one trim run at tt alone took 113 to 160 s of CPU on different occasions on this machine, so they are a guide to where CI spends its time, not a benchmark.
+Elapsed time of one run of each whole-driver bench inside the CI run at 75a18e8, from the file times of its run folder (median where there are several), with eight runs at once on 8 cores and the block configurations beside them at first. Every run holds every block extracted and has one ngspice thread. The figures move with the load: one trim run at tt alone took 113 to 160 s of CPU on different occasions on this machine, so they are a guide to where CI spends its time, not a benchmark.
 
 | Bench | Elapsed a run | Runs in a whole signoff run |
 |---|---|---|
-| trim | 102 s | 3 nominal and 150 mismatch (60 of them at ff with 1.62 V, 0 and 27 C) |
-| compression | 445 s | 3 |
-| model | 560 s | 2 (tt and ss), and once more for its planted fault |
-| restart | 288 s | 3 |
-| trimtone | 167 s | 3 |
-| idle | 140 s | 3 |
-| sparam, sparam_schematic | 128 s and 112 s | 3 each |
-| flow | 86 s | 1 |
-| buffer_loop | 8.2 s | 3 |
-| comparator, replica | 2.1 s and 0.9 s | 30 mismatch samples each |
-| pwell | 0.9 s | 1 (ff at 85 C) |
-| logic | 0.7 s | 1, and once more for each of its two planted faults |
+| trim | 110 s | 3 nominal and 150 mismatch (60 of them at ff with 1.62 V, 0 and 27 C) |
+| compression | 421 s | 3 |
+| model | 585 s | 2 (tt and ss), and once more for its planted fault |
+| restart | 286 s | 3 |
+| trimtone | 137 s | 3 |
+| idle | 109 s | 3 |
+| sparam, sparam_schematic | 113 s and 104 s | 3 each |
+| flow | 91 s | 1 |
+| buffer_loop | 6.0 s | 3 |
+| comparator, replica | 2.7 s and 1.0 s | 30 mismatch samples each |
+| pwell | 1.3 s | 1 (ff at 85 C) |
+| logic | 0.5 s | 1, and once more for each of its two planted faults |
 
-In that run the whole driver's benches took 2115 s and its planted faults 550 s. The trim runs grew from 940 to 1170 ns of simulated time and the restart runs from 1360 to 2680 ns with the modes (doc/failures.rst, Main current read before it had settled), and the idle bench now runs at every corner for the low step's rows. In the CI run at c81096d, before the modes, the same kind of count gave 60 s a trim run, 98 s a restart run and 1299 s for the benches. signoff starts the benches in the order of the rows that name them, not of the configuration, so the model bench, named by the ACPR rows, starts after the last trim run. Every bench that holds the co-simulated search runs with `set xtrtol=7`. ngspice otherwise lowers its truncation-error tolerance to 1 whenever an XSPICE device is present, which made a trim run 2.5 times slower for a change of 0.003% in the trimmed current (doc/failures.rst). In single trim runs at tt on working copies, signoff's own extraction of the preamp took 85 s of CPU against 63 s with its merged one, the mirror's 87 against 67 s, and the merged comparator with its dummy units left out 75 against 84 s.
+In that run the whole driver's benches took 2828 s and its planted faults 460 s; in the CI run at 3cedf1b, before the fast low-supply samples, they took 2115 s and 550 s. The trim runs grew from 940 to 1170 ns of simulated time and the restart runs from 1360 to 2680 ns with the modes (doc/failures.rst, Main current read before it had settled), and the idle bench now runs at every corner for the low step's rows. In the CI run at c81096d, before the modes, the same kind of count gave 60 s a trim run, 98 s a restart run and 1299 s for the benches. signoff starts the benches in the order of the rows that name them, not of the configuration, so the model bench, named by the ACPR rows, starts after the last trim run. Every bench that holds the co-simulated search runs with `set xtrtol=7`. ngspice otherwise lowers its truncation-error tolerance to 1 whenever an XSPICE device is present, which made a trim run 2.5 times slower for a change of 0.003% in the trimmed current (doc/failures.rst). In single trim runs at tt on working copies, signoff's own extraction of the preamp took 85 s of CPU against 63 s with its merged one, the mirror's 87 against 67 s, and the merged comparator with its dummy units left out 75 against 84 s.
